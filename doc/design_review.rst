@@ -1,0 +1,353 @@
+.. -----------------------------------------------------------------------------
+.. design_review.rst  findings on the front end plan and their tests
+.. -----------------------------------------------------------------------------
+
+=====================================
+vouko front end: review of the plan
+=====================================
+
+1  Review of the plan
+=====================
+
+The plan of the dual-mode front end (architecture) was examined before any
+design work started. It was examined from three sides: faults in ordinary
+operation, behaviour at limits, errors and mode changes, and the budgets.
+Concrete cases were worked with hand calculations and with short ngspice runs
+on schematic half circuits with the kit's models. Every finding was checked
+against the plan, and the plan was corrected where it failed. No requirement
+was eased.
+
+The table of Section 3 is the project's own record of that review (Design
+review of the front end plan). The table of Section 4 records a second review
+of the plan, which was filed as an issue. The limits named here are those of
+architecture, Section 3.
+
+2  Status of the parts
+======================
+
+Nothing of the LNA is built yet. The first step is being built now. It
+contains the package skeleton, vouko.pdk, prims.mirror and prims.guard_ring
+with ``vouko prim mirror``, and the example cell bias_mirror, signed off in
+signoff/prims.toml. The example cell has a 30-sample mismatch bench
+(benches/mirror.sp) whose ratio error is computed by vouko.measure, and a test
+(tests/test_pelgrom.py) that compares the 30-sample σ with the Pelgrom σ of
+the kit's mismatch parameters within a factor of 1.3.
+
+None of the findings 1 to 15 is closed by this step. The Pelgrom comparison
+of finding 8 exists for the example mirror only, and it will be repeated for
+lna_bias.
+
+The parts that carry the remaining tests are listed in the following table.
+None of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - part
+     - carried by
+   * - lna_bias, its bias bench and row 6
+     - issue "Bias generator lna_bias, signed off with row 6"
+   * - layout checker (vouko.check, make check-layout)
+     - issue "Bias generator lna_bias, signed off with row 6"
+   * - faults of the bias mirror (mirror_unit_shrunk, mirror_dummy_deleted,
+       ring_opened)
+     - issue "Bias generator lna_bias, signed off with row 6"
+   * - LNA core schematic
+     - issue "LNA core schematic, benches and measurement code"
+   * - sp, noise and ip1db benches
+     - issue "LNA core schematic, benches and measurement code"
+   * - RF functions of vouko.measure
+     - issue "LNA core schematic, benches and measurement code"
+   * - gm/ID tables and hand model (vouko.model)
+     - step 2 of architecture, Section 16
+   * - layout of lna_core and lna, extracted sign-off
+     - step 3 of architecture, Section 16
+   * - vouko opt lna, neutralisation study, stg3_switch_open fault
+     - step 4 of architecture, Section 16
+   * - vouko sim lna
+     - a later step of architecture, Section 16
+   * - crossings study
+     - step 5 of architecture, Section 16
+
+3  Findings
+===========
+
+The findings are listed in the following table. The fix names the section of
+architecture that now carries it, and the last column names the test or run
+that will show the fix holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 7 23 20
+
+   * - No.
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At the letter's 0.15 mA/µm, STG2 has almost no gain.
+     - 1 mA per side needs W of 6.7 µm, where gm/ID is 4.4 (tt) and 3.65
+       (ss, 85 °C). The stage gives 4.8 dB into 450 Ω instead of 12 dB, and
+       row 1 drops to 13.2 dB on the schematic and 9.7 dB in the worst case.
+     - high
+     - STG2 is biased near 25 µA/µm, 40 µm per side (11.3 dB simulated).
+       Architecture, Section 4.1 and the gain budget of Section 4.4.
+     - Hand model against the simulated STG2 gain at one point (vouko.model,
+       not built yet). Row 1 on the schematic (sp bench, not built yet) and
+       on the extracted lna (layout, not built yet).
+   * - 2
+     - The wider STG2 takes up the noise margin.
+     - The input noise resistance of STG2 is about 120 Ω. Behind 13 dB of
+       STG1 it adds ΔF of 0.48 (1.0 dB), and the worst case reaches 4.8 dB
+       against the 5 dB of row 2.
+     - medium
+     - STG1 runs at 2.5 mA per side with 14 dB of loaded gain. Row 2 at the
+       slow corner with 0.5 dB of margin is a constraint of the optimiser.
+       Noise budget of architecture, Section 4.4.
+     - Row 2 at the slow corner (noise bench, not built yet). Constraint log
+       of vouko opt lna (not built yet).
+   * - 3
+     - Doubling STG3 does not earn the lift, and stg3_switch_open then cannot
+       fail row 3.
+     - A common-source half compresses at a gate swing set by its overdrive.
+       With MR at the bias of MC the radar lift was 0.2 dB, below the 2.1 dB
+       with MR off (schematic trial, tt). At double current the shared load
+       also loses headroom (drain from 0.96 V to 0.70 V, STG3 input 1-dB
+       point 2.9 dB earlier). STG2 cut to 1/6 of its current gives ΔG2 of
+       7 to 7.7 dB, and row 3 passes with the switch held open.
+     - high
+     - MR is biased near threshold (class-AB) from its own master I4, with
+       Cs at least 5 Cgg(MR). STG2 runs at one third of its current in radar
+       mode (ΔG2 about 4.5 dB). The optimiser holds the lift at 6.5 dB or
+       more at every corner, and the lift with MR off at 5.5 dB or less at
+       typ. With MR at 0.35 V the trial lift was 5.3 dB against 2.1 dB with
+       MR off. If no point holds both constraints, the fault stays listed as
+       a miss. Architecture, Sections 4.1 and 4.4.
+     - Row 3 on the ip1db bench at every corner (not built yet). The
+       stg3_switch_open fault (not built yet). Power sweeps of STG2 and STG3
+       with vouko sim (not built yet).
+   * - 4
+     - The plan had the compression order of communication mode wrong.
+     - STG2 (1 mA, 450 Ω) reaches its own 1-dB point at 0.46 V of output
+       (0.41 V slow), before STG3 reaches its input 1-dB point of 0.50 V.
+     - medium
+     - The lift is budgeted as the input-referred compression of STG2 and
+       STG3 together, and vouko sim prints the order in which the stages
+       compress. Architecture, Section 4.4.
+     - Per-stage compression table of vouko sim (not built yet).
+   * - 5
+     - Input coupling capacitors of 6 pF fail row 4 at 1 GHz.
+     - 6 pF is -j26.5 Ω at 1 GHz (29.5 Ω at cap bcs). Even a perfect 50 Ω
+       behind it reaches only -11.8 dB (-11.0 dB at bcs). With the real STG1
+       (73 Ω at typ, 81 Ω at slow, about 300 fF in parallel) \|Sdd11\| is
+       -9.1 dB (typ), -8.8 dB (slow) and -9.1 dB (fast).
+     - high
+     - 12 pF per side, made of two 6 pF cap_cmim because MIM.g limits one
+       device to 5625 µm². The area budget is 43 400 µm².
+     - Row 4 at 1 GHz on the sp bench at every corner (not built yet).
+   * - 6
+     - Neutralising STG1 for K can spoil S11 at 3 GHz.
+     - At the slow corner, STG1 Cn of 40, 80 and 160 fF gives \|S11\| at
+       3 GHz of -7.7 dB, -4.8 dB and above 0 dB.
+     - medium
+     - Cn of STG1 is chosen against S11 at 3 GHz as well as against K.
+       Architecture, Section 14.1.
+     - Neutralisation study, which plots S11 beside K and gain (not built
+       yet).
+   * - 7
+     - The swept-power transient does not fit the CI time budget.
+     - 46 levels × 2 modes × 3 corners make 276 transients, 552 with the
+       switch fault. At 44 s each on an extracted netlist this is 51 minutes
+       of 8 cores against a share of 30 minutes.
+     - high
+     - One stepped-power transient per mode and corner, each level held five
+       periods after settling, bias time constants of 1 ns or less, and the
+       stepped run compared once with independent runs outside CI. Every
+       ngspice run uses one thread (eight parallel runs without the limit
+       took 40 s each, against 0.24 s each with it). Architecture,
+       Sections 8.1 and 10.4.
+     - CI time recorded per bench, and the single comparison outside CI
+       (ip1db bench and extracted lna, not built yet).
+   * - 8
+     - Mirror units run at a higher gm/ID than budgeted, and row 6 fails.
+     - An 8 µm² NMOS unit of 4/2 µm at 12.5 µA has gm/ID of 9.5 and σ of
+       1.33 %, and a 1:4 ratio reaches 4.5 % at 3σ. The trial of the plan
+       itself (2/1 µm at 20 µA, gm/ID 7.6) measured 8.8 %.
+     - high
+     - Units are sized by W/L for gm/ID near 5. A 2/4 µm unit gives 0.76 %,
+       and 1:4 reaches 2.6 %. Architecture, Section 5.
+     - Row 6 on the bias bench, and the hand-model σ against the MC σ within
+       a factor of 1.3 (lna_bias, not built yet). The comparison exists for
+       the example cell bias_mirror only (tests/test_pelgrom.py), which does
+       not close the finding.
+   * - 9
+     - The I2 mirror output has no headroom for a ratio that does not depend
+       on the mode.
+     - At the old density the STG2 master sits at 0.88 V (comm) and 0.62 V
+       (radar). A PMOS unit of 4/2 µm (VDSsat 0.29 V) then sees 0.32 V and
+       0.58 V, and its current moves by -3.1 % and -0.4 %. This puts +2.8 %
+       of systematic error into the mode ratio.
+     - medium
+     - VDS ≥ VDSsat + 0.1 V at the slow corner in both modes, the drain
+       voltage of each I2 unit matched between modes, and the error of each
+       ratio printed. Architecture, Section 5.
+     - Per-ratio figures of the bias bench at every corner (not built yet).
+   * - 10
+     - mirror_unit_shrunk is caught only when I2 has few units.
+     - Narrowing a unit that radar mode switches out moves only the comm
+       ratio, by 20/k2c %. With k2c of 12 the shift is 1.7 %, row 6 reads
+       about 2.5 % and the fault is missed.
+     - medium
+     - The patch narrows a k2r unit, which conducts in both modes and moves
+       the radar ratio by 20/k2r %. Architecture, Section 10.3.
+     - The mirror_unit_shrunk fault (not built yet).
+   * - 11
+     - The start-up leakage limit was placed at the corner of least leakage.
+     - The NMOS off current is 7.5 pA at ff, -40 °C and 1.8 nA at ff, 85 °C.
+       A branch that just meets 1 % at the first corner injects 2.4 × I_ref
+       at the second. The loop current rises about 1.7 times and constant gm
+       is lost.
+     - medium
+     - The limit is set at ff, 85 °C and 1.26 V. The bias bench prints the
+       start-up current at every corner and crossing, and a supply-ramp
+       transient shows start-up. Architecture, Section 5.
+     - Prints of the bias bench (not built yet). Crossings study (not built
+       yet).
+   * - 12
+     - The switch fault could leave the MR gate floating.
+     - If the transmission gate is held open while the VSS switch also
+       opens, the MR gate is undefined and the fault run measures an
+       accident.
+     - medium
+     - The fault holds the transmission gate open and the VSS switch closed.
+       Architecture, Section 10.3.
+     - The stg3_switch_open fault (not built yet).
+   * - 13
+     - Inner probes in the ip1db bench void the switch-fault run.
+     - Under a layout fault only nets labelled in the top cell can be
+       probed. Per-stage prints of inner nets raise an ngspice error and
+       void the run, and a crash does not count as a catch.
+     - medium
+     - Per-stage compression moves to vouko sim, and the signed-off bench
+       probes ports only. Architecture, Section 4.4.
+     - The stg3_switch_open fault run (not built yet).
+   * - 14
+     - imbalance_db measured common-mode feedthrough instead of mismatch.
+     - With port 1 driven alone and no tail current,
+       S31 = (Sdd21 + Scc21)/2 and S41 = (Scc21 − Sdd21)/2. For Scc21
+       between 0.5 and 0.9 of Sdd21 a perfectly matched layout reads 9.5 to
+       25.6 dB.
+     - medium
+     - The figure is defined under differential drive, from S31 − S32 and
+       S41 − S42. Architecture, Section 8.2.
+     - Unit test of vouko.measure, in which a symmetric four-port reads 0 dB
+       and 0° and a known asymmetric one reads its designed imbalance (not
+       built yet).
+   * - 15
+     - The three-stage chain holds rows 1 and 2 at the slow corner with
+       little margin. This came up while checking findings 1 and 2.
+     - A random search of 800 points over the three stages (schematic, ideal
+       bias, no Cn, tt, each point in its own deck) found no point at or
+       below 10 mA above 17.1 dB with NF ≤ 4.0 dB and \|Sdd11\| ≤ -11 dB.
+       The budget point (18.7 dB, NF 3.7 dB, 10.1 mA) gave 17.3 dB and NF
+       4.2 dB at ss, 85 °C and 1.14 V with the currents held. After the
+       extraction allowance this is 15.8 dB and 4.5 dB.
+     - high
+     - The budgets are rewritten from the search, and the optimiser carries
+       rows 1 and 2 at the slow corner with margin. If they cannot be held,
+       a fourth gain stage with fixed bias is added for row 1 (the
+       four-stage chain of the letter, 24.0 dB at 10.9 mA in the same
+       search), and a noise-cancelling input for row 2. Each of these goes
+       through the same kind of review as the plan before it is built.
+       Architecture, Section 4.4.
+     - Constraint log of vouko opt lna at the slow corner (not built yet).
+       Rows 1 and 2 on the extracted lna (not built yet).
+
+4  Second review
+================
+
+A second review of the plan was filed as an issue. Each of its four cases
+applies to the plan as written, and the project takes the rule given for it.
+The cases are listed in the following table. None of the parts that will
+carry them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 38 26 18
+
+   * - No.
+     - applies to
+     - case
+     - rule
+     - carried by
+   * - 1
+     - layout checker (architecture, Section 13)
+     - The checker passes a mirror that is not common-centroid. Matched
+       devices are grouped by gate net, and in a mirror every gate is on one
+       net. A 1:2:2:4 mirror of nine units in one row, placed A BB CC DDDD,
+       forms one group of nine whose centroid lies on the array centre,
+       while the centroid of A lies 4 pitches and that of D 2.5 pitches from
+       it. A gradient then shifts every ratio, and neither the mismatch
+       samples nor the extracted netlist contain a gradient.
+     - Mirror units are grouped by the output they belong to (drain net, or
+       the block recipe), and the centroid of each group is checked. The row
+       A BB CC DDDD is a test case that must fail.
+     - Layout checker (vouko.check, make check-layout), not built yet.
+       prims.mirror already records the output group of every unit in its
+       recipe, and the checker will read it there.
+   * - 2
+     - start-up of the bias generator (architecture, Sections 5 and 14.2)
+     - The start-up test can pass with a start-up branch that does not work.
+       A weak branch at ss, -40 °C and 1.14 V, which is inside the operating
+       range, is never exercised, because the start-up transient runs at the
+       gating corners only and none of them pairs ss with cold. The .op of
+       the bias bench can converge on the conducting solution. A 1 µs ramp
+       also starts the loop by itself through node capacitance, since 100 fF
+       draws 0.12 µA during a 1 µs ramp and 0.12 nA during a 1 ms ramp.
+     - The start-up transient starts from the zero-current state at every
+       gating corner and every crossing, with a slow VDD ramp of 10 ms as
+       well as the 1 µs ramp.
+     - Start-up bench of the bias generator and the crossings study, not
+       built yet.
+   * - 3
+     - order of work (architecture, Sections 4.4 and 16)
+     - The number of stages is decided only after the core is laid out and
+       signed off. The fourth stage is needed if the optimiser cannot hold
+       row 1 with 1 dB of margin at the slow corner after the extraction
+       allowance. The budget leaves 0.8 dB, and its slow figure kept
+       resistors and capacitors at typical, while the slow corner sets both
+       to wcs. The optimiser runs in step 4, after step 3 has laid out
+       lna_core and lna.
+     - The sizing study with the full slow corner moves to the end of
+       step 2. The number of stages and the form of the input stage are
+       decided there, before the core is laid out.
+     - vouko opt lna, not built yet.
+   * - 4
+     - crossings and row 3 (architecture, Section 14.2)
+     - The IP1dB lift is never simulated at the crossings, because each
+       block runs only its shortest bench there, and for lna that is never
+       ip1db. At ss with res bcs, a low reference resistor raises the
+       constant-gm currents. STG2 then runs at a higher current density,
+       where gm depends less on current, so cutting its current to a third
+       lowers its gain by less. The lift, which has 0.5 dB of margin on
+       row 3, can fall below 6 dB while every gating corner passes.
+     - Every bench of each block is run at every crossing, ip1db included,
+       once and outside CI.
+     - Crossings study, not built yet.
+
+5  Not checked
+==============
+
+Two questions were left open by the review of the plan. The first is the K
+margin of the whole amplifier. It was examined afterwards on the budget point
+of finding 15, with four 50 Ω ports, mixed-mode conversion, tt and no Cn. The
+smallest K of Sdd from 0.1 to 10 GHz was 48.6 and the smallest μ was 1.12, so
+without neutralisation the chain is far from row 5. Cn is what can bring it
+there, and the neutralisation study, not built yet, is where that risk is
+measured.
+
+The second is extraction of the full chain. It is left to the first extracted
+sign-off, which needs the layout of lna_core and lna and is not built yet.

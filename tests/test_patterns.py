@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# test_patterns.py  unit placement orders
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from vouko.prims import patterns
+
+
+def centroids(grid):
+    places = {}
+    for row, line in enumerate(grid):
+        for column, group in enumerate(line):
+            places.setdefault(group, []).append((row, column))
+    return {group: (sum(p[0] for p in spots) / len(spots), sum(p[1] for p in spots) / len(spots))
+            for group, spots in places.items()}
+
+
+def counts(grid):
+    found = {}
+    for line in grid:
+        for group in line:
+            found[group] = found.get(group, 0) + 1
+    return found
+
+
+@pytest.mark.parametrize("ratio, rows", [([1, 2, 2, 4], 1), ([1, 2, 2, 4], 3), ([2, 4, 4, 8], 2),
+                                         ([2, 6], 2), ([4, 2], 1)])
+def test_centroid_puts_every_group_on_the_centre(ratio, rows):
+    grid = patterns.centroid(ratio, rows)
+    columns = len(grid[0])
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    assert counts(grid) == dict(enumerate(ratio))
+    for group, point in centroids(grid).items():
+        assert point == pytest.approx(centre), group
+
+
+def test_one_row_order_of_the_example():
+    assert patterns.centroid([1, 2, 2, 4], 1) == [[3, 2, 1, 3, 0, 3, 1, 2, 3]]
+
+
+@pytest.mark.parametrize("ratio, rows", [([1, 3], 1), ([1, 1], 1), ([1, 2, 1], 2), ([3, 3], 2)])
+def test_centroid_refuses_what_has_no_common_centroid(ratio, rows):
+    with pytest.raises(patterns.PatternError, match="no common centroid"):
+        patterns.centroid(ratio, rows)
+
+
+def test_interdigitated_keeps_counts_and_spreads():
+    grid = patterns.interdigitated([1, 3], 1)
+    assert counts(grid) == {0: 1, 1: 3}
+    grid = patterns.interdigitated([2, 2], 1)
+    assert grid == [[0, 1, 0, 1]]
+
+
+def test_rows_must_divide_the_units():
+    with pytest.raises(patterns.PatternError, match="equal rows"):
+        patterns.place([1, 2, 2, 4], "centroid", 2)
+
+
+def test_unknown_pattern():
+    with pytest.raises(patterns.PatternError, match="unknown pattern"):
+        patterns.place([1, 2], "zigzag")

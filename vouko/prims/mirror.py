@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# mirror.py  current mirror of unit devices with dummies
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from vouko.prims import patterns
+from vouko.prims.cell import Cell, Device, Pin
+from vouko.prims.devices import Canvas, LayoutError, mos, poly_contact, tap_strip, via1, via2
+from vouko.prims.ring import add_ring
+
+RAIL = {"nmos": "vss", "pmos": "vdd"}
+TAP = {"nmos": "ptap", "pmos": "ntap"}
+
+
+@dataclass(frozen=True)
+class Unit:
+    w: int
+    l: int
+    ng: int = 1
+
+
+def port_names(groups):
+    return ["ref"] + [f"out{index}" for index in range(1, groups)]
+
+
+def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", rows=1,
+           name="mirror"):
+    """Draw a mirror whose first ratio entry is the diode-connected reference."""
+    counts = [int(count) for count in ratio]
+    if len(counts) < 2 or min(counts) < 1:
+        raise LayoutError(f"ratio needs two or more positive unit counts, got {ratio}")
+    if dummies < 0:
+        raise LayoutError(f"dummy count must not be negative, got {dummies}")
+    grid = patterns.place(counts, pattern, rows)
+
+    canvas = Canvas(name)
+    r = canvas.r
+    device = mos(canvas, kind, unit.w, unit.l, unit.ng)
+    nets = port_names(len(counts))
+    rail = RAIL[kind]
+
+    # ------------------------------------------------------------------------------
+    # Row geometry, relative to the Activ of each unit
+    # ------------------------------------------------------------------------------
+
+    activ = device.activ
+    width, height = activ.width(), activ.height()
+    pitch = width + r("Act_b") + r("M1_b")
+    sources = device.strips[0::2]
+    drains = device.strips[1::2]
+
+    rail_top = -(r("M1_b") + r("Gat_c"))
+    rail_bottom = rail_top - 2 * r("M1_e_w")
+    pad_half = r("V1_a") // 2 + r("V1_c1")
+    contact_y = height + r("M1_b") + pad_half
+    strap_bottom = height + r("Gat_d") + r("Cnt_d")
+    strap_top = contact_y + r("Cnt_a") // 2 + r("Cnt_d")
+    bus_bottom, bus_top = contact_y - pad_half, contact_y + pad_half
+    grid_step = canvas.tech.grid
+    pad_reach = -(-canvas.tech.area("M1_d") // (4 * pad_half * grid_step)) * grid_step
+    track_height = bus_top - bus_bottom
+    track_pitch = track_height + r("Mn_b") + r("Mn_c1")
+    tracks = len(counts) - 1
+    first_track = bus_top + r("Mn_b") + r("Mn_c1")
+
+    def track_y(track):
+        return first_track + track * track_pitch + track_height // 2
+
+    row_top = track_y(tracks - 1) + pad_half
+    tap_height = 0 if ring else canvas.tech.size(f"{TAP[kind]}1_minLW")
+    row_pitch = row_top - rail_bottom + tap_height + 2 * r("M1_e")
+    columns = len(grid[0])
+    slots = columns + 2 * dummies
+    row_right = (slots - 1) * pitch + width
+
+    implant = None
+    if kind == "pmos":
+        implant = device.cell.bbox_per_layer(canvas.index("pSD.drawing"))
+
+    def origin(row, slot):
+        return slot * pitch - activ.left, row * row_pitch - activ.bottom
+
+    # ------------------------------------------------------------------------------
+    # Devices, dummies and their wiring
+    # ------------------------------------------------------------------------------
+
+    devices, units = [], []
+    serial = {"unit": 0, "dummy": 0}
+    track_reach = {}
+
+    for row, line in enumerate(grid):
+        base = row * row_pitch
+        canvas.rect("Metal1.drawing", 0, base + rail_bottom, row_right, base + rail_top)
+        if tap_height:
+            tap_strip(canvas, TAP[kind], 0, base + rail_bottom - tap_height, row_right, base + rail_bottom)
+        strap = None
+        groups = [None] * dummies + list(line) + [None] * dummies
+
+        for slot, group in enumerate(groups):
+            x0, y0 = origin(row, slot)
+            canvas.place(device.cell, x0, y0)
+            left = slot * pitch
+
+            if group is None:
+                serial["dummy"] += 1
+                dummy = f"D{serial['dummy']}"
+                devices.append(Device(dummy, device.model, (rail, rail, rail, rail),
+                                      device.params(canvas.layout.dbu)))
+                units.append({"name": dummy, "row": row, "slot": slot, "group": None,
+                              "net": rail, "x": left + width // 2, "y": base + height // 2})
+                _tie_dummy(canvas, device, x0, y0, base, rail_top, rail_bottom)
+                continue
+
+            serial["unit"] += 1
+            net = nets[group]
+            devices.append(Device(f"M{serial['unit']}", device.model, (net, "ref", rail, rail),
+                                  device.params(canvas.layout.dbu)))
+            units.append({"name": f"M{serial['unit']}", "row": row, "slot": slot, "group": group,
+                          "net": net, "x": left + width // 2, "y": base + height // 2})
+
+            for strip in sources:
+                canvas.rect("Metal1.drawing", x0 + strip.left, base + rail_top,
+                            x0 + strip.right, y0 + strip.bottom)
+
+            pad_x = x0 + (sources[0].left + sources[0].right) // 2
+            poly_contact(canvas, pad_x, base + contact_y)
+            via1(canvas, pad_x, base + contact_y)
+            canvas.rect("Metal1.drawing", pad_x - pad_reach, base + contact_y - pad_half,
+                        pad_x + pad_reach, base + contact_y + pad_half)
+            strap_left = pad_x - r("Cnt_a") // 2 - r("Cnt_d")
+            strap_right = x0 + max(gate.right for gate in device.gates)
+            strap = (strap[0] if strap else strap_left, strap_right)
+            track_reach.setdefault((row, "ref"), pad_x)
+
+            for strip in drains:
+                column_x = x0 + (strip.left + strip.right) // 2
+                y = base + (contact_y if group == 0 else track_y(group - 1))
+                canvas.rect("Metal1.drawing", x0 + strip.left, y0 + strip.top, x0 + strip.right, y)
+                via1(canvas, column_x, y)
+                key = (row, net)
+                track_reach[key] = min(track_reach.get(key, column_x), column_x)
+
+        if strap is None:
+            raise LayoutError(f"row {row} holds no unit")
+        if implant is not None:
+            # one pSD over the row, because the PCell's own pSD boxes sit closer than pSD.b
+            first, _ = origin(row, 0)
+            last, _ = origin(row, slots - 1)
+            canvas.rect("pSD.drawing", first + implant.left, base + implant.bottom - activ.bottom,
+                        last + implant.right, base + implant.top - activ.bottom)
+        canvas.rect("GatPoly.drawing", strap[0], base + strap_bottom, strap[1], base + strap_top)
+
+    # ------------------------------------------------------------------------------
+    # Guard ring, exits and pins
+    # ------------------------------------------------------------------------------
+
+    core = canvas.cell.bbox()
+    pins = []
+    if ring:
+        outer = add_ring(canvas, core, TAP[kind], rail,
+                         rails=[db.Box(0, row * row_pitch + rail_bottom, row_right,
+                                       row * row_pitch + rail_top) for row in range(rows)])
+        exit_left = outer.right
+    else:
+        # rails meet in a bar left of the row, clear of any unit
+        bar_right = -2 * r("M1_e")
+        bar_left = bar_right - 2 * r("M1_e_w")
+        canvas.rect("Metal1.drawing", bar_left, rail_bottom - tap_height, bar_right,
+                    (rows - 1) * row_pitch + rail_top)
+        for row in range(rows):
+            canvas.rect("Metal1.drawing", bar_right, row * row_pitch + rail_bottom, 0,
+                        row * row_pitch + rail_top)
+        if kind == "pmos":
+            grow = r("NW_c")
+            canvas.rect("NWell.drawing", core.left - grow, core.bottom - grow,
+                        core.right + grow, core.top + grow)
+        exit_left = core.right
+        pin_box = _box(bar_left, rail_bottom - tap_height, bar_right, rail_top)
+        canvas.label("Metal1", pin_box, rail)
+        pins.append(Pin(rail, rail, "Metal1", pin_box))
+
+    pin_length = 4 * r("Mn_a")
+    join_pitch = track_height + r("Mn_b") + 2 * r("Mn_c1")
+    for index, net in enumerate(nets):
+        offset = contact_y if index == 0 else track_y(index - 1)
+        present = [row for row in range(rows) if (row, net) in track_reach]
+        joined = len(present) > 1
+        line_x = exit_left + pin_length + r("Mn_b") + index * join_pitch + track_height // 2
+        end = line_x + track_height // 2 if joined else exit_left + pin_length
+        for row in present:
+            y = row * row_pitch + offset
+            start = track_reach[(row, net)] - pad_half
+            canvas.rect("Metal2.drawing", start, y - track_height // 2, end, y + track_height // 2)
+            if joined:
+                via2(canvas, line_x, y)
+        if joined:
+            canvas.rect("Metal3.drawing", line_x - track_height // 2,
+                        present[0] * row_pitch + offset - track_height // 2,
+                        line_x + track_height // 2,
+                        present[-1] * row_pitch + offset + track_height // 2)
+        y = present[0] * row_pitch + offset
+        pin_box = _box(exit_left, y - track_height // 2, exit_left + pin_length, y + track_height // 2)
+        canvas.label("Metal2", pin_box, net)
+        pins.append(Pin(net, net, "Metal2", pin_box))
+
+    if ring:
+        pin_box = _box(outer.left, outer.bottom, outer.left + canvas.tech.size("ptap1_minLW"),
+                       outer.bottom + canvas.tech.size("ptap1_minLW"))
+        canvas.label("Metal1", pin_box, rail)
+        pins.append(Pin(rail, rail, "Metal1", pin_box))
+
+    recipe = {
+        "kind": kind, "ratio": counts, "pattern": pattern, "rows": rows, "dummies": dummies,
+        "pitch": pitch, "row_pitch": row_pitch, "nets": nets, "rail": rail,
+        "unit": {"w": unit.w, "l": unit.l, "ng": unit.ng}, "units": units, "ring": ring,
+    }
+    return Cell(canvas.layout, canvas.cell, nets + [rail], devices, pins, recipe)
+
+
+def _box(left, bottom, right, top):
+    return db.Box(left, bottom, right, top)
+
+
+def _tie_dummy(canvas, device, x0, y0, base, rail_top, rail_bottom):
+    """Gate, source and drain of a dummy all on the rail, from below the row."""
+    r = canvas.r
+    strips = device.strips
+    canvas.rect("Metal1.drawing", x0 + strips[0].left, base + rail_top,
+                x0 + strips[-1].right, y0 + strips[0].bottom)
+    contact_y = y0 - r("Cnt_e") - r("Cnt_a") // 2
+    for gate in device.gates:
+        centre = x0 + (gate.left + gate.right) // 2
+        pad = poly_contact(canvas, centre, contact_y)
+        canvas.rect("GatPoly.drawing", x0 + gate.left, contact_y, x0 + gate.right, y0 + gate.bottom)
+        canvas.rect("Metal1.drawing", pad.left, base + rail_top, pad.right, pad.top)
