@@ -25,7 +25,7 @@ architecture, Section 3.
 2  Status of the parts
 ======================
 
-Nothing of the LNA is built yet. The first step is being built now. It
+Nothing of the LNA is built yet. The first step of the plan is in place. It
 contains the package skeleton, vouko.pdk, prims.mirror and prims.guard_ring
 with ``vouko prim mirror``, and the example cell bias_mirror, signed off in
 signoff/prims.toml. The example cell has a 30-sample mismatch bench
@@ -296,8 +296,10 @@ carry them is built yet.
        the block recipe), and the centroid of each group is checked. The row
        A BB CC DDDD is a test case that must fail.
      - Layout checker (vouko.check, make check-layout), not built yet.
-       prims.mirror already records the output group of every unit in its
-       recipe, and the checker will read it there.
+       prims.mirror records the output group of every unit in its recipe,
+       and the checker will read it there. tests/test_patterns.py computes
+       the offsets of this row by output (A at 4 and D at 2.5 pitches) and
+       by gate net (none).
    * - 2
      - start-up of the bias generator (architecture, Sections 5 and 14.2)
      - The start-up test can pass with a start-up branch that does not work.

@@ -45,6 +45,30 @@ def test_centroid_refuses_what_has_no_common_centroid(ratio, rows):
         patterns.centroid(ratio, rows)
 
 
+def test_grouping_by_output_finds_an_off_centre_row():
+    # One row A BB CC DDDD has every gate on one net. Taken as one group its
+    # centroid is the array centre, while A sits 4 pitches and D 2.5 pitches off.
+    row = [[0, 1, 1, 2, 2, 3, 3, 3, 3]]
+    by_gate = patterns.centroid_offsets([[0] * 9])
+    assert by_gate == {0: (0.0, 0.0)}
+    by_output = patterns.centroid_offsets(row)
+    assert by_output[0][1] == pytest.approx(-4.0)
+    assert by_output[1][1] == pytest.approx(-2.5)
+    assert by_output[2][1] == pytest.approx(-0.5)
+    assert by_output[3][1] == pytest.approx(2.5)
+
+
+def test_centroid_offsets_of_a_centroid_array_are_zero():
+    for offset in patterns.centroid_offsets(patterns.centroid([2, 4, 4, 8], 2)).values():
+        assert offset == pytest.approx((0.0, 0.0))
+
+
+@pytest.mark.parametrize("grid", [[], [[]], [[0, 1], [1]]])
+def test_centroid_offsets_refuse_a_ragged_array(grid):
+    with pytest.raises(patterns.PatternError):
+        patterns.centroid_offsets(grid)
+
+
 def test_interdigitated_keeps_counts_and_spreads():
     grid = patterns.interdigitated([1, 3], 1)
     assert counts(grid) == {0: 1, 1: 3}

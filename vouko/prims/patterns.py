@@ -71,6 +71,20 @@ def centroid(counts, rows):
     return grid
 
 
+def centroid_offsets(grid):
+    """Offset of every group's centroid from the array centre, in (row, column) pitches."""
+    if not grid or not grid[0] or any(len(line) != len(grid[0]) for line in grid):
+        raise PatternError("an array needs rows of equal, non-zero length")
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    spots = {}
+    for row, line in enumerate(grid):
+        for column, group in enumerate(line):
+            spots.setdefault(group, []).append((row, column))
+    return {group: (sum(p[0] for p in places) / len(places) - centre[0],
+                    sum(p[1] for p in places) / len(places) - centre[1])
+            for group, places in spots.items()}
+
+
 def place(counts, pattern, rows=1):
     if pattern not in PATTERNS:
         raise PatternError(f"unknown pattern {pattern}; use {' or '.join(PATTERNS)}")

@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------
+# test_mirror.py  mirror and guard-ring primitives
+# ------------------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from vouko import pdk, prims
+
+
+def example(**change):
+    options = dict(ratio=[1, 2, 2, 4], unit=prims.Unit(2000, 1000), pattern="centroid",
+                   dummies=1, ring=True, kind="nmos", rows=1, name="bias_mirror")
+    options.update(change)
+    return prims.mirror(**options)
+
+
+def shapes(cell, name):
+    number, datatype = pdk.tech().layer(name)
+    index = cell.layout.find_layer(number, datatype)
+    region = db.Region()
+    if index is not None:
+        region = db.Region(cell.cell.begin_shapes_rec(index))
+    return region.merged()
+
+
+def test_netlist_follows_the_device_list():
+    cell = example()
+    lines = cell.netlist.splitlines()
+    assert lines[0] == ".subckt bias_mirror ref out1 out2 out3 vss"
+    devices = [line.split() for line in lines[1:-1]]
+    drains = [d[1] for d in devices if d[0].startswith("XM")]
+    assert sorted(drains) == sorted(["ref"] + ["out1"] * 2 + ["out2"] * 2 + ["out3"] * 4)
+    assert all(d[2] == "ref" and d[3] == d[4] == "vss" for d in devices if d[0].startswith("XM"))
+    dummies = [d for d in devices if d[0].startswith("XD")]
+    assert len(dummies) == 2 and all(d[1:5] == ["vss"] * 4 for d in dummies)
+    assert all("w=2u" in d and "l=1u" in d for d in devices)
+
+
+@pytest.mark.parametrize("rows, ratio", [(1, [1, 2, 2, 4]), (3, [1, 2, 2, 4]), (2, [2, 4, 4, 8])])
+def test_drawn_outputs_share_one_centroid(rows, ratio):
+    cell = example(rows=rows, ratio=ratio)
+    units = [u for u in cell.recipe["units"] if u["group"] is not None]
+    centre_x = sum(u["x"] for u in units) / len(units)
+    centre_y = sum(u["y"] for u in units) / len(units)
+    for group in range(len(ratio)):
+        members = [u for u in units if u["group"] == group]
+        assert len(members) == ratio[group]
+        assert sum(u["x"] for u in members) / len(members) == pytest.approx(centre_x)
+        assert sum(u["y"] for u in members) / len(members) == pytest.approx(centre_y)
+
+
+def test_dummies_sit_at_both_ends_of_every_row():
+    cell = example(kind="pmos", ratio=[2, 4, 4, 8], rows=2, dummies=2)
+    for row in (0, 1):
+        slots = sorted((u["slot"], u["group"]) for u in cell.recipe["units"] if u["row"] == row)
+        groups = [group for _, group in slots]
+        assert groups[:2] == [None, None] and groups[-2:] == [None, None]
+        assert None not in groups[2:-2]
+
+
+def test_pins_are_labelled_on_metal():
+    cell = example()
+    assert [pin.name for pin in cell.pins] == ["ref", "out1", "out2", "out3", "vss"]
+    for pin in cell.pins:
+        metal = shapes(cell, f"{pin.layer}.drawing")
+        assert metal.interacting(db.Region(pin.box)).count() == 1, pin.name
+        labels = shapes(cell, f"{pin.layer}.pin")
+        assert not labels.interacting(db.Region(pin.box)).is_empty()
+
+
+def test_ring_is_one_closed_loop_around_the_devices():
+    cell = example()
+    activ = shapes(cell, "Activ.drawing")
+    loops = [polygon for polygon in activ.each() if polygon.holes() == 1]
+    assert len(loops) == 1
+    hole = db.Polygon(list(loops[0].each_point_hole(0))).bbox()
+    devices = [polygon.bbox() for polygon in activ.each() if polygon.holes() == 0]
+    assert len(devices) == 11
+    assert all(box.inside(hole) for box in devices)
+
+
+def test_pmos_ring_is_ntap_inside_one_well():
+    cell = example(kind="pmos")
+    assert cell.ports[-1] == "vdd"
+    wells = shapes(cell, "NWell.drawing")
+    assert wells.count() == 1
+    assert shapes(cell, "Activ.drawing").bbox().inside(wells.bbox())
+
+
+def test_no_ring_puts_a_tap_under_every_rail():
+    cell = example(ring=False, ratio=[2, 4, 4, 8], rows=2)
+    psd = shapes(cell, "pSD.drawing")
+    assert psd.count() == 2
+
+
+def test_guard_ring_wraps_a_ringless_cell():
+    inner = example(ring=False, name="bare")
+    wrapped = prims.guard_ring(inner, "vss")
+    assert wrapped.name == "bare_ring"
+    assert wrapped.netlist.replace("bare_ring", "bare") == inner.netlist
+    assert wrapped.pins[-1].net == "vss" and wrapped.pins[-1].layer == "Metal1"
+    with pytest.raises(prims.LayoutError, match="no port"):
+        prims.guard_ring(inner, "vdd")
+
+
+def test_ratio_and_dummy_count_are_checked():
+    with pytest.raises(prims.LayoutError):
+        example(ratio=[1])
+    with pytest.raises(prims.LayoutError):
+        example(ratio=[1, 0])
+    with pytest.raises(prims.LayoutError):
+        example(dummies=-1)
