@@ -154,30 +154,20 @@ def poly_contact(canvas, x, y):
     return canvas.rect("Metal1.drawing", x - half - metal, y - half - metal, x + half + metal, y + half + metal)
 
 
-def contact_row(canvas, left, right, y):
-    """Contacts along [left, right] centred on y, evenly spread, spacing at least Cnt_b1."""
+def contact_line(canvas, start, stop, across, vertical=False):
+    """Contacts spread evenly along [start, stop], centred on across, spacing at least Cnt_b1."""
     size = canvas.r("Cnt_a")
     pitch = size + canvas.r("Cnt_b1")
-    count = max(1, (right - left - size) // pitch + 1)
+    count = max(1, (stop - start - size) // pitch + 1)
     span = (count - 1) * pitch + size
     grid = canvas.tech.grid
-    start = left + ((right - left - span) // 2) // grid * grid
+    first = start + ((stop - start - span) // 2) // grid * grid
     for index in range(count):
-        x = start + index * pitch
-        canvas.rect("Cont.drawing", x, y - size // 2, x + size, y + size // 2)
-    return count
-
-
-def contact_column(canvas, x, bottom, top):
-    size = canvas.r("Cnt_a")
-    pitch = size + canvas.r("Cnt_b1")
-    count = max(1, (top - bottom - size) // pitch + 1)
-    span = (count - 1) * pitch + size
-    grid = canvas.tech.grid
-    start = bottom + ((top - bottom - span) // 2) // grid * grid
-    for index in range(count):
-        y = start + index * pitch
-        canvas.rect("Cont.drawing", x - size // 2, y, x + size // 2, y + size)
+        along = first + index * pitch
+        if vertical:
+            canvas.rect("Cont.drawing", across - size // 2, along, across + size // 2, along + size)
+        else:
+            canvas.rect("Cont.drawing", along, across - size // 2, along + size, across + size // 2)
     return count
 
 
@@ -196,6 +186,6 @@ def tap_strip(canvas, kind, left, bottom, right, top):
         canvas.rect("pSD.drawing", left - grow, bottom - grow, right + grow, top + grow)
     inset = canvas.r("Cnt_c")
     if right - left >= top - bottom:
-        contact_row(canvas, left + inset, right - inset, (bottom + top) // 2)
+        contact_line(canvas, left + inset, right - inset, (bottom + top) // 2)
     else:
-        contact_column(canvas, (left + right) // 2, bottom + inset, top - inset)
+        contact_line(canvas, bottom + inset, top - inset, (left + right) // 2, vertical=True)
