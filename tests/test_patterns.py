@@ -7,15 +7,6 @@ import pytest
 from vouko.prims import patterns
 
 
-def centroids(grid):
-    places = {}
-    for row, line in enumerate(grid):
-        for column, group in enumerate(line):
-            places.setdefault(group, []).append((row, column))
-    return {group: (sum(p[0] for p in spots) / len(spots), sum(p[1] for p in spots) / len(spots))
-            for group, spots in places.items()}
-
-
 def counts(grid):
     found = {}
     for line in grid:
@@ -28,11 +19,9 @@ def counts(grid):
                                          ([2, 6], 2), ([4, 2], 1)])
 def test_centroid_puts_every_group_on_the_centre(ratio, rows):
     grid = patterns.centroid(ratio, rows)
-    columns = len(grid[0])
-    centre = ((rows - 1) / 2, (columns - 1) / 2)
     assert counts(grid) == dict(enumerate(ratio))
-    for group, point in centroids(grid).items():
-        assert point == pytest.approx(centre), group
+    for group, offset in patterns.centroid_offsets(grid).items():
+        assert offset == pytest.approx((0.0, 0.0)), group
 
 
 def test_one_row_order_of_the_example():
@@ -56,11 +45,6 @@ def test_grouping_by_output_finds_an_off_centre_row():
     assert by_output[1][1] == pytest.approx(-2.5)
     assert by_output[2][1] == pytest.approx(-0.5)
     assert by_output[3][1] == pytest.approx(2.5)
-
-
-def test_centroid_offsets_of_a_centroid_array_are_zero():
-    for offset in patterns.centroid_offsets(patterns.centroid([2, 4, 4, 8], 2)).values():
-        assert offset == pytest.approx((0.0, 0.0))
 
 
 @pytest.mark.parametrize("grid", [[], [[]], [[0, 1], [1]]])
