@@ -40,6 +40,8 @@ prims: setup
 	    -o $(PRIMS)/mirror_pmos_rows.gds
 	$(VOUKO) prim mirror --ratio 1:3 --unit W=0.5u,L=0.13u --pattern interdigitated --dummies 2 --ring \
 	    -o $(PRIMS)/mirror_short.gds
+	$(VOUKO) prim mirror --ratio 1:2:2 --unit W=4u,L=2u,NG=2 --pattern centroid --dummies 1 --ring \
+	    -o $(PRIMS)/mirror_fingers.gds
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

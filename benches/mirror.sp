@@ -1,9 +1,8 @@
 * mirror.sp  ratio error of the 1:2:2:4 example mirror
 *
 * Each output is held at the reference node voltage, so the error seen is
-* the mismatch of the units and not the output resistance. The 30 samples on
-* the extracted bias_mirror take about 4 s in the spec check of
-* signoff run signoff/prims.toml.
+* the mismatch of the units and the IR drop of the extracted wiring, not the
+* output resistance.
 
 .param iunit = 10u
 

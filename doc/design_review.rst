@@ -33,6 +33,16 @@ signoff/prims.toml. The example cell has a 30-sample mismatch bench
 (tests/test_pelgrom.py) that compares the 30-sample σ with the Pelgrom σ of
 the kit's mismatch parameters within a factor of 1.3.
 
+The primitive cells are signed off on a binding row, mirror_systematic, which
+the plan lacked at first. It holds the ratio error of bias_mirror without
+mismatch at every corner to 0.5 %, on an extraction with wire resistance.
+The other drawn cells (mirror_pmos_rows, mirror_short and mirror_fingers, the
+last of two-finger units) carry the same row in signoff/prims.toml. A unit
+given to the wrong output passes DRC, LVS and extraction, because the netlist
+is written from the same device list as the layout. The fault
+mirror_group_swapped plants such a unit in the pattern code, and
+spec:mirror_systematic catches it.
+
 None of the findings 1 to 15 is closed by this step. The Pelgrom comparison
 of finding 8 exists for the example mirror only, and it will be repeated for
 lna_bias.

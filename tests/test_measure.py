@@ -10,7 +10,7 @@ import pytest
 from vouko.measure import MeasureError, figures, mirror
 
 CASES = Path(__file__).parent / "cases"
-SPEC = Path(__file__).parent.parent / "signoff" / "prims.limits.toml"
+SIGNOFF = Path(__file__).parent.parent / "signoff"
 
 # seed 7 of the 1:2:2:4 bench
 SEED07 = {"i_out1": -1.313955195, "i_out2": -4.63291173, "i_out3": -3.3829184775}
@@ -20,11 +20,15 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def ratio_limit():
-    spec = tomllib.loads(SPEC.read_text())
-    rows = [row for row in spec["spec"] if row["figure"] == "mirror.ratio_err_pct"]
-    assert len(rows) == 1
-    return rows[0]["max"]
+def ratio_limits():
+    """Every ratio-error bound of the prims sign-off, locked rows and own rows."""
+    rows = []
+    for name in ("prims.limits.toml", "prims.toml"):
+        spec = tomllib.loads((SIGNOFF / name).read_text())
+        rows += [row for row in spec.get("spec", []) if row["figure"].endswith(".ratio_err_pct")]
+    limits = sorted({row["max"] for row in rows})
+    assert limits, "no ratio-error row in the prims sign-off"
+    return limits
 
 
 def currents_for(errors, ratios, i_ref=10e-6):
@@ -82,9 +86,9 @@ def test_ratio_errors_of_sinking_currents():
     assert mirror.ratio_errors(currents, {"i_out1": 2})["i_out1"] == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("limit", ratio_limits())
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_just_past_the_limit(sign):
-    limit = ratio_limit()
+def test_just_past_the_limit(sign, limit):
     ratios = {"i_out1": 2, "i_out2": 4}
     currents = currents_for({"i_out1": sign * (limit + 0.01), "i_out2": sign * (limit - 0.01)},
                             ratios)
@@ -100,8 +104,8 @@ def test_just_past_the_limit(sign):
     assert worst > limit
 
 
-def test_just_inside_the_limit():
-    limit = ratio_limit()
+@pytest.mark.parametrize("limit", ratio_limits())
+def test_just_inside_the_limit(limit):
     ratios = {"i_out1": 2, "i_out2": 4}
     currents = currents_for({"i_out1": limit - 0.01, "i_out2": -(limit - 0.01)}, ratios)
     worst = mirror.ratio_err_pct(currents, ratios)
