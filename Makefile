@@ -7,15 +7,16 @@ VENV    := .venv
 VPY     := $(VENV)/bin/python
 VOUKO   := $(VENV)/bin/vouko
 PRIMS   := build/prims
+LNA     := build/lna
 
 SHELL   := /bin/bash
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup prims test pytest signoff clean
+.PHONY: all setup prims lna test pytest signoff check-layout mc-full clean
 
-all: setup prims
+all: setup prims lna
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -44,19 +45,33 @@ prims: setup
 	    -o $(PRIMS)/mirror_fingers.gds
 
 # ------------------------------------------------------------------------------
+# Blocks of the front end
+# ------------------------------------------------------------------------------
+
+lna: setup
+	$(VOUKO) block lna_bias -o $(LNA)/lna_bias.gds
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest check-layout signoff
 
 pytest: setup
 	time $(VPY) -m pytest -q
 
-signoff: prims
+signoff: prims lna
 	status=0; \
 	time signoff run signoff/prims.toml || status=1; \
 	time signoff run signoff/lna.toml || status=1; \
 	exit $$status
+
+check-layout: prims lna
+	$(VOUKO) check layout $(PRIMS)/bias_mirror.gds $(LNA)/lna_bias.gds
+
+mc-full: lna
+	signoff extract signoff/lna.toml lna_bias
+	time $(VOUKO) sim bias --mc 500 --seed 1 --report doc/bias_mc.rst
 
 clean:
 	rm -rf build

@@ -25,30 +25,25 @@ architecture, Section 3.
 2  Status of the parts
 ======================
 
-Nothing of the LNA is built yet. The first step of the plan is in place. It
-contains the package skeleton, vouko.pdk, prims.mirror and prims.guard_ring
-with ``vouko prim mirror``, and the example cell bias_mirror, signed off in
-signoff/prims.toml. The example cell has a 30-sample mismatch bench
-(benches/mirror.sp) whose ratio error is computed by vouko.measure, and a test
-(tests/test_pelgrom.py) that compares the 30-sample σ with the Pelgrom σ of
-the kit's mismatch parameters within a factor of 1.3.
+The primitives and the bias generator are built. The primitive cells
+(bias_mirror, mirror_pmos_rows, mirror_short and mirror_fingers) are signed off
+in signoff/prims.toml on the binding row mirror_systematic, with wire
+resistance, and the fault mirror_group_swapped is caught by it.
 
-The primitive cells are signed off on a binding row, mirror_systematic, which
-the plan lacked at first. It holds the ratio error of bias_mirror without
-mismatch at every corner to 0.5 %, on an extraction with wire resistance.
-The other drawn cells (mirror_pmos_rows, mirror_short and mirror_fingers, the
-last of two-finger units) carry the same row in signoff/prims.toml. A unit
-given to the wrong output passes DRC, LVS and extraction, because the netlist
-is written from the same device list as the layout. The fault
-mirror_group_swapped plants such a unit in the pattern code, and
-spec:mirror_systematic catches it.
+The bias generator lna_bias is drawn from the primitives and passes drc, lvs
+and pex in signoff/lna.toml. Row 6 holds on its extracted netlist with 30
+mismatch samples at typ, and the 500-sample run of ``make mc-full`` is
+reported in doc/bias_mc.rst. The design and its figures are in
+doc/lna_bias.rst. The layout checker (vouko.check, ``make check-layout``)
+reads the GDS and recipe of bias_mirror and lna_bias. The faults
+mirror_unit_shrunk, mirror_dummy_deleted and ring_opened are entered in
+signoff/lna.toml and caught, and start_kick_open was added with the
+start-up bench that it guards.
 
-None of the findings 1 to 15 is closed by this step. The Pelgrom comparison
-of finding 8 exists for the example mirror only, and it will be repeated for
-lna_bias.
-
-The parts that carry the remaining tests are listed in the following table.
-None of them is built yet.
+Findings 8 to 11 and cases 1 and 2 of the second review are covered by these
+parts, with the crossings of finding 11 and case 2 left to the crossings
+study. Nothing of the LNA core is built yet. The parts that carry the
+remaining tests are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -56,27 +51,21 @@ None of them is built yet.
 
    * - part
      - carried by
-   * - lna_bias, its bias bench and row 6
-     - issue "Bias generator lna_bias, signed off with row 6"
-   * - layout checker (vouko.check, make check-layout)
-     - issue "Bias generator lna_bias, signed off with row 6"
-   * - faults of the bias mirror (mirror_unit_shrunk, mirror_dummy_deleted,
-       ring_opened)
-     - issue "Bias generator lna_bias, signed off with row 6"
    * - LNA core schematic
      - issue "LNA core schematic, benches and measurement code"
    * - sp, noise and ip1db benches
      - issue "LNA core schematic, benches and measurement code"
    * - RF functions of vouko.measure
      - issue "LNA core schematic, benches and measurement code"
-   * - gm/ID tables and hand model (vouko.model)
-     - step 2 of architecture, Section 16
-   * - layout of lna_core and lna, extracted sign-off
-     - step 3 of architecture, Section 16
-   * - vouko opt lna, neutralisation study, stg3_switch_open fault
+   * - gm/ID tables and hand model of the stages (vouko.model)
+     - issue "gm/ID tables, stage hand model and the neutralisation study"
+   * - vouko opt lna, stage decision
+     - issue "Optuna sizing of the LNA at the whole slow corner, and the
+       stage decision"
+   * - layout of lna_core and lna, extracted sign-off, stg3_switch_open
      - step 4 of architecture, Section 16
    * - vouko sim lna
-     - a later step of architecture, Section 16
+     - issue "LNA core schematic, benches and measurement code"
    * - crossings study
      - step 5 of architecture, Section 16
 
@@ -189,10 +178,12 @@ that will show the fix holds.
      - high
      - Units are sized by W/L for gm/ID near 5. A 2/4 µm unit gives 0.76 %,
        and 1:4 reaches 2.6 %. Architecture, Section 5.
-     - Row 6 on the bias bench, and the hand-model σ against the MC σ within
-       a factor of 1.3 (lna_bias, not built yet). The comparison exists for
-       the example cell bias_mirror only (tests/test_pelgrom.py), which does
-       not close the finding.
+     - Row 6 on the extracted lna_bias (bias bench, 30 samples in
+       signoff/lna.toml, 500 samples in doc/bias_mc.rst). The hand σ of
+       every ratio against the σ of 200 samples within a factor of 1.3
+       (tests/test_bias_sigma.py). The pmos units run at gm/ID 5.5 and the
+       nmos units at 7.2 (typ), above 5, because the STG1 master leaves them
+       0.44 V at the slow corner; doc/lna_bias.rst, Section 6.
    * - 9
      - The I2 mirror output has no headroom for a ratio that does not depend
        on the mode.
@@ -204,7 +195,9 @@ that will show the fix holds.
      - VDS ≥ VDSsat + 0.1 V at the slow corner in both modes, the drain
        voltage of each I2 unit matched between modes, and the error of each
        ratio printed. Architecture, Section 5.
-     - Per-ratio figures of the bias bench at every corner (not built yet).
+     - Per-ratio figures of the bias bench (err_*_pct) at every corner. The
+       rows headroom (VDS above VDSsat + 0.1 V for every unit in both modes)
+       and i2_drain_step (at most 20 mV) of the headroom bench, signoff/lna.toml.
    * - 10
      - mirror_unit_shrunk is caught only when I2 has few units.
      - Narrowing a unit that radar mode switches out moves only the comm
@@ -213,7 +206,9 @@ that will show the fix holds.
      - medium
      - The patch narrows a k2r unit, which conducts in both modes and moves
        the radar ratio by 20/k2r %. Architecture, Section 10.3.
-     - The mirror_unit_shrunk fault (not built yet).
+     - The mirror_unit_shrunk fault (tests/faults/mirror_unit_shrunk.patch),
+       which narrows one of the two k2r units and is caught by
+       spec:bias_ratio at about 10 %.
    * - 11
      - The start-up leakage limit was placed at the corner of least leakage.
      - The NMOS off current is 7.5 pA at ff, -40 °C and 1.8 nA at ff, 85 °C.
@@ -224,8 +219,10 @@ that will show the fix holds.
      - The limit is set at ff, 85 °C and 1.26 V. The bias bench prints the
        start-up current at every corner and crossing, and a supply-ramp
        transient shows start-up. Architecture, Section 5.
-     - Prints of the bias bench (not built yet). Crossings study (not built
-       yet).
+     - The row start_leak of the bias bench at every gating corner, and a
+       run at ff, 85 °C and 1.26 V recorded in doc/lna_bias.rst. The ramp
+       benches and the zero-state bench (rows startup_fast, startup_slow,
+       startup_kick). Crossings study (not built yet).
    * - 12
      - The switch fault could leave the MR gate floating.
      - If the transmission gate is held open while the VSS switch also
@@ -281,8 +278,8 @@ that will show the fix holds.
 
 A second review of the plan was filed as an issue. Each of its four cases
 applies to the plan as written, and the project takes the rule given for it.
-The cases are listed in the following table. None of the parts that will
-carry them is built yet.
+The cases are listed in the following table. The parts that carry cases 1
+and 2 are built, and those of cases 3 and 4 are not.
 
 .. list-table::
    :header-rows: 1
@@ -305,11 +302,9 @@ carry them is built yet.
      - Mirror units are grouped by the output they belong to (drain net, or
        the block recipe), and the centroid of each group is checked. The row
        A BB CC DDDD is a test case that must fail.
-     - Layout checker (vouko.check, make check-layout), not built yet.
-       prims.mirror records the output group of every unit in its recipe,
-       and the checker will read it there. tests/test_patterns.py computes
-       the offsets of this row by output (A at 4 and D at 2.5 pitches) and
-       by gate net (none).
+     - Layout checker (vouko.check, make check-layout). It finds the units
+       in the GDS, groups them by drain net from the recipe, and the row
+       A BB CC DDDD is one of its failing cases (tests/test_check.py).
    * - 2
      - start-up of the bias generator (architecture, Sections 5 and 14.2)
      - The start-up test can pass with a start-up branch that does not work.
@@ -322,8 +317,13 @@ carry them is built yet.
      - The start-up transient starts from the zero-current state at every
        gating corner and every crossing, with a slow VDD ramp of 10 ms as
        well as the 1 µs ramp.
-     - Start-up bench of the bias generator and the crossings study, not
-       built yet.
+     - Start-up benches of lna_bias (benches/bias_startup.sp with both
+       ramps, benches/bias_kick.sp from the zero-current state) at every
+       gating corner, and the fault start_kick_open. The ramps start the
+       loop without the start-up branch, as the case expects, so the
+       zero-state bench is the one that guards the branch. ss at -40 °C and
+       1.14 V was run once (doc/lna_bias.rst). The other crossings wait for
+       the crossings study.
    * - 3
      - order of work (architecture, Sections 4.4 and 16)
      - The number of stages is decided only after the core is laid out and

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from vouko.measure import MeasureError
+from vouko.measure import bias as bias_measure
 from vouko.measure import mirror as mirror_measure
 
 
@@ -24,7 +25,18 @@ def mirror():
     print(f"ratio_err_pct = {mirror_measure.from_log(_run_log()):.4f}")
 
 
-POSTS = {"mirror": mirror}
+def bias():
+    from vouko import design
+
+    try:
+        point = design.load()
+    except design.DesignError as error:
+        raise MeasureError(str(error)) from None
+    for name, value in bias_measure.from_log(_run_log(), point).items():
+        print(f"{name} = {value:.5g}")
+
+
+POSTS = {"mirror": mirror, "bias": bias}
 
 
 def main(argv=None):

@@ -3,10 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import importlib
+import shlex
 import sys
 from pathlib import Path
 
 from vouko import pdk
+
+BLOCKS = {"lna_bias": "vouko.blocks.lna_bias_layout"}
 
 
 class UsageError(ValueError):
@@ -97,7 +101,29 @@ def build_parser():
     mirror.add_argument("--type", default="nmos", choices=["nmos", "pmos"], help="device polarity")
     mirror.add_argument("--rows", default="1", help="rows of the array")
     mirror.add_argument("--png", help="also write a picture of the layout")
-    mirror.add_argument("-o", "--output", required=True, help="GDS file; the netlist goes beside it")
+    mirror.add_argument("-o", "--output", required=True,
+                        help="GDS file; the netlist and the recipe go beside it")
+
+    check = commands.add_parser("check", help="check a written layout")
+    checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)
+    layout = checks.add_parser("layout", help="common centroid, end dummies and guard rings")
+    layout.add_argument("gds", nargs="+", help="GDS files, each with its recipe beside it")
+
+    block = commands.add_parser("block", help="draw a block of the front end")
+    block.add_argument("name", choices=list(BLOCKS), help="block to draw")
+    block.add_argument("--png", help="also write a picture of the layout")
+    block.add_argument("-o", "--output", required=True,
+                       help="GDS file; the schematic and the recipe go beside it")
+
+    sim = commands.add_parser("sim", help="Monte Carlo runs of a block")
+    benches = sim.add_subparsers(dest="bench", required=True, parser_class=Parser)
+    bias = benches.add_parser("bias", help="ratio errors of lna_bias over mismatch samples")
+    bias.add_argument("--mc", required=True, help="number of samples")
+    bias.add_argument("--seed", default="1", help="seed of the run, from which every sample's seed follows")
+    bias.add_argument("--jobs", help="ngspice runs at once, the core count by default")
+    bias.add_argument("--schematic", action="store_true",
+                      help="simulate the schematic in place of the extracted netlist")
+    bias.add_argument("--report", help="also write a reStructuredText report")
     return parser
 
 
@@ -115,6 +141,7 @@ def whole(name, text, least):
 
 def prim_mirror(args):
     from vouko import prims
+    from vouko.prims.cell import recipe_path
     from vouko.prims.patterns import PATTERNS
 
     counts = parse_ratio(args.ratio)
@@ -133,10 +160,11 @@ def prim_mirror(args):
     except (prims.PatternError, prims.LayoutError) as error:
         raise UsageError(str(error)) from None
     gds, spice = cell.write(output)
+    recipe = recipe_path(gds)
 
     dbu = cell.layout.dbu
     width, height = cell.size_um()
-    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice})")
+    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
     letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
     order = {}
     for unit_place in cell.recipe["units"]:
@@ -156,6 +184,126 @@ def prim_mirror(args):
     return 0
 
 
+def check_layout(args):
+    from vouko import check
+
+    # every input is read before any check runs, so a bad file never gives a partial pass
+    sheets = []
+    for path in args.gds:
+        try:
+            sheets.append(check.load(path))
+        except check.InputError as error:
+            raise UsageError(f"check-layout: {error}") from None
+
+    reports = []
+    for sheet in sheets:
+        report = check.check_layout(sheet.layout, sheet.recipe)
+        for finding in report.findings:
+            print(finding.line())
+        reports.append(report)
+    print(check.summary(reports))
+    return 0 if all(report.passed for report in reports) else 1
+
+
+def draw_block(args):
+    from vouko.design import DesignError
+    from vouko.prims import LayoutError, PatternError
+    from vouko.route import RouteError
+
+    output = Path(args.output)
+    if output.suffix.lower() != ".gds":
+        raise UsageError(f"output {args.output} must end in .gds")
+    module = importlib.import_module(BLOCKS[args.name])
+    try:
+        cell, gds, spice, recipe = module.write(output)
+    except (DesignError, LayoutError, PatternError, RouteError) as error:
+        raise UsageError(f"{args.name}: {error}") from None
+
+    dbu = cell.layout.dbu
+    width, height = cell.size_um()
+    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
+    print(f"{'pin':<8} {'net':<8} {'layer':<8} box (um)")
+    for pin in cell.pins:
+        print(pin.describe(dbu))
+
+    if args.png:
+        from vouko.prims.picture import write_png
+
+        write_png(gds, args.png)
+        print(f"picture  {args.png}")
+    return 0
+
+
+def sim_bias(args, argv):
+    from vouko import design
+    from vouko.measure import MeasureError
+    from vouko.sim import bias, monte_carlo, report
+
+    count = whole("sample count", args.mc, 1)
+    seed = whole("seed", args.seed, 0)
+    jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
+    if args.report and Path(args.report).suffix != ".rst":
+        raise UsageError(f"report {args.report} must end in .rst")
+
+    # inputs
+    if args.schematic:
+        netlist, kind, maker = bias.SCHEMATIC, "schematic", "make lna"
+    else:
+        netlist, kind, maker = bias.EXTRACTED, "extracted", "signoff extract signoff/lna.toml lna_bias"
+    if not netlist.is_file():
+        raise UsageError(f"netlist {netlist} is missing; run {maker}")
+    pdk.models_dir()
+    try:
+        point = design.load()
+        limit = bias.ratio_limit()
+        bias.check_netlist(netlist)
+        bias.read_bench()
+    except (design.DesignError, bias.InputError) as error:
+        raise UsageError(str(error)) from None
+
+    # samples
+    samples = bias.run(count, seed, netlist, jobs=jobs)
+    table = bias.write_csv(samples, bias.ROOT / bias.TABLE)
+    failed = [sample for sample in samples if not sample.passed]
+    if failed:
+        for sample in failed:
+            folder = bias.ROOT / bias.RUNS / f"{sample.index:04d}"
+            print(f"vouko: sample {sample.index} (seed {sample.seed}, {folder}) failed: {sample.error}",
+                  file=sys.stderr)
+        print(f"vouko: {len(failed)} of {count} samples failed; no statistics are given "
+              f"({table})", file=sys.stderr)
+        return 1
+
+    # statistics
+    names = ["ratio_err_pct"] + [name for name in bias.figure_names(samples)
+                                 if name.startswith("err_")]
+    try:
+        spreads = [monte_carlo.spread(samples, name) for name in names]
+    except (monte_carlo.MonteCarloError, MeasureError) as error:
+        print(f"vouko: {error}", file=sys.stderr)
+        return 1
+    ratio = spreads[0]
+    values = [sample.figures["ratio_err_pct"] for sample in samples]
+
+    print(f"lna_bias, {count} samples, seed {seed}, {kind} netlist {netlist}")
+    print(report.table_text(spreads))
+    verdict = "met" if ratio.three_sigma <= limit else "NOT MET"
+    print(f"ratio_err_pct mean + 3 sigma {ratio.three_sigma:.4f} % against {limit:g} %: {verdict}")
+    print(f"samples  {table}")
+    picture = report.write_png(values, limit, ratio.three_sigma, bias.ROOT / bias.PICTURE)
+    print(f"picture  {picture}")
+
+    if args.report:
+        path = Path(args.report)
+        command = "vouko " + shlex.join(argv)
+        text = report.report_rst(path.name, command, netlist, kind, count, seed, spreads, values,
+                                 limit, point)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"report   {path}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = build_parser()
@@ -163,6 +311,12 @@ def main(argv=None):
         args = parser.parse_args(argv)
         if args.command == "prim" and args.primitive == "mirror":
             return prim_mirror(args)
+        if args.command == "check" and args.check == "layout":
+            return check_layout(args)
+        if args.command == "block":
+            return draw_block(args)
+        if args.command == "sim" and args.bench == "bias":
+            return sim_bias(args, argv)
     except UsageError as error:
         print(f"vouko: error: {error}", file=sys.stderr)
         return 2

@@ -4,7 +4,9 @@
 
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from functools import lru_cache
@@ -129,7 +131,17 @@ def load_library(kit=KIT):
             sys.path.append(str(folder))
 
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes preprocessed modules under fixed names in the
+    # temp folder and deletes them, so two builds that start together collide.
+    # Each process imports it with a temp folder of its own.
+    private = tempfile.mkdtemp(prefix="vouko-pycell-")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:

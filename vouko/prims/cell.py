@@ -2,9 +2,21 @@
 # cell.py  primitive result: layout, netlist and pins
 # ------------------------------------------------------------------------------
 
+import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
+
+from vouko import pdk
+
+RECIPE_SUFFIX = ".recipe.json"
+
+
+def recipe_path(gds_path):
+    """The recipe file written beside a GDS (bias_mirror.recipe.json)."""
+    gds = Path(gds_path)
+    return gds.with_name(gds.stem + RECIPE_SUFFIX)
 
 
 @dataclass(frozen=True)
@@ -56,10 +68,37 @@ class Cell:
         box = self.cell.bbox()
         return box.width() * self.layout.dbu, box.height() * self.layout.dbu
 
-    def write(self, gds_path):
-        """Write the GDS and the netlist beside it (same stem, .spice)."""
-        from pathlib import Path
+    def array(self, name=None, origin=(0, 0)):
+        """The recipe entry of this cell as a matched array placed unrotated at origin."""
+        recipe = dict(self.recipe)
+        inner = recipe.pop("inner", None)
+        entry = {"name": name or self.name, "cell": inner or self.name,
+                 "origin": [int(origin[0]), int(origin[1])]}
+        entry.update(recipe)
+        if inner and recipe.get("ring") and recipe.get("ring_box") is None:
+            # guard_ring draws only its tap strips on Activ in the wrapper, so
+            # their extent is the outer box of the ring
+            number, datatype = pdk.tech().layer("Activ.drawing")
+            index = self.layout.find_layer(number, datatype)
+            if index is not None and not self.cell.shapes(index).is_empty():
+                box = db.Region(self.cell.shapes(index)).bbox()
+                entry["ring_box"] = [box.left, box.bottom, box.right, box.top]
+        return entry
 
+    def recipe_file(self):
+        """The placement recipe that vouko.check reads beside the GDS."""
+        if "arrays" in self.recipe:
+            arrays, rings = self.recipe["arrays"], self.recipe.get("rings", [])
+        elif "units" in self.recipe:
+            arrays, rings = [self.array()], []
+        else:
+            arrays, rings = [], []
+        return {"cell": self.name, "arrays": list(arrays), "rings": list(rings)}
+
+    def write(self, gds_path):
+        """Write the GDS, the netlist (.spice) and the recipe (.recipe.json) beside it.
+
+        Returns the GDS and netlist paths; recipe_path gives the third."""
         gds = Path(gds_path)
         gds.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
@@ -68,4 +107,14 @@ class Cell:
         spice = gds.with_suffix(".spice")
         header = f"* {self.name}, written by vouko from the device list\n"
         spice.write_text(header + self.netlist)
+        recipe = recipe_path(gds)
+        recipe.write_text(json.dumps(self.recipe_file(), indent=1, default=_plain) + "\n")
         return gds, spice
+
+
+def _plain(value):
+    if isinstance(value, db.Box):
+        return [value.left, value.bottom, value.right, value.top]
+    if isinstance(value, (db.Point, db.Vector)):
+        return [value.x, value.y]
+    raise TypeError(f"recipe value {value!r} cannot be written to JSON")

@@ -137,11 +137,18 @@ def via1(canvas, x, y, vertical=True):
 
 def via2(canvas, x, y):
     """Via2 centred at (x, y) with Metal2 and Metal3 pads enclosing it on every side."""
+    via(canvas, 2, x, y)
+
+
+def via(canvas, level, x, y):
+    """Via2, Via3 or Via4 centred at (x, y) with square pads on the metals below and above."""
+    if level not in (2, 3, 4):
+        raise LayoutError(f"via level {level} is not one of 2, 3 and 4")
     half = canvas.r("Vn_a") // 2
     wide = canvas.r("Vn_c1")
-    canvas.rect("Via2.drawing", x - half, y - half, x + half, y + half)
-    canvas.rect("Metal2.drawing", x - half - wide, y - half - wide, x + half + wide, y + half + wide)
-    canvas.rect("Metal3.drawing", x - half - wide, y - half - wide, x + half + wide, y + half + wide)
+    canvas.rect(f"Via{level}.drawing", x - half, y - half, x + half, y + half)
+    for metal in (level, level + 1):
+        canvas.rect(f"Metal{metal}.drawing", x - half - wide, y - half - wide, x + half + wide, y + half + wide)
 
 
 def poly_contact(canvas, x, y):

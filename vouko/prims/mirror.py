@@ -27,20 +27,30 @@ def port_names(groups):
 
 
 def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", rows=1,
-           name="mirror"):
-    """Draw a mirror whose first ratio entry is the diode-connected reference."""
+           name="mirror", gate=None, drains=None):
+    """Draw a mirror of unit devices on one gate net.
+
+    Without gate, the first ratio entry is the diode-connected reference and
+    its drain net is the gate. With gate, no group is diode-connected and the
+    gate is a port of its own. drains names the drain net of every group."""
     counts = [int(count) for count in ratio]
     if len(counts) < 2 or min(counts) < 1:
         raise LayoutError(f"ratio needs two or more positive unit counts, got {ratio}")
     if dummies < 0:
         raise LayoutError(f"dummy count must not be negative, got {dummies}")
+    nets = list(drains) if drains is not None else port_names(len(counts))
+    rail = RAIL[kind]
+    if len(nets) != len(counts):
+        raise LayoutError(f"{len(nets)} drain nets given for {len(counts)} groups")
+    if len(set(nets)) != len(nets) or rail in nets or gate in nets:
+        raise LayoutError(f"drain nets {nets} must differ from each other, the rail and the gate")
     grid = patterns.place(counts, pattern, rows)
 
     canvas = Canvas(name)
     r = canvas.r
     device = mos(canvas, kind, unit.w, unit.l, unit.ng)
-    nets = port_names(len(counts))
-    rail = RAIL[kind]
+    gate_net = nets[0] if gate is None else gate
+    offset = 1 if gate is None else 0
 
     # ------------------------------------------------------------------------------
     # Row geometry, relative to the Activ of each unit
@@ -49,8 +59,8 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
     activ = device.activ
     width, height = activ.width(), activ.height()
     pitch = width + r("Act_b") + r("M1_b")
-    sources = device.strips[0::2]
-    drains = device.strips[1::2]
+    source_strips = device.strips[0::2]
+    drain_strips = device.strips[1::2]
 
     rail_top = -(r("M1_b") + r("Gat_c"))
     rail_bottom = rail_top - 2 * r("M1_e_w")
@@ -63,7 +73,7 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
     pad_reach = -(-canvas.tech.area("M1_d") // (4 * pad_half * grid_step)) * grid_step
     track_height = bus_top - bus_bottom
     track_pitch = track_height + r("Mn_b") + r("Mn_c1")
-    tracks = len(counts) - 1
+    tracks = len(counts) - offset
     first_track = bus_top + r("Mn_b") + r("Mn_c1")
 
     def track_y(track):
@@ -116,16 +126,16 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
 
             serial["unit"] += 1
             net = nets[group]
-            devices.append(Device(f"M{serial['unit']}", device.model, (net, "ref", rail, rail),
+            devices.append(Device(f"M{serial['unit']}", device.model, (net, gate_net, rail, rail),
                                   device.params(canvas.layout.dbu)))
             units.append({"name": f"M{serial['unit']}", "row": row, "slot": slot, "group": group,
                           "net": net, "x": left + width // 2, "y": base + height // 2})
 
-            for strip in sources:
+            for strip in source_strips:
                 canvas.rect("Metal1.drawing", x0 + strip.left, base + rail_top,
                             x0 + strip.right, y0 + strip.bottom)
 
-            pad_x = x0 + (sources[0].left + sources[0].right) // 2
+            pad_x = x0 + (source_strips[0].left + source_strips[0].right) // 2
             poly_contact(canvas, pad_x, base + contact_y)
             via1(canvas, pad_x, base + contact_y)
             canvas.rect("Metal1.drawing", pad_x - pad_reach, base + contact_y - pad_half,
@@ -133,11 +143,11 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
             strap_left = pad_x - r("Cnt_a") // 2 - r("Cnt_d")
             strap_right = x0 + max(gate.right for gate in device.gates)
             strap = (strap[0] if strap else strap_left, strap_right)
-            track_reach.setdefault((row, "ref"), pad_x)
+            track_reach.setdefault((row, gate_net), pad_x)
 
-            for strip in drains:
+            for strip in drain_strips:
                 column_x = x0 + (strip.left + strip.right) // 2
-                y = base + (contact_y if group == 0 else track_y(group - 1))
+                y = base + (contact_y if group == 0 and gate is None else track_y(group - offset))
                 canvas.rect("Metal1.drawing", x0 + strip.left, y0 + strip.top, x0 + strip.right, y)
                 via1(canvas, column_x, y)
                 key = (row, net)
@@ -184,29 +194,32 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
 
     pin_length = 4 * r("Mn_a")
     join_pitch = track_height + r("Mn_b") + 2 * r("Mn_c1")
-    for index, net in enumerate(nets):
-        offset = contact_y if index == 0 else track_y(index - 1)
+    lines = [(gate_net, contact_y)] + [(net, track_y(index - offset))
+                                      for index, net in enumerate(nets) if index or gate is not None]
+    for index, (net, level) in enumerate(lines):
         present = [row for row in range(rows) if (row, net) in track_reach]
         joined = len(present) > 1
         line_x = exit_left + pin_length + r("Mn_b") + index * join_pitch + track_height // 2
         end = line_x + track_height // 2 if joined else exit_left + pin_length
         for row in present:
-            y = row * row_pitch + offset
+            y = row * row_pitch + level
             start = track_reach[(row, net)] - pad_half
             canvas.rect("Metal2.drawing", start, y - track_height // 2, end, y + track_height // 2)
             if joined:
                 via2(canvas, line_x, y)
         if joined:
             canvas.rect("Metal3.drawing", line_x - track_height // 2,
-                        present[0] * row_pitch + offset - track_height // 2,
+                        present[0] * row_pitch + level - track_height // 2,
                         line_x + track_height // 2,
-                        present[-1] * row_pitch + offset + track_height // 2)
-        y = present[0] * row_pitch + offset
+                        present[-1] * row_pitch + level + track_height // 2)
+        y = present[0] * row_pitch + level
         pin_box = _box(exit_left, y - track_height // 2, exit_left + pin_length, y + track_height // 2)
         canvas.label("Metal2", pin_box, net)
         pins.append(Pin(net, net, "Metal2", pin_box))
 
+    ring_box = None
     if ring:
+        ring_box = [outer.left, outer.bottom, outer.right, outer.top]
         pin_box = _box(outer.left, outer.bottom, outer.left + canvas.tech.size("ptap1_minLW"),
                        outer.bottom + canvas.tech.size("ptap1_minLW"))
         canvas.label("Metal1", pin_box, rail)
@@ -214,10 +227,12 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
 
     recipe = {
         "kind": kind, "ratio": counts, "pattern": pattern, "rows": rows, "dummies": dummies,
-        "pitch": pitch, "row_pitch": row_pitch, "nets": nets, "rail": rail,
+        "pitch": pitch, "row_pitch": row_pitch, "nets": nets, "gate": gate_net, "rail": rail,
         "unit": {"w": unit.w, "l": unit.l, "ng": unit.ng}, "units": units, "ring": ring,
+        "ring_box": ring_box, "tap": TAP[kind],
     }
-    return Cell(canvas.layout, canvas.cell, nets + [rail], devices, pins, recipe)
+    ports = nets + [rail] if gate is None else [gate] + nets + [rail]
+    return Cell(canvas.layout, canvas.cell, ports, devices, pins, recipe)
 
 
 def _box(left, bottom, right, top):

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# design.py  design point of the front end, read from design/lna.toml
+# ------------------------------------------------------------------------------
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEFAULT = Path("design/lna.toml")
+TYPES = ("nmos", "pmos")
+PMOS_GROUPS = ("ref", "loop", "sink", "i2", "i2_comm", "i3", "i4")
+NMOS_GROUPS = ("sink", "i1")
+DEVICES = ("m1", "m2", "amp_tail", "amp_input", "amp_load", "start_pull", "start_sense",
+           "start_kick", "inv_p", "inv_n", "gate_i2_n", "gate_i2_p", "gate_i2c_n",
+           "gate_i2c_p", "gate_i4_n", "gate_i4_p")
+RESISTORS = ("source", "ref", "shift", "i4")
+CAPACITORS = ("comp",)
+MASTERS = ("i1", "i2", "i3", "i4")
+MODES = ("comm", "radar")
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    type: str
+    w: float
+    l: float
+    ng: int = 1
+
+
+@dataclass(frozen=True)
+class Bar:
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    pmos_unit: Mos
+    nmos_unit: Mos
+    pmos: dict
+    nmos: dict
+    device: dict
+    resistor: dict
+    capacitor: dict
+    master: dict
+
+    def ratios(self):
+        """Design ratio of every output to I_ref, per mode in which it conducts."""
+        p, n = self.pmos, self.nmos
+        i1 = n["i1"] / n["sink"] * p["sink"] / p["ref"]
+        return {
+            "comm":  {"i1": i1, "i2": (p["i2"] + p["i2_comm"]) / p["ref"], "i3": p["i3"] / p["ref"]},
+            "radar": {"i1": i1, "i2": p["i2"] / p["ref"], "i3": p["i3"] / p["ref"],
+                      "i4": p["i4"] / p["ref"]},
+        }
+
+    def mode_ratios(self):
+        """Design ratio radar over comm of every output that conducts in both modes."""
+        ratios = self.ratios()
+        return {name: ratios["radar"][name] / ratios["comm"][name]
+                for name in ratios["comm"] if name in ratios["radar"]}
+
+
+# ------------------------------------------------------------------------------
+# Reading and checks
+# ------------------------------------------------------------------------------
+
+def load(path=DEFAULT):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    if "bias" not in data:
+        raise DesignError(f"design file {path} has no [bias] table")
+    return bias(data["bias"], path)
+
+
+def bias(table, where="design"):
+    unit = _table(table, "unit", where)
+    return Bias(
+        pmos_unit=_mos(_table(unit, "pmos", f"{where} bias.unit"), f"bias.unit.pmos", "pmos"),
+        nmos_unit=_mos(_table(unit, "nmos", f"{where} bias.unit"), f"bias.unit.nmos", "nmos"),
+        pmos=_counts(_table(table, "pmos", where), PMOS_GROUPS, "bias.pmos"),
+        nmos=_counts(_table(table, "nmos", where), NMOS_GROUPS, "bias.nmos"),
+        device=_named(_table(table, "device", where), DEVICES, "bias.device", _mos),
+        resistor=_named(_table(table, "resistor", where), RESISTORS, "bias.resistor", _bar),
+        capacitor=_named(_table(table, "capacitor", where), CAPACITORS, "bias.capacitor", _bar),
+        master=_named(_table(table, "master", where), MASTERS, "bias.master", _mos),
+    )
+
+
+def _table(parent, key, where):
+    value = parent.get(key)
+    if not isinstance(value, dict):
+        raise DesignError(f"{where}: table {key} is missing")
+    return value
+
+
+def _named(table, names, where, make):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise DesignError(f"{where}: {', '.join(missing)} missing")
+    unknown = sorted(set(table) - set(names))
+    if unknown:
+        raise DesignError(f"{where}: unknown entry {unknown[0]}")
+    return {name: make(table[name], f"{where}.{name}") for name in names}
+
+
+def _counts(table, names, where):
+    counts = {}
+    for name in names:
+        value = table.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DesignError(f"{where}.{name} must be a whole number of units of 1 or more, got {value!r}")
+        counts[name] = value
+    unknown = sorted(set(table) - set(names))
+    if unknown:
+        raise DesignError(f"{where}: unknown group {unknown[0]}")
+    return counts
+
+
+def _length(entry, key, where):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}.{key} must be a length in um, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{where}.{key} must be positive, got {value}")
+    return float(value)
+
+
+def _mos(entry, where, kind=None):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where} must be a table of type, w, l and ng")
+    kind = entry.get("type", kind)
+    if kind not in TYPES:
+        raise DesignError(f"{where}.type must be nmos or pmos, got {kind!r}")
+    ng = entry.get("ng", 1)
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise DesignError(f"{where}.ng must be a whole number of 1 or more, got {ng!r}")
+    return Mos(kind, _length(entry, "w", where), _length(entry, "l", where), ng)
+
+
+def _bar(entry, where):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where} must be a table of w and l")
+    return Bar(_length(entry, "w", where), _length(entry, "l", where))

@@ -10,11 +10,20 @@ The main job sets up a virtual environment and builds every layout and netlist f
 make all
 ```
 
-The test command runs the unit tests and both sign-off configurations, signoff/prims.toml and signoff/lna.toml.
+The test command runs the unit tests, the layout checker and both sign-off configurations, signoff/prims.toml and signoff/lna.toml.
 
 ```
 make test
 ```
+
+The other targets are listed in the following table.
+
+| target | does |
+|---|---|
+| prims | the primitive example cells into build/prims/ |
+| lna | the blocks of the front end into build/lna/ (lna_bias so far) |
+| check-layout | the layout checker on bias_mirror and lna_bias |
+| mc-full | 500 mismatch samples of the bias bench on the extracted lna_bias, and the report doc/bias_mc.rst |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which holds every row, cell and fault of the specification not met or not built yet.
 
@@ -27,13 +36,13 @@ The tools in the following table must be on the PATH, with the kit under `$PDK_R
 | signoff | DRC, LVS, extraction and the specification benches; the project's sign-off |
 | ngspice | benches and the project's own simulations |
 | magic, netgen, klayout | called by signoff |
-| python3 (3.11 or later) | the package, from PyPI: klayout, numpy, spicelib, and pytest for the tests |
+| python3 (3.11 or later) | the package, from PyPI: klayout, matplotlib, numpy, spicelib, and pytest for the tests |
 
 Every package that the project names is served by PyPI under its own name.
 
 ## 3 Primitives
 
-The mirror primitive draws a current mirror of unit devices. The first entry of the ratio is the diode-connected reference, and each further entry is an output.
+The mirror primitive draws a current mirror of unit devices. The first entry of the ratio is the diode-connected reference, and each further entry is an output. Called from Python with `gate=` and `drains=`, it draws an array with no diode-connected group, whose gate is a port of its own (the arrays of lna_bias are drawn this way).
 
 ```
 vouko prim mirror --ratio 1:2:2:4 --unit W=2u,L=1u --pattern centroid --dummies 1 --ring -o build/bias_mirror.gds
@@ -52,3 +61,33 @@ The command writes the GDS, the netlist beside it (build/bias_mirror.spice, writ
 | --rows | rows of the array; outputs of different rows are joined on Metal3 |
 
 The ports are ref, out1, out2 and so on, and the rail. Without a ring, a tap strip runs under the rail of every row. A centroid array can hold at most one group of odd unit count, and that only in an array of odd size, so 1:3 must be drawn as 2:6.
+
+## 4 Blocks
+
+A block is drawn from design/lna.toml, which holds every size of the front end. The schematic is written from the same file by separate code, so LVS compares two independent descriptions.
+
+```
+vouko block lna_bias -o build/lna/lna_bias.gds --png build/lna/lna_bias.png
+```
+
+The command writes the GDS, the schematic (lna_bias.spice) and the recipe (lna_bias.recipe.json) side by side. The recipe records the placement of every matched unit and every guard ring, which the layout checker reads. The design of the bias generator and its figures are in doc/lna_bias.rst.
+
+## 5 Layout checker
+
+The layout checker reads a GDS and its recipe and checks what extraction cannot see. The unit devices are found in the GDS and grouped by the output that they drive, and the centroid of every group must lie on the array centre within one grid step. Every row must end in a dummy on both sides, and every guard ring must be one closed loop around its devices.
+
+```
+vouko check layout build/prims/bias_mirror.gds build/lna/lna_bias.gds
+```
+
+It prints one line per finding and ends with `check-layout: PASS` or `check-layout: FAIL`. It exits with 1 on a finding and with 2 on an input that cannot be read.
+
+## 6 Monte Carlo of the bias generator
+
+The bias bench runs over mismatch samples through the project's own runner, one ngspice run and one thread per sample, each in its own folder under build/mc/ with a seed that follows from `--seed` and the sample index.
+
+```
+vouko sim bias --mc 500 --seed 1 --report doc/bias_mc.rst
+```
+
+It uses the extracted netlist build/extracted/lna_bias.spice (from `signoff extract signoff/lna.toml lna_bias`), or the schematic with `--schematic`. It prints the mean, σ, mean + 3σ and worst sample of every ratio error, and writes build/mc/bias_mc.csv, a histogram build/mc/bias_mc.png and, with `--report`, the report. A sample that fails makes the command fail.
