@@ -162,7 +162,6 @@ def prim_mirror(args):
     gds, spice = cell.write(output)
     recipe = recipe_path(gds)
 
-    dbu = cell.layout.dbu
     width, height = cell.size_um()
     print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
     letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
@@ -172,16 +171,24 @@ def prim_mirror(args):
             "d" if unit_place["group"] is None else letters[unit_place["group"] % 26])
     for row in sorted(order, reverse=True):
         print(f"row {row}  {' '.join(order[row])}")
+    print_pins(cell)
+    picture(gds, args.png)
+    return 0
+
+
+def print_pins(cell):
+    dbu = cell.layout.dbu
     print(f"{'pin':<8} {'net':<8} {'layer':<8} box (um)")
     for pin in cell.pins:
         print(pin.describe(dbu))
 
-    if args.png:
+
+def picture(gds, png):
+    if png:
         from vouko.prims.picture import write_png
 
-        write_png(gds, args.png)
-        print(f"picture  {args.png}")
-    return 0
+        write_png(gds, png)
+        print(f"picture  {png}")
 
 
 def check_layout(args):
@@ -219,18 +226,10 @@ def draw_block(args):
     except (DesignError, LayoutError, PatternError, RouteError) as error:
         raise UsageError(f"{args.name}: {error}") from None
 
-    dbu = cell.layout.dbu
     width, height = cell.size_um()
     print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
-    print(f"{'pin':<8} {'net':<8} {'layer':<8} box (um)")
-    for pin in cell.pins:
-        print(pin.describe(dbu))
-
-    if args.png:
-        from vouko.prims.picture import write_png
-
-        write_png(gds, args.png)
-        print(f"picture  {args.png}")
+    print_pins(cell)
+    picture(gds, args.png)
     return 0
 
 
