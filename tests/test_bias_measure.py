@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +10,7 @@ import pytest
 from vouko import design
 from vouko.measure import MeasureError, figures
 from vouko.measure import bias as measure
+from vouko.sim.bias import ratio_limit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -29,13 +29,6 @@ def bench_figures(errors=None, i_ref=50e-6):
         for output, ratio in ratios.items():
             values[f"i_{output}_{mode}"] = i_ref * ratio * (1 + errors.get(f"{output}_{mode}", 0) / 100)
     return values
-
-
-def bias_limit():
-    spec = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
-    rows = [row for row in spec["spec"] if row["figure"] == "bias.ratio_err_pct"]
-    assert len(rows) == 1
-    return rows[0]["max"]
 
 
 # ------------------------------------------------------------------------------
@@ -77,7 +70,7 @@ def test_worst_ratio_is_the_larger_in_either_order(first, second):
 
 @pytest.mark.parametrize("error, passes", [(-0.999, True), (-1.001, False), (0.999, True), (1.001, False)])
 def test_just_inside_and_past_the_row_limit(error, passes):
-    limit = bias_limit()
+    limit = ratio_limit(ROOT / "signoff" / "lna.limits.toml")
     errors = measure.ratio_errors(bench_figures({"i3_radar": limit * error}), RATIOS, MODE_RATIOS)
     assert (measure.ratio_err_pct(errors) <= limit) is passes
 

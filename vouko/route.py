@@ -18,6 +18,12 @@ class RouteError(ValueError):
     pass
 
 
+def column(canvas):
+    """Half width and pitch of a Metal3 column with its Via2 pads."""
+    half = canvas.r("Vn_a") // 2 + canvas.r("Vn_c1")
+    return half, 2 * half + canvas.r("Mn_b")
+
+
 @dataclass
 class Terminal:
     """Where a net leaves a placed part: a strip of metal at height y between low and high."""
@@ -53,11 +59,9 @@ class Channel:
     def __init__(self, canvas, left, widths=None):
         self.canvas = canvas
         r = canvas.r
-        self.half = r("Vn_a") // 2 + r("Vn_c1")
+        self.half, self.pitch = column(canvas)
         self.space = r("Mn_b")
-        self.pitch = 2 * self.half + self.space
-        grid = canvas.tech.grid
-        self.reach = -(-canvas.tech.area("Mn_d") // (4 * self.half * grid)) * grid
+        self.reach = canvas.reach("Mn_d", self.half)
         self.left = left
         self.widths = dict(widths or {})
         self.terminals = []

@@ -2,20 +2,18 @@
 # lna_bias_layout.py  layout of the bias generator
 # ------------------------------------------------------------------------------
 
-import json
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from vouko import design as design_file
 from vouko.blocks.lna_bias import NAME, NMOS_DRAINS, NMOS_GATE, PMOS_DRAINS, PMOS_GATE, PORTS
-from vouko.prims.cell import Cell, Device, Pin, recipe_path
+from vouko.prims.cell import Cell, Device, Pin
 from vouko.prims.devices import Canvas, mos, poly_contact, via1
 from vouko.prims.mirror import RAIL, TAP, Unit, mirror
 from vouko.prims.passives import cmim, place_cmim, place_rppd, rppd
 from vouko.prims.ring import add_ring
-from vouko.route import Channel
+from vouko.route import Channel, column
 
 ARRAY_ROWS = {"pmos": 2, "nmos": 2}
 RAIL_WIDTH = 2000
@@ -101,7 +99,7 @@ def _array(top, kind, unit, counts, drains, gate):
     cell.copy_tree(drawn.cell)
 
     # each pin runs out on Metal2 past the Metal3 joins of the rows to its own column
-    half, pitch = _column(top)
+    half, pitch = column(top)
     box = cell.bbox()
     pins = [pin for pin in drawn.pins if pin.layer == "Metal2"]
     low = box.right + top.r("Mn_b") + half
@@ -118,11 +116,6 @@ def _array(top, kind, unit, counts, drains, gate):
                  blocked, drawn.recipe)
 
 
-def _column(canvas):
-    half = canvas.r("Vn_a") // 2 + canvas.r("Vn_c1")
-    return half, 2 * half + canvas.r("Mn_b")
-
-
 # ------------------------------------------------------------------------------
 # Single devices in a ring
 # ------------------------------------------------------------------------------
@@ -133,9 +126,9 @@ def _line(top, name, kind, parts, bias):
     canvas = Canvas(f"{NAME}_{name}", top.layout)
     r, dbu, grid = canvas.r, canvas.layout.dbu, canvas.tech.grid
     rail = RAIL[kind]
-    half, pitch = _column(canvas)
-    pad_reach = -(-canvas.tech.area("M1_d") // (4 * half * grid)) * grid
-    stack_reach = -(-canvas.tech.area("Mn_d") // (4 * half * grid)) * grid
+    half, pitch = column(canvas)
+    pad_reach = canvas.reach("M1_d", half)
+    stack_reach = canvas.reach("Mn_d", half)
     source_top = -(r("Gat_c") + r("M1_b"))
     source_y = source_top - half
 
@@ -215,7 +208,7 @@ def _resistors(top, bias):
     """The rppd bars side by side in a ptap ring, each end with a lead wide enough for two columns."""
     canvas = Canvas(f"{NAME}_res", top.layout)
     dbu = canvas.layout.dbu
-    half, pitch = _column(canvas)
+    half, pitch = column(canvas)
     lead = 2 * pitch + 2 * half
     step = -(-(lead + canvas.r("M1_b")) // pitch) * pitch
 
@@ -234,7 +227,7 @@ def _resistors(top, bias):
 
 def _capacitor(top, bias):
     canvas = Canvas(f"{NAME}_cap", top.layout)
-    half, _ = _column(canvas)
+    half, _ = column(canvas)
     instance, key, plus, minus = CAPACITOR
     plate = bias.capacitor[key]
     capacitor = cmim(canvas, nm(plate.w), nm(plate.l))
@@ -253,7 +246,7 @@ def build(bias=None):
     """Draw lna_bias; returns its Cell, whose recipe holds the arrays and the rings."""
     bias = design_file.load() if bias is None else bias
     canvas = Canvas(NAME)
-    half, pitch = _column(canvas)
+    half, pitch = column(canvas)
     gap = pitch
     clearance = pitch
 
@@ -363,12 +356,6 @@ def write(gds_path, bias=None):
     from vouko.blocks import lna_bias
 
     cell = build(bias)
-    gds = Path(gds_path)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    cell.layout.write(str(gds), options)
+    gds, recipe = cell.write_layout(gds_path)
     spice = lna_bias.write(gds.with_suffix(".spice"), bias)
-    recipe = recipe_path(gds)
-    recipe.write_text(json.dumps(cell.recipe, indent=1) + "\n")
     return cell, gds, spice, recipe

@@ -95,20 +95,25 @@ class Cell:
             arrays, rings = [], []
         return {"cell": self.name, "arrays": list(arrays), "rings": list(rings)}
 
-    def write(self, gds_path):
-        """Write the GDS, the netlist (.spice) and the recipe (.recipe.json) beside it.
-
-        Returns the GDS and netlist paths; recipe_path gives the third."""
+    def write_layout(self, gds_path):
+        """Write the GDS and the recipe (.recipe.json) beside it; returns both paths."""
         gds = Path(gds_path)
         gds.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         self.layout.write(str(gds), options)
+        recipe = recipe_path(gds)
+        recipe.write_text(json.dumps(self.recipe_file(), indent=1, default=_plain) + "\n")
+        return gds, recipe
+
+    def write(self, gds_path):
+        """Write the GDS, the recipe and the netlist from the device list (.spice).
+
+        Returns the GDS and netlist paths; recipe_path gives the third."""
+        gds, _ = self.write_layout(gds_path)
         spice = gds.with_suffix(".spice")
         header = f"* {self.name}, written by vouko from the device list\n"
         spice.write_text(header + self.netlist)
-        recipe = recipe_path(gds)
-        recipe.write_text(json.dumps(self.recipe_file(), indent=1, default=_plain) + "\n")
         return gds, spice
 
 

@@ -60,6 +60,11 @@ class Canvas:
     def r(self, name):
         return self.tech.rule(name)
 
+    def reach(self, rule, half):
+        """Half length of a pad of half width half that meets the minimum area rule."""
+        grid = self.tech.grid
+        return -(-self.tech.area(rule) // (4 * half * grid)) * grid
+
 
 # ------------------------------------------------------------------------------
 # MOS device

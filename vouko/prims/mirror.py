@@ -69,8 +69,7 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", r
     strap_bottom = height + r("Gat_d") + r("Cnt_d")
     strap_top = contact_y + r("Cnt_a") // 2 + r("Cnt_d")
     bus_bottom, bus_top = contact_y - pad_half, contact_y + pad_half
-    grid_step = canvas.tech.grid
-    pad_reach = -(-canvas.tech.area("M1_d") // (4 * pad_half * grid_step)) * grid_step
+    pad_reach = canvas.reach("M1_d", pad_half)
     track_height = bus_top - bus_bottom
     track_pitch = track_height + r("Mn_b") + r("Mn_c1")
     tracks = len(counts) - offset
