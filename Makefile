@@ -50,6 +50,8 @@ prims: setup
 
 lna: setup
 	$(VOUKO) block lna_bias -o $(LNA)/lna_bias.gds
+	$(VOUKO) schematic lna_core -o $(LNA)/lna_core.spice
+	$(VOUKO) schematic lna -o $(LNA)/lna.spice
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -40,10 +40,17 @@ mirror_unit_shrunk, mirror_dummy_deleted and ring_opened are entered in
 signoff/lna.toml and caught, and start_kick_open was added with the
 start-up bench that it guards.
 
-Findings 8 to 11 and cases 1 and 2 of the second review are covered by these
-parts, with the crossings of finding 11 and case 2 left to the crossings
-study. Nothing of the LNA core is built yet. The parts that carry the
-remaining tests are listed in the following table.
+The schematics of lna_core and lna are built (doc/lna_core.rst) with the
+sp, noise and ip1db benches, the RF functions of vouko.measure and
+``vouko sim lna``. signoff/lna.toml holds rows 1 to 5 on the schematic at
+typ, slow and fast while lna has no layout. Rows 1, 2, 4 and 5 are met there
+and row 3 is missed. Two studies ran outside CI, the lift study
+(doc/lift_study.rst) and the comparison of the stepped ip1db bench with one
+run per level (doc/ip1db_stepped.rst).
+
+Findings 1 to 5, 7 to 11, 13 and 14 and cases 1 and 2 of the second review
+are covered by these parts, some of them in part, as the table says. The parts that carry
+the remaining tests are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -51,21 +58,15 @@ remaining tests are listed in the following table.
 
    * - part
      - carried by
-   * - LNA core schematic
-     - issue "LNA core schematic, benches and measurement code"
-   * - sp, noise and ip1db benches
-     - issue "LNA core schematic, benches and measurement code"
-   * - RF functions of vouko.measure
-     - issue "LNA core schematic, benches and measurement code"
    * - gm/ID tables and hand model of the stages (vouko.model)
      - issue "gm/ID tables, stage hand model and the neutralisation study"
-   * - vouko opt lna, stage decision
+   * - neutralisation study on the schematic
+     - issue "gm/ID tables, stage hand model and the neutralisation study"
+   * - vouko opt lna, stage decision, stg3_switch_open on the schematic
      - issue "Optuna sizing of the LNA at the whole slow corner, and the
        stage decision"
-   * - layout of lna_core and lna, extracted sign-off, stg3_switch_open
+   * - layout of lna_core and lna, extracted sign-off
      - step 4 of architecture, Section 16
-   * - vouko sim lna
-     - issue "LNA core schematic, benches and measurement code"
    * - crossings study
      - step 5 of architecture, Section 16
 
@@ -94,9 +95,10 @@ that will show the fix holds.
      - high
      - STG2 is biased near 25 µA/µm, 40 µm per side (11.3 dB simulated).
        Architecture, Section 4.1 and the gain budget of Section 4.4.
-     - Hand model against the simulated STG2 gain at one point (vouko.model,
-       not built yet). Row 1 on the schematic (sp bench, not built yet) and
-       on the extracted lna (layout, not built yet).
+     - test_stg2_runs_near_25_ua_per_um (27.5 µA/µm at typ,
+       tests/test_lna_core.py). Row 1 on the schematic at every corner,
+       16.6 dB at slow (signoff/lna.toml). The hand model against the
+       simulated STG2 gain is not built yet, nor is the extracted lna.
    * - 2
      - The wider STG2 takes up the noise margin.
      - The input noise resistance of STG2 is about 120 Ω. Behind 13 dB of
@@ -106,8 +108,10 @@ that will show the fix holds.
      - STG1 runs at 2.5 mA per side with 14 dB of loaded gain. Row 2 at the
        slow corner with 0.5 dB of margin is a constraint of the optimiser.
        Noise budget of architecture, Section 4.4.
-     - Row 2 at the slow corner (noise bench, not built yet). Constraint log
-       of vouko opt lna (not built yet).
+     - Row 2 on the schematic at every corner, 4.31 dB at slow with STG1 at
+       3.0 mA per side and 15.6 dB of loaded gain at typ (signoff/lna.toml,
+       doc/lna_core.rst). The constraint log of vouko opt lna is not built
+       yet.
    * - 3
      - Doubling STG3 does not earn the lift, and stg3_switch_open then cannot
        fail row 3.
@@ -125,9 +129,12 @@ that will show the fix holds.
        typ. With MR at 0.35 V the trial lift was 5.3 dB against 2.1 dB with
        MR off. If no point holds both constraints, the fault stays listed as
        a miss. Architecture, Sections 4.1 and 4.4.
-     - Row 3 on the ip1db bench at every corner (not built yet). The
-       stg3_switch_open fault (not built yet). Power sweeps of STG2 and STG3
-       with vouko sim (not built yet).
+     - Row 3 on the ip1db bench at every corner, missed on the schematic
+       (2.30 to 2.90 dB). The lift study (doc/lift_study.rst, python3 -m
+       vouko.sim.lift) ran the power sweeps with MR working and held open:
+       MR lowers the radar IP1dB at every point tried, so no point holds
+       both constraints and stg3_switch_open cannot fail row 3 there. The
+       fault itself is not built yet.
    * - 4
      - The plan had the compression order of communication mode wrong.
      - STG2 (1 mA, 450 Ω) reaches its own 1-dB point at 0.46 V of output
@@ -136,7 +143,9 @@ that will show the fix holds.
      - The lift is budgeted as the input-referred compression of STG2 and
        STG3 together, and vouko sim prints the order in which the stages
        compress. Architecture, Section 4.4.
-     - Per-stage compression table of vouko sim (not built yet).
+     - Per-stage compression table of vouko sim lna, and the order of the
+       lift study. At typ STG2 and STG3 compress together in comm mode and
+       STG3 first in radar mode.
    * - 5
      - Input coupling capacitors of 6 pF fail row 4 at 1 GHz.
      - 6 pF is -j26.5 Ω at 1 GHz (29.5 Ω at cap bcs). Even a perfect 50 Ω
@@ -146,7 +155,9 @@ that will show the fix holds.
      - high
      - 12 pF per side, made of two 6 pF cap_cmim because MIM.g limits one
        device to 5625 µm². The area budget is 43 400 µm².
-     - Row 4 at 1 GHz on the sp bench at every corner (not built yet).
+     - test_input_capacitor_is_two_plates_of_6_pf_per_side and the MIM.g
+       area test (tests/test_lna_core.py). Row 4 on the sp bench from 1 to
+       3 GHz at every corner on the schematic, -10.16 dB at slow.
    * - 6
      - Neutralising STG1 for K can spoil S11 at 3 GHz.
      - At the slow corner, STG1 Cn of 40, 80 and 160 fF gives \|S11\| at
@@ -155,7 +166,7 @@ that will show the fix holds.
      - Cn of STG1 is chosen against S11 at 3 GHz as well as against K.
        Architecture, Section 14.1.
      - Neutralisation study, which plots S11 beside K and gain (not built
-       yet).
+       yet). The core carries no Cn so far.
    * - 7
      - The swept-power transient does not fit the CI time budget.
      - 46 levels × 2 modes × 3 corners make 276 transients, 552 with the
@@ -168,8 +179,12 @@ that will show the fix holds.
        ngspice run uses one thread (eight parallel runs without the limit
        took 40 s each, against 0.24 s each with it). Architecture,
        Sections 8.1 and 10.4.
-     - CI time recorded per bench, and the single comparison outside CI
-       (ip1db bench and extracted lna, not built yet).
+     - One stepped transient per mode and corner (benches/ip1db.sp, levels
+       held 32 periods), one ngspice thread per run. The comparison with one
+       run per level (doc/ip1db_stepped.rst) found 16 periods too short, by
+       0.4 dB of radar IP1dB, and 32 periods within 0.01 dB. The bench took
+       4 min 11 s at typ on the schematic within a whole sign-off run. The
+       time on an extracted netlist is not known yet.
    * - 8
      - Mirror units run at a higher gm/ID than budgeted, and row 6 fails.
      - An 8 µm² NMOS unit of 4/2 µm at 12.5 µA has gm/ID of 9.5 and σ of
@@ -240,7 +255,9 @@ that will show the fix holds.
      - medium
      - Per-stage compression moves to vouko sim, and the signed-off bench
        probes ports only. Architecture, Section 4.4.
-     - The stg3_switch_open fault run (not built yet).
+     - benches/ip1db.sp probes the ports only, and the per-stage
+       compression is printed by vouko sim lna from its own copy of the
+       bench. The stg3_switch_open fault run is not built yet.
    * - 14
      - imbalance_db measured common-mode feedthrough instead of mismatch.
      - With port 1 driven alone and no tail current,
@@ -250,9 +267,10 @@ that will show the fix holds.
      - medium
      - The figure is defined under differential drive, from S31 − S32 and
        S41 − S42. Architecture, Section 8.2.
-     - Unit test of vouko.measure, in which a symmetric four-port reads 0 dB
-       and 0° and a known asymmetric one reads its designed imbalance (not
-       built yet).
+     - tests/test_rf_measure.py: a symmetric four-port reads 0 dB and 0°,
+       also with Scc21 = 0.7 Sdd21, and a known asymmetric one reads its
+       designed imbalance. On the schematic the imbalance over 30 mismatch
+       samples reaches 0.51 dB and 1.6° at mean + 3σ (stretch rows).
    * - 15
      - The three-stage chain holds rows 1 and 2 at the slow corner with
        little margin. This came up while checking findings 1 and 2.
@@ -357,9 +375,10 @@ Two questions were left open by the review of the plan. The first is the K
 margin of the whole amplifier. It was examined afterwards on the budget point
 of finding 15, with four 50 Ω ports, mixed-mode conversion, tt and no Cn. The
 smallest K of Sdd from 0.1 to 10 GHz was 48.6 and the smallest μ was 1.12, so
-without neutralisation the chain is far from row 5. Cn is what can bring it
-there, and the neutralisation study, not built yet, is where that risk is
-measured.
+without neutralisation the chain is far from row 5. The schematic of lna_core,
+also without Cn, gives a smallest K of 101.5 or more and a smallest μ of 1.07
+or more at every corner (doc/lna_core.rst). Cn is what can bring K down, and
+the neutralisation study, not built yet, is where that risk is measured.
 
 The second is extraction of the full chain. It is left to the first extracted
 sign-off, which needs the layout of lna_core and lna and is not built yet.

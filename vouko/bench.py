@@ -8,17 +8,27 @@ from pathlib import Path
 
 from vouko.measure import MeasureError
 from vouko.measure import bias as bias_measure
+from vouko.measure import lna as lna_measure
 from vouko.measure import mirror as mirror_measure
 
 
-def _run_log():
+def _folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so the bench log cannot be found")
-    log = Path(folder) / "run.log"
+        raise MeasureError("SIGNOFF_DIR is not set, so the bench folder cannot be found")
+    return Path(folder)
+
+
+def _run_log():
+    log = _folder() / "run.log"
     if not log.is_file():
-        raise MeasureError(f"no run.log in the bench folder {folder}")
+        raise MeasureError(f"no run.log in the bench folder {log.parent}")
     return log.read_text(errors="replace")
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def mirror():
@@ -36,7 +46,19 @@ def bias():
         print(f"{name} = {value:.5g}")
 
 
-POSTS = {"mirror": mirror, "bias": bias}
+def sp():
+    _print(lna_measure.sp_figures(_folder()))
+
+
+def noise():
+    _print(lna_measure.noise_figures(_folder(), _run_log()))
+
+
+def ip1db():
+    _print(lna_measure.ip1db_figures(_folder(), _run_log()))
+
+
+POSTS = {"mirror": mirror, "bias": bias, "sp": sp, "noise": noise, "ip1db": ip1db}
 
 
 def main(argv=None):

@@ -11,6 +11,8 @@ from pathlib import Path
 from vouko import pdk
 
 BLOCKS = {"lna_bias": "vouko.blocks.lna_bias_layout"}
+SCHEMATICS = {"lna_bias": "vouko.blocks.lna_bias", "lna_core": "vouko.blocks.lna_core",
+              "lna": "vouko.blocks.lna"}
 
 
 class UsageError(ValueError):
@@ -115,6 +117,10 @@ def build_parser():
     block.add_argument("-o", "--output", required=True,
                        help="GDS file; the schematic and the recipe go beside it")
 
+    schematic = commands.add_parser("schematic", help="write the schematic netlist of a block")
+    schematic.add_argument("name", choices=list(SCHEMATICS), help="block to write")
+    schematic.add_argument("-o", "--output", required=True, help="SPICE file")
+
     sim = commands.add_parser("sim", help="Monte Carlo runs of a block")
     benches = sim.add_subparsers(dest="bench", required=True, parser_class=Parser)
     bias = benches.add_parser("bias", help="ratio errors of lna_bias over mismatch samples")
@@ -124,6 +130,17 @@ def build_parser():
     bias.add_argument("--schematic", action="store_true",
                       help="simulate the schematic in place of the extracted netlist")
     bias.add_argument("--report", help="also write a reStructuredText report")
+
+    lna = benches.add_parser("lna", help="figures of lna over corners, modes and mismatch samples")
+    lna.add_argument("--mode", default="comm,radar",
+                     help="modes to report, comm and radar; every deck runs both")
+    lna.add_argument("--corners", help="corners of signoff/lna.limits.toml, all of them by default")
+    lna.add_argument("--mc", default="0", help="mismatch samples per corner and bench, 0 for nominal models")
+    lna.add_argument("--seed", default="1", help="seed of the run, from which every sample's seed follows")
+    lna.add_argument("--jobs", help="ngspice runs at once, the core count by default")
+    lna.add_argument("--benches", default="sp,noise,ip1db", help="benches to run, of sp, noise and ip1db")
+    lna.add_argument("--schematic", action="store_true",
+                     help="simulate the schematic in place of the extracted netlist")
     return parser
 
 
@@ -233,6 +250,21 @@ def draw_block(args):
     return 0
 
 
+def write_schematic(args):
+    from vouko.design import DesignError
+
+    output = Path(args.output)
+    if output.suffix.lower() not in (".spice", ".sp", ".cir"):
+        raise UsageError(f"output {args.output} must end in .spice")
+    module = importlib.import_module(SCHEMATICS[args.name])
+    try:
+        path = module.write(output)
+    except DesignError as error:
+        raise UsageError(f"{args.name}: {error}") from None
+    print(f"{args.name}  {path}")
+    return 0
+
+
 def sim_bias(args, argv):
     from vouko import design
     from vouko.measure import MeasureError
@@ -303,6 +335,73 @@ def sim_bias(args, argv):
     return 0
 
 
+def sim_lna(args, argv):
+    from vouko.design import DesignError
+    from vouko.measure import MeasureError
+    from vouko.sim import corners as corner_file
+    from vouko.sim import lna, lna_report, monte_carlo
+
+    # options
+    try:
+        modes = lna.pick("mode", args.mode, lna.MODES)
+        benches = lna.pick("bench", args.benches, lna.BENCHES)
+    except lna.InputError as error:
+        raise UsageError(str(error)) from None
+    count = whole("sample count", args.mc, 0)
+    seed = whole("seed", args.seed, 0)
+    jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
+
+    # inputs
+    try:
+        if args.corners is None:
+            corners = list(corner_file.load().values())
+        else:
+            corners = corner_file.pick(lna.pick("corner", args.corners, list(corner_file.load())))
+        spec = lna_report.limits()
+        lna.read_benches(benches)
+    except (corner_file.CornerError, lna.InputError, lna_report.InputError) as error:
+        raise UsageError(str(error)) from None
+    if not args.schematic and not lna.EXTRACTED.is_file():
+        raise UsageError(f"extracted netlist {lna.EXTRACTED} is missing; lna has no layout yet, "
+                         f"so run with --schematic")
+    pdk.models_dir()
+    if args.schematic:
+        try:
+            netlist = lna.write_schematic()
+        except DesignError as error:
+            raise UsageError(f"lna: {error}") from None
+    else:
+        netlist = lna.EXTRACTED
+    try:
+        lna.check_netlist(netlist)
+    except lna.InputError as error:
+        raise UsageError(str(error)) from None
+
+    # runs
+    runs = lna.run(corners, benches, count, seed, netlist, jobs=jobs)
+    failed = [item for item in runs if not item.passed]
+    for item in failed:
+        print(f"vouko: {item.corner.name} {item.bench} sample {item.index} ({item.folder}) failed: "
+              f"{item.error}", file=sys.stderr)
+
+    # tables and plots
+    kind = "schematic" if args.schematic else "extracted"
+    print(f"lna, {kind} netlist {netlist}, benches {', '.join(benches)}")
+    print()
+    try:
+        print(lna_report.tables(runs, corners, modes, spec, count, seed))
+        print()
+        for path in lna_report.write_plots(runs, corners, modes):
+            print(f"plot  {path}")
+    except MeasureError as error:
+        print(f"vouko: {error}", file=sys.stderr)
+        return 1
+    if failed:
+        print(f"vouko: {len(failed)} of {len(runs)} runs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = build_parser()
@@ -314,8 +413,12 @@ def main(argv=None):
             return check_layout(args)
         if args.command == "block":
             return draw_block(args)
+        if args.command == "schematic":
+            return write_schematic(args)
         if args.command == "sim" and args.bench == "bias":
             return sim_bias(args, argv)
+        if args.command == "sim" and args.bench == "lna":
+            return sim_lna(args, argv)
     except UsageError as error:
         print(f"vouko: error: {error}", file=sys.stderr)
         return 2

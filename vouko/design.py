@@ -19,6 +19,12 @@ CAPACITORS = ("comp",)
 MASTERS = ("i1", "i2", "i3", "i4")
 MODES = ("comm", "radar")
 
+CORE_DEVICES = ("stg1_n", "stg1_p", "stg2", "stg3_mc", "stg3_mr", "mr_pass_n", "mr_pass_p",
+                "mr_ground", "inv_p", "inv_n")
+CORE_RESISTORS = ("feedback", "bias1", "load2", "bias2", "load3", "bias_mc", "bias_mr")
+CORE_CAPACITORS = ("input", "pmos", "couple2", "couple_mc", "couple_mr", "output")
+NEUTRALISED = ("stg1", "stg2", "stg3")
+
 
 class DesignError(ValueError):
     pass
@@ -36,6 +42,13 @@ class Mos:
 class Bar:
     w: float
     l: float
+
+
+@dataclass(frozen=True)
+class Plate:
+    w: float
+    l: float
+    count: int = 1
 
 
 @dataclass(frozen=True)
@@ -66,21 +79,62 @@ class Bias:
                 for name in ratios["comm"] if name in ratios["radar"]}
 
 
+@dataclass(frozen=True)
+class Core:
+    device: dict
+    resistor: dict
+    capacitor: dict
+    neutralisation: dict
+
+    def ratio(self, stage, bias):
+        """Width ratio of a stage device to the master that sets its current."""
+        master = {"stg1_p": "i1", "stg2": "i2", "stg3_mc": "i3", "stg3_mr": "i4"}[stage]
+        return self.device[stage].w / bias.master[master].w
+
+
 # ------------------------------------------------------------------------------
 # Reading and checks
 # ------------------------------------------------------------------------------
 
-def load(path=DEFAULT):
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"design file {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+
+
+def load(path=DEFAULT):
+    data = _read(path)
     if "bias" not in data:
         raise DesignError(f"design file {path} has no [bias] table")
     return bias(data["bias"], path)
+
+
+def load_core(path=DEFAULT):
+    data = _read(path)
+    if "core" not in data:
+        raise DesignError(f"design file {path} has no [core] table")
+    return core(data["core"], path)
+
+
+def core(table, where="design"):
+    neutralisation = table.get("neutralisation", {})
+    if not isinstance(neutralisation, dict):
+        raise DesignError(f"{where}: core.neutralisation must be a table")
+    unknown = sorted(set(neutralisation) - set(NEUTRALISED))
+    if unknown:
+        raise DesignError(f"core.neutralisation: unknown stage {unknown[0]}")
+    return Core(
+        device=_named(_table(table, "device", where), CORE_DEVICES, "core.device", _mos),
+        resistor=_named(_table(table, "resistor", where), CORE_RESISTORS, "core.resistor", _bar),
+        capacitor=_named(_table(table, "capacitor", where), CORE_CAPACITORS, "core.capacitor",
+                         _plate),
+        neutralisation={name: _plate(entry, f"core.neutralisation.{name}")
+                        for name, entry in neutralisation.items()},
+    )
 
 
 def bias(table, where="design"):
@@ -152,3 +206,15 @@ def _bar(entry, where):
     if not isinstance(entry, dict):
         raise DesignError(f"{where} must be a table of w and l")
     return Bar(_length(entry, "w", where), _length(entry, "l", where))
+
+
+def _plate(entry, where):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where} must be a table of w, l and count")
+    count = entry.get("count", 1)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise DesignError(f"{where}.count must be a whole number of 1 or more, got {count!r}")
+    unknown = sorted(set(entry) - {"w", "l", "count"})
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]}")
+    return Plate(_length(entry, "w", where), _length(entry, "l", where), count)

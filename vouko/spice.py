@@ -17,10 +17,13 @@ from vouko import pdk
 DECK    = "deck.cir"
 CONSOLE = "console.txt"
 THREADS = "set num_threads=1"
-TIMEOUT = 300
+# a guard against a hung run, far above the longest bench (ip1db, about 5 minutes)
+TIMEOUT = 3600
 
+# A control line that ngspice cannot parse (PPerror) is skipped with a note
+# and the run goes on, so it is caught here as an error.
 ERROR = re.compile(r"^[ \t]*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted"
-                   r"|vector \S+ is not available", re.IGNORECASE | re.MULTILINE)
+                   r"|vector \S+ is not available|^PPerror\b", re.IGNORECASE | re.MULTILINE)
 
 _environment = threading.Lock()
 

@@ -81,12 +81,8 @@ def netlist(bias=None):
     # Mode inverters and output gates
     # ------------------------------------------------------------------------------
 
+    lines += mode_inverters(device["inv_p"], device["inv_n"])
     lines += [
-        "* mode inverters, mb high in communication mode",
-        mos("MI1P", "mb", "mode", "vdd", device["inv_p"]),
-        mos("MI1N", "mb", "mode", "vss", device["inv_n"]),
-        mos("MI2P", "md", "mb", "vdd", device["inv_p"]),
-        mos("MI2N", "md", "mb", "vss", device["inv_n"]),
         "* i2 units of both modes, level shift in radar mode",
         mos("MG2N", "x2a", "mb", "i2", device["gate_i2_n"]),
         mos("MG2P", "x2a", "md", "i2", device["gate_i2_p"]),
@@ -101,6 +97,15 @@ def netlist(bias=None):
     ]
     lines.append(f".ends {NAME}")
     return "\n".join(lines) + "\n"
+
+
+def mode_inverters(pmos, nmos):
+    """The inverter pair on the mode pin; mb is high and md low in communication mode."""
+    return ["* mode inverters, mb high in communication mode",
+            mos("MI1P", "mb", "mode", "vdd", pmos),
+            mos("MI1N", "mb", "mode", "vss", nmos),
+            mos("MI2P", "md", "mb", "vdd", pmos),
+            mos("MI2N", "md", "mb", "vss", nmos)]
 
 
 def rppd(name, plus, minus, bar):

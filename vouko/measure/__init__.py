@@ -2,7 +2,7 @@
 # __init__.py  figures measured from bench logs
 # ------------------------------------------------------------------------------
 
-from vouko.measure import figures, mirror
+from vouko.measure import compression, figures, fom, mirror, noise, sparams
 from vouko.measure.figures import MeasureError
 
-__all__ = ["MeasureError", "figures", "mirror"]
+__all__ = ["MeasureError", "compression", "figures", "fom", "mirror", "noise", "sparams"]

@@ -38,3 +38,21 @@ def parse(text):
                                f"({figures[name]:g} and {value:g}), line {number}")
         figures[name] = value
     return figures
+
+
+def number(value, name):
+    """value as a finite float, or a MeasureError naming it."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} must be finite, got {value!r}")
+    return value
+
+
+def positive(value, name):
+    value = number(value, name)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, got {value:g}")
+    return value

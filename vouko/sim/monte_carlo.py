@@ -104,28 +104,40 @@ def run(count, seed, simulate, jobs=None, label="mc", stream=None):
         raise ValueError(f"jobs must be a whole number of 1 or more, got {jobs!r}")
 
     samples = [Sample(index, sample_seed(seed, index)) for index in range(1, count + 1)]
-    progress = Progress(label, count, stream)
+
+    def done(sample, result, error):
+        sample.figures = result if error is None else {}
+        sample.error = "" if error is None else f"{type(error).__name__}: {error}".strip()
+
+    gather(samples, lambda sample: simulate(sample.index, sample.seed), done, jobs,
+           Progress(label, count, stream))
+    return samples
+
+
+def gather(items, work, done, jobs, progress):
+    """Run work(item) for every item on jobs threads, calling done(item, result, error)
+    as each finishes, with error None on success."""
     progress.show()
 
     # Workers are threads. Each waits on its own ngspice process, so the
     # interpreter lock is no limit.
-    pool = ThreadPoolExecutor(max_workers=min(jobs, count))
+    pool = ThreadPoolExecutor(max_workers=max(1, min(jobs, len(items))))
     try:
-        futures = {pool.submit(simulate, sample.index, sample.seed): sample for sample in samples}
+        futures = {pool.submit(work, item): item for item in items}
         for future in as_completed(futures):
-            sample = futures[future]
+            item = futures[future]
             try:
-                sample.figures = future.result()
-            except Exception as error:
-                sample.error = f"{type(error).__name__}: {error}".strip()
-            progress.step(sample.passed)
+                result, error = future.result(), None
+            except Exception as failure:
+                result, error = None, failure
+            done(item, result, error)
+            progress.step(error is None)
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         progress.close()
         raise
     pool.shutdown(wait=True)
     progress.close()
-    return samples
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,197 @@
+# ------------------------------------------------------------------------------
+# test_sim_lna.py  vouko sim lna runner, tables and options
+# ------------------------------------------------------------------------------
+
+import io
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vouko import cli, spice
+from vouko.measure import sparams
+from vouko.sim import corners, lna, lna_report, monte_carlo
+
+ROOT   = Path(__file__).resolve().parent.parent
+INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "benches/sp.sp", "benches/noise.sp",
+          "benches/ip1db.sp")
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A copy of the inputs in a folder of its own, made the working folder."""
+    for name in INPUTS:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def one_line_error(capsys):
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("vouko: error:") and "\n" not in error
+    return error
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("options, words", [
+    (["--mode", "sleep"],          "unknown mode 'sleep'"),
+    (["--mode", "comm,"],          "empty name"),
+    (["--corners", "typ,hot"],     "unknown corner 'hot'"),
+    (["--mc", "-1"],               "0 or more"),
+    (["--mc", "2.5"],              "not a whole number"),
+    (["--mc", "ten"],              "not a whole number"),
+    (["--jobs", "0"],              "1 or more"),
+    (["--seed", "x"],              "not a whole number"),
+    (["--benches", "sp,ac"],       "unknown bench 'ac'"),
+])
+def test_bad_option_is_one_line_and_code_2(tree, options, words, capsys):
+    assert cli.main(["sim", "lna", "--schematic", *options]) == 2
+    assert words in one_line_error(capsys)
+    assert not (tree / "build").exists()
+
+
+def test_missing_extracted_netlist_asks_for_schematic(tree, capsys):
+    assert cli.main(["sim", "lna", "--corners", "typ"]) == 2
+    error = one_line_error(capsys)
+    assert "build/extracted/lna.spice is missing" in error and "--schematic" in error
+
+
+def test_missing_bench_is_one_line(tree, capsys):
+    (tree / "benches/noise.sp").unlink()
+    assert cli.main(["sim", "lna", "--schematic"]) == 2
+    assert "benches/noise.sp is missing" in one_line_error(capsys)
+
+
+def test_failed_run_is_reported_with_its_folder(tree, monkeypatch, capsys):
+    def run(picked, benches, count, seed, netlist, jobs=None):
+        corner = picked[0]
+        grid = np.linspace(1e9, 3e9, 5)
+        good = lna.Run(corner, "noise", 0, None, lna.ROOT / "typ/noise/0000",
+                       figures={"noise.nf_comm_db": 3.0, "noise.power_delta_pct": 12.0},
+                       curves={mode: {"frequency": grid, "nf": np.full(5, 3.0)} for mode in lna.MODES})
+        bad = lna.Run(corner, "sp", 0, None, lna.ROOT / "typ/sp/0000", error="SpiceError: timestep too small")
+        return [good, bad]
+
+    monkeypatch.setattr(lna, "run", run)
+    assert cli.main(["sim", "lna", "--corners", "typ", "--schematic", "--benches", "sp,noise"]) == 1
+    out, err = capsys.readouterr()
+    assert "typ sp sample 0 (build/sim/lna/typ/sp/0000) failed: SpiceError: timestep too small" in err
+    assert "1 of 2 runs failed" in err
+    assert "NF" in out and "power balance" in out and "missed" in out
+    assert "plot  build/sim/lna/noise_figure.png" in out
+    assert (tree / "build/sim/lna/lna.spice").is_file()
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_stage_probes_follow_each_port_wave():
+    text = lna.stage_bench((ROOT / "benches/ip1db.sp").read_text()).splitlines()
+    for mode in lna.MODES:
+        at = text.index(f"wrdata ip1db_{mode}.txt vout")
+        assert text[at + 1] == "let stg1 = v(xdut.xcore.d1p) - v(xdut.xcore.d1n)"
+        assert text[at + 4] == f"wrdata ip1db_stages_{mode}.txt stg1 stg2 stg3"
+
+
+def test_stage_probes_need_the_port_wave_line():
+    text = (ROOT / "benches/ip1db.sp").read_text().replace("wrdata ip1db_radar.txt vout", "")
+    with pytest.raises(lna.InputError, match="ip1db_radar.txt vout"):
+        lna.stage_bench(text)
+
+
+def test_mismatch_deck_carries_the_seed_and_mismatch_sections():
+    corner = corners.pick(["slow"])[0]
+    nominal = lna.deck("sp", "BENCH\n", corner, "lna.spice")
+    sample = lna.deck("sp", "BENCH\n", corner, "lna.spice", seed=1234)
+    assert nominal.startswith("* lna sp bench, corner slow")
+    assert "seed" not in nominal and "_mismatch" not in nominal and "mos_ss\n" in nominal
+    assert ".option seed=1234" in sample and "mos_ss_mismatch" in sample and "res_wcs_mismatch" in sample
+    assert sample.rstrip().endswith("BENCH")
+
+
+def test_samples_share_a_seed_across_benches():
+    picked = corners.pick(["typ", "fast"])
+    runs = lna.plan(picked, ["sp", "ip1db"], 3, 5, root="runs")
+    assert [item.bench for item in runs[:6]] == ["ip1db"] * 6
+    assert len({item.folder for item in runs}) == 12
+    assert {item.seed for item in runs if item.index == 2} == {monte_carlo.sample_seed(5, 2)}
+    assert [item.index for item in lna.plan(picked, ["sp"], 0, 5)] == [0, 0]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_stage_point_is_none_above_the_sweep():
+    pin = -40 + np.arange(36.0)
+    assert lna.stage_point(pin, pin + 10 - 0.02 * np.arange(36)) is None
+    level = pin + 10 - np.where(pin > -20, pin + 20, 0) * 0.5
+    assert lna.stage_point(pin, level) == pytest.approx(-18)
+
+
+def test_fom2_needs_all_three_benches():
+    corner = corners.pick(["typ"])[0]
+    figures = {"sp.gain_comm_db": 18, "ip1db.ip1db_comm_dbm": -10, "noise.idd_comm_ma": 5,
+               "noise.nf_comm_db": 3}
+    runs = [lna.Run(corner, name.split(".")[0], 1, 7, Path(name), figures={name: value})
+            for name, value in figures.items()]
+    runs.append(lna.Run(corner, "sp", 2, 8, Path("x"), figures={"sp.gain_comm_db": 18}))
+    merged = lna.samples(runs)["typ"]
+    assert merged[1]["fom2_comm_db"] == pytest.approx(
+        20 * np.log10(10 ** 0.9 * 0.1 / (5 * 1.2 * (10 ** 0.3 - 1))))
+    assert "fom2_comm_db" not in merged[2] and "fom2_radar_db" not in merged[1]
+
+
+def test_spread_table_judges_3sigma_rows_at_3sigma_and_others_at_worst():
+    spec = lna_report.limits(ROOT / "signoff/lna.limits.toml")
+    figures = {index: {"sp.gain_comm_db": gain, "sp.imbalance_comm_db": imbalance}
+               for index, (gain, imbalance) in enumerate([(16.1, 0.1), (16.2, 0.2), (16.3, 0.4)])}
+    lines = lna_report.figure_table(lna_report.MODE_ROWS, figures, spec, 3, "comm").splitlines()
+    gain = next(line.split() for line in lines if line.startswith("gain |Sdd21|"))
+    imbalance = next(line.split() for line in lines if line.startswith("gain imbalance"))
+    assert gain[3:6] == ["16.20", "0.10", "15.90"] and gain[-2:] == ["comm_gain", "met"]
+    assert "worst" in gain
+    assert imbalance[3:7] == ["0.233", "0.153", "0.692", "0.400"]
+    assert imbalance[-4:] == ["sigma", "imbalance_gain", "(stretch)", "missed"]
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    return lna.write_schematic(tmp_path_factory.mktemp("schematic"))
+
+
+@pytest.mark.sim
+def test_one_sp_run_gives_every_sp_figure(schematic, tmp_path):
+    typ = corners.pick(["typ"])
+    runs = lna.run(typ, ["sp"], 0, 1, schematic, jobs=1, root=tmp_path, stream=io.StringIO(),
+                   folder=ROOT / "benches")
+    assert runs[0].passed, runs[0].error
+    figures = runs[0].figures
+    for mode in lna.MODES:
+        for name in ("gain_{}_db", "s11_{}_db", "k_{}_min", "mu_{}_min", "imbalance_{}_deg"):
+            assert np.isfinite(figures["sp." + name.format(mode)])
+        assert runs[0].curves[mode]["sdd21"].shape == runs[0].curves[mode]["frequency"].shape
+    assert (tmp_path / "typ/sp/0000/sp_radar_wide.txt").is_file()
+
+
+@pytest.mark.sim
+def test_stage_probes_name_nodes_of_the_schematic(schematic, tmp_path):
+    bench = (ROOT / "benches/ip1db.sp").read_text()
+    assert "levels = 36" in bench
+    short = lna.stage_bench(bench.replace("levels = 36", "levels = 1"))
+    corner = corners.pick(["typ"])[0]
+    spice.run(lna.deck("ip1db", short, corner, schematic), tmp_path)
+    for mode in lna.MODES:
+        time, vectors = sparams.read_wrdata(tmp_path / f"ip1db_stages_{mode}.txt")
+        assert set(vectors) == {"stg1", "stg2", "stg3"}
+        assert all(np.ptp(wave) > 0 for wave in vectors.values())

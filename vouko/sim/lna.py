@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------------------
+# lna.py  corner and mismatch runs of the lna benches
+# ------------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from vouko import spice
+from vouko.blocks import lna as lna_block
+from vouko.measure import compression, fom, noise, sparams
+from vouko.measure import lna as lna_measure
+from vouko.measure.figures import MeasureError, parse
+from vouko.sim import monte_carlo
+from vouko.sim.bias import SEED_SKIPPED, clear_runs
+
+MODES      = lna_measure.MODES
+BENCHES    = ("sp", "noise", "ip1db")
+BENCH_DIR  = Path("benches")
+EXTRACTED  = Path("build/extracted/lna.spice")
+ROOT       = Path("build/sim/lna")
+SCHEMATIC  = "lna.spice"
+
+# stage outputs inside lna_core, drain pairs of each side
+STAGES = (("STG1", "d1"),
+          ("STG2", "d2"),
+          ("STG3", "d3"))
+
+# ip1db is by far the longest run, so it is queued first
+QUEUE = ("ip1db", "noise", "sp")
+
+SMALL_SIGNAL = 3
+
+
+class InputError(ValueError):
+    pass
+
+
+def pick(kind, text, allowed):
+    """Names of a comma list, each one of allowed, in the order given."""
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise InputError(f"{kind} list {text!r} holds an empty name")
+    for name in names:
+        if name not in allowed:
+            raise InputError(f"unknown {kind} {name!r}; use {', '.join(allowed)}")
+    return list(dict.fromkeys(names))
+
+
+# ------------------------------------------------------------------------------
+# Netlist and benches
+# ------------------------------------------------------------------------------
+
+def write_schematic(root=ROOT):
+    path = Path(root) / SCHEMATIC
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {lna_block.NAME} hierarchy, written by vouko sim lna\n" + lna_block.hierarchy())
+    return path
+
+
+def check_netlist(netlist):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise InputError(f"netlist {netlist} is missing")
+    if not re.search(rf"^\s*\.subckt\s+{lna_block.NAME}\s", netlist.read_text(errors="replace"),
+                     re.IGNORECASE | re.MULTILINE):
+        raise InputError(f"netlist {netlist} holds no subcircuit {lna_block.NAME}")
+    return netlist
+
+
+def stage_probe_lines(mode):
+    lines = []
+    for name, node in STAGES:
+        lines.append(f"let {name.lower()} = v(xdut.xcore.{node}p) - v(xdut.xcore.{node}n)")
+    names = " ".join(name.lower() for name, _ in STAGES)
+    lines.append(f"wrdata ip1db_stages_{mode}.txt {names}")
+    return lines
+
+
+def stage_bench(text):
+    """The ip1db bench with the stage outputs written after each mode's port wave."""
+    lines = text.splitlines()
+    result, found = [], []
+    for line in lines:
+        result.append(line)
+        match = re.fullmatch(r"\s*wrdata\s+ip1db_(\w+)\.txt\s+vout\s*", line, re.IGNORECASE)
+        if match and match.group(1) in MODES:
+            result += stage_probe_lines(match.group(1))
+            found.append(match.group(1))
+    for mode in MODES:
+        if found.count(mode) != 1:
+            raise InputError(f"the ip1db bench holds {found.count(mode)} lines "
+                             f"'wrdata ip1db_{mode}.txt vout', the stage probes need exactly one")
+    return "\n".join(result) + "\n"
+
+
+def read_benches(benches, folder=BENCH_DIR):
+    """Bench text by name, the ip1db bench with its stage probes."""
+    texts = {}
+    for bench in benches:
+        path = Path(folder) / f"{bench}.sp"
+        if not path.is_file():
+            raise InputError(f"bench {path} is missing")
+        texts[bench] = path.read_text()
+    if "ip1db" in texts:
+        texts["ip1db"] = stage_bench(texts["ip1db"])
+    return texts
+
+
+def deck(bench, bench_text, corner, netlist, seed=None):
+    """Title, corner models, netlist and bench; a seed selects the mismatch sections."""
+    draw = "nominal models" if seed is None else f"mismatch seed {seed}"
+    lines = [f"* lna {bench} bench, corner {corner.name}, {draw}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += corner.header(mismatch=seed is not None)
+    lines += [f".include {Path(netlist).resolve()}", bench_text]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Measurements of one run
+# ------------------------------------------------------------------------------
+
+def _db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def measure_sp(folder, log):
+    figures = {f"sp.{name}": value for name, value in lna_measure.sp_figures(folder).items()}
+    curves = {}
+    for mode in MODES:
+        band, wide = folder / f"sp_{mode}_band.txt", folder / f"sp_{mode}_wide.txt"
+        values = lna_measure.sp_mode(band, wide)
+        figures[f"sp.imbalance_{mode}_db"] = values["imbalance_db"]
+        figures[f"sp.imbalance_{mode}_deg"] = values["imbalance_deg"]
+
+        frequency, vectors = sparams.read_wrdata(wide)
+        dd = sparams.mixed_mode(sparams.four_port(vectors))[0]
+        curves[mode] = {"frequency": frequency,
+                        "sdd21":     _db(dd[:, 1, 0]),
+                        "sdd11":     _db(dd[:, 0, 0]),
+                        "sdd22":     _db(dd[:, 1, 1]),
+                        "k":         sparams.rollett_k(dd),
+                        "mu":        sparams.mu(dd)}
+    return figures, curves, {}
+
+
+def measure_noise(folder, log):
+    figures = {f"noise.{name}": value for name, value in lna_measure.noise_figures(folder, log).items()}
+    curves = {}
+    for mode in MODES:
+        frequency, spectra = sparams.read_wrdata(folder / f"noise_{mode}.txt")
+        grid, gains = sparams.read_wrdata(folder / f"noise_gain_{mode}.txt")
+        if len(grid) != len(frequency) or not np.allclose(grid, frequency):
+            raise MeasureError(f"noise_{mode}.txt and noise_gain_{mode}.txt have different sweeps")
+        nf = noise.noise_figure_db(spectra["onoise_spectrum"], gains["gain"], lna_measure.SOURCE_OHM,
+                                   source_kelvin=0)
+        curves[mode] = {"frequency": frequency, "nf": np.atleast_1d(nf)}
+    return figures, curves, {}
+
+
+def stage_point(pin, level_db):
+    """Input power of the 1 dB point of one node, or None if it holds within the sweep."""
+    gain = np.asarray(level_db) - np.asarray(pin)
+    if np.all(gain > np.mean(gain[:SMALL_SIGNAL]) - 1):
+        return None
+    return compression.ip1db(pin, level_db, SMALL_SIGNAL)[0]
+
+
+def measure_stages(wave_file, freq, start, step, count, hold):
+    time, vectors = sparams.read_wrdata(wave_file)
+    pin = start + step * np.arange(count)
+    stages = {}
+    for name, _ in STAGES:
+        if name.lower() not in vectors:
+            raise MeasureError(f"{Path(wave_file).name} holds no {name.lower()}")
+        amplitude = compression.levels(time, np.real(vectors[name.lower()]), freq, hold / freq, count)
+        if np.any(amplitude <= 0):
+            raise MeasureError(f"{name} carries no signal at some level")
+        level = 20 * np.log10(amplitude)
+        stages[name] = {"pin": pin, "gain": level - pin, "ip1db": stage_point(pin, level)}
+    return stages
+
+
+def measure_ip1db(folder, log):
+    figures = {f"ip1db.{name}": value for name, value in lna_measure.ip1db_figures(folder, log).items()}
+    plan = lna_measure.schedule(parse(log))
+    curves, stages = {}, {}
+    for mode in MODES:
+        pin, pout = lna_measure.compression_curve(folder / f"ip1db_{mode}.txt", *plan)
+        point, output = compression.ip1db(pin, pout, SMALL_SIGNAL)
+        curves[mode] = {"pin": pin, "pout": pout, "ip1db": point, "op1db": output,
+                        "gain": figures[f"ip1db.gain_tran_{mode}_db"]}
+        stages[mode] = measure_stages(folder / f"ip1db_stages_{mode}.txt", *plan)
+    return figures, curves, stages
+
+
+MEASURES = {"sp": measure_sp, "noise": measure_noise, "ip1db": measure_ip1db}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    corner:  object
+    bench:   str
+    index:   int
+    seed:    int | None
+    folder:  Path
+    figures: dict = field(default_factory=dict)
+    curves:  dict = field(default_factory=dict)
+    stages:  dict = field(default_factory=dict)
+    error:   str = ""
+
+    @property
+    def passed(self):
+        return not self.error
+
+
+def simulate(run, bench_text, netlist):
+    result = spice.run(deck(run.bench, bench_text, run.corner, netlist, run.seed), run.folder)
+    if run.seed is not None:
+        console = (run.folder / spice.CONSOLE).read_text(errors="replace")
+        for text in (result.log, console):
+            match = SEED_SKIPPED.search(text)
+            if match:
+                raise spice.SpiceError(f"ngspice ignored the seed: {match.group(0)}")
+    return MEASURES[run.bench](run.folder, result.log)
+
+
+def plan(corners, benches, count, seed, root=ROOT):
+    """Every run, longest bench first; sample 0 is the nominal run of --mc 0."""
+    indices = [0] if count == 0 else range(1, count + 1)
+    runs = []
+    for bench in sorted(benches, key=QUEUE.index):
+        for corner in corners:
+            for index in indices:
+                draw = None if count == 0 else monte_carlo.sample_seed(seed, index)
+                folder = Path(root) / corner.name / bench / f"{index:04d}"
+                runs.append(Run(corner, bench, index, draw, folder))
+    return runs
+
+
+def run(corners, benches, count, seed, netlist, jobs=None, root=ROOT, stream=None, folder=BENCH_DIR):
+    """Every bench at every corner and sample, each run in its own folder.
+
+    Every run comes back. A run that failed carries the error and no figures."""
+    netlist = check_netlist(netlist)
+    texts = read_benches(benches, folder)
+    jobs = monte_carlo.default_jobs() if jobs is None else jobs
+    runs = plan(corners, benches, count, seed, root)
+    for corner in corners:
+        for bench in benches:
+            clear_runs(Path(root) / corner.name / bench)
+
+    def done(item, result, error):
+        if error is None:
+            item.figures, item.curves, item.stages = result
+        else:
+            lines = str(error).strip().splitlines() or [""]
+            item.error = f"{type(error).__name__}: {lines[0]}".strip()
+
+    monte_carlo.gather(runs, lambda item: simulate(item, texts[item.bench], netlist), done, jobs,
+                       monte_carlo.Progress("sim lna", len(runs), stream))
+    return runs
+
+
+# ------------------------------------------------------------------------------
+# Figures by corner and sample
+# ------------------------------------------------------------------------------
+
+def fom2_inputs(mode):
+    return (f"sp.gain_{mode}_db", f"ip1db.ip1db_{mode}_dbm", f"noise.idd_{mode}_ma",
+            f"noise.nf_{mode}_db")
+
+
+def samples(runs):
+    """Figures of every corner and sample over its benches, with FOM2 where all three ran."""
+    merged = {}
+    for item in runs:
+        if item.passed:
+            merged.setdefault(item.corner.name, {}).setdefault(item.index, {}).update(item.figures)
+
+    vdd = {item.corner.name: item.corner.vdd for item in runs}
+    for corner, by_index in merged.items():
+        for figures in by_index.values():
+            for mode in MODES:
+                names = fom2_inputs(mode)
+                if all(name in figures for name in names):
+                    gain, point, current, nf = (figures[name] for name in names)
+                    figures[f"fom2_{mode}_db"] = fom.fom2_db(gain, point, current * vdd[corner], nf)
+    return merged

@@ -1,0 +1,395 @@
+# ------------------------------------------------------------------------------
+# lna_report.py  tables and plots of the lna runs
+# ------------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from vouko.measure.lna import BAND, CENTRE
+from vouko.sim import lna
+from vouko.sim.corners import LIMITS
+
+# ------------------------------------------------------------------------------
+# Rows of the tables
+# ------------------------------------------------------------------------------
+
+#  label               figure                     unit   format better
+MODE_ROWS = (
+    ("gain |Sdd21|",     "sp.gain_{mode}_db",       "dB",  ".2f", "high"),
+    ("|Sdd11| in band",  "sp.s11_{mode}_db",        "dB",  ".2f", "low"),
+    ("K min",            "sp.k_{mode}_min",         "",    ".3f", "high"),
+    ("mu min",           "sp.mu_{mode}_min",        "",    ".3f", "high"),
+    ("gain imbalance",   "sp.imbalance_{mode}_db",  "dB",  ".3f", "low"),
+    ("phase imbalance",  "sp.imbalance_{mode}_deg", "deg", ".2f", "low"),
+    ("NF",               "noise.nf_{mode}_db",      "dB",  ".2f", "low"),
+    ("3 dB bandwidth",   "noise.bw_{mode}_ghz",     "GHz", ".3f", "high"),
+    ("supply current",   "noise.idd_{mode}_ma",     "mA",  ".3f", "low"),
+    ("IP1dB",            "ip1db.ip1db_{mode}_dbm",  "dBm", ".2f", "high"),
+    ("FOM1",             "noise.fom1_{mode}_db",    "dB",  ".2f", "high"),
+    ("FOM2",             "fom2_{mode}_db",          "dB",  ".2f", "high"),
+)
+
+CORNER_ROWS = (
+    ("IP1dB lift",       "ip1db.lift_db",           "dB",  ".2f", "high"),
+    ("power balance",    "noise.power_delta_pct",   "%",   ".2f", "low"),
+)
+
+PLOTS = {"sp":     "sparams.png",
+         "noise":  "noise_figure.png",
+         "ip1db":  "compression.png",
+         "stages": "stage_compression.png"}
+
+STYLES = {"comm": "-", "radar": "--"}
+
+
+class InputError(ValueError):
+    pass
+
+
+def limits(path=LIMITS):
+    """Specification rows of the limits file, by figure name."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"limits file {path} is missing")
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"limits file {path} is not valid TOML: {error}") from None
+
+    spec = {}
+    for row in rows:
+        figure = row.get("figure")
+        if not isinstance(figure, str):
+            raise InputError(f"row {row.get('name', '?')} of {path} has no figure")
+        for key in ("min", "max"):
+            value = row.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise InputError(f"row {row.get('name', figure)} of {path}: {key} is not a number")
+        spec[figure] = row
+    return spec
+
+
+def spec_row(spec, figure, mode=None):
+    """The row of a figure; a per-mode figure falls back on the row of the block."""
+    if figure in spec:
+        return spec[figure]
+    if mode is not None:
+        return spec.get(figure.replace(f"_{mode}", "", 1))
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Text tables
+# ------------------------------------------------------------------------------
+
+def aligned(header, rows, right):
+    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
+    lines = []
+    for row in [header, *rows]:
+        cells = [cell.rjust(width) if column in right else cell.ljust(width)
+                 for column, (cell, width) in enumerate(zip(row, widths))]
+        lines.append("  ".join(cells).rstrip())
+    return "\n".join(lines)
+
+
+def limit_text(row):
+    if row is None:
+        return "-"
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
+
+
+def row_name(row):
+    if row is None:
+        return "-"
+    return f"{row.get('name', '?')} (stretch)" if row.get("stretch") else row.get("name", "?")
+
+
+def verdict(row, low, high):
+    if row is None:
+        return "-"
+    met = True
+    if row.get("min") is not None:
+        met = met and low >= row["min"]
+    if row.get("max") is not None:
+        met = met and high <= row["max"]
+    return "met" if met else "missed"
+
+
+def nominal_line(label, values, unit, style, row):
+    value = values[0]
+    return [label, format(value, style), unit, limit_text(row), row_name(row), verdict(row, value, value)]
+
+
+def spread_line(label, values, unit, style, better, row):
+    values = np.array(values)
+    mean = float(values.mean())
+    sigma = float(values.std(ddof=1)) if len(values) > 1 else math.nan
+    bound = mean - 3 * sigma if better == "high" else mean + 3 * sigma
+    worst = float(values.min() if better == "high" else values.max())
+
+    if row is not None and row.get("statistic") == "3sigma" and math.isfinite(sigma):
+        at, low, high = "3 sigma", mean - 3 * sigma, mean + 3 * sigma
+    else:
+        at, low, high = "worst", float(values.min()), float(values.max())
+    show = (lambda value: "-" if not math.isfinite(value) else format(value, style))
+    return [label, str(len(values)), show(mean), show(sigma), show(bound), show(worst), unit,
+            limit_text(row), at if row is not None else "-", row_name(row), verdict(row, low, high)]
+
+
+NOMINAL_HEADER = ["figure", "value", "unit", "limit", "row", "verdict"]
+SPREAD_HEADER  = ["figure", "n", "mean", "sigma", "3 sigma", "worst", "unit", "limit", "at",
+                  "row", "verdict"]
+
+
+def figure_table(rows, figures, spec, count, mode=None):
+    """Every row that the samples produced, with its limit and verdict."""
+    lines = []
+    for label, template, unit, style, better in rows:
+        name = template.format(mode=mode)
+        values = [sample[name] for sample in figures.values() if name in sample]
+        if not values:
+            continue
+        row = spec_row(spec, name, mode)
+        if row is not None:
+            better = "high" if row.get("min") is not None else "low"
+        if count == 0:
+            lines.append(nominal_line(label, values, unit, style, row))
+        else:
+            lines.append(spread_line(label, values, unit, style, better, row))
+    if not lines:
+        return ""
+    if count == 0:
+        return aligned(NOMINAL_HEADER, lines, right={1})
+    return aligned(SPREAD_HEADER, lines, right={1, 2, 3, 4, 5})
+
+
+def stage_table(runs, mode, count):
+    """Input-referred 1 dB point of every stage output, and the order of compression."""
+    sets = [item.stages[mode] for item in runs if item.passed and mode in item.stages]
+    if not sets:
+        return ""
+    top = sets[0][lna.STAGES[0][0]]["pin"][-1]
+    above = f"above {top:g} dBm"
+
+    points = {name: [stages[name]["ip1db"] for stages in sets] for name, _ in lna.STAGES}
+    first = {name: 0 for name, _ in lna.STAGES}
+    for stages in sets:
+        reached = [(stages[name]["ip1db"], name) for name, _ in lna.STAGES
+                   if stages[name]["ip1db"] is not None]
+        if reached:
+            first[min(reached)[1]] += 1
+
+    means = {}
+    for name, values in points.items():
+        reached = [value for value in values if value is not None]
+        if reached:
+            means[name] = float(np.mean(reached))
+    order = {name: str(rank) for rank, name in enumerate(sorted(means, key=means.get), start=1)}
+
+    lines = []
+    for name, node in lna.STAGES:
+        reached = np.array([value for value in points[name] if value is not None])
+        where = f"{node}p-{node}n"
+        if count == 0:
+            value = f"{reached[0]:.2f}" if len(reached) else above
+            lines.append([name, where, value, order.get(name, "-")])
+            continue
+        if len(reached):
+            sigma = f"{reached.std(ddof=1):.2f}" if len(reached) > 1 else "-"
+            cells = [f"{reached.mean():.2f}", sigma, f"{reached.min():.2f}"]
+        else:
+            cells = [above, "-", "-"]
+        lines.append([name, where, f"{len(reached)}/{len(sets)}", *cells, str(first[name]),
+                      order.get(name, "-")])
+    if count == 0:
+        return aligned(["stage", "node", "ip1db_dbm", "order"], lines, right={2, 3})
+    return aligned(["stage", "node", "in sweep", "mean_dbm", "sigma", "lowest", "first", "order"],
+                   lines, right={2, 3, 4, 5, 6, 7})
+
+
+def describe(corner, count, seed):
+    draw = "nominal models" if count == 0 else f"{count} mismatch samples, seed {seed}"
+    return (f"corner {corner.name}  {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
+            f"res {corner.res}, cap {corner.cap}, {draw}")
+
+
+def tables(runs, corners, modes, spec, count, seed):
+    figures = lna.samples(runs)
+    blocks = []
+    for corner in corners:
+        own = figures.get(corner.name, {})
+        blocks.append(describe(corner, count, seed))
+        if not own:
+            blocks.append("no run of this corner passed")
+            continue
+        for mode in modes:
+            table = figure_table(MODE_ROWS, own, spec, count, mode)
+            if table:
+                blocks.append(f"{corner.name} {mode}\n{table}")
+            stages = stage_table([item for item in runs if item.corner.name == corner.name
+                                  and item.bench == "ip1db"], mode, count)
+            if stages:
+                blocks.append(f"{corner.name} {mode} stage compression\n{stages}")
+        table = figure_table(CORNER_ROWS, own, spec, count)
+        if table:
+            blocks.append(f"{corner.name} both modes\n{table}")
+    return "\n\n".join(blocks)
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def _pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    return pyplot
+
+
+def _passed(runs, bench, corners):
+    order = [corner.name for corner in corners]
+    chosen = [item for item in runs if item.passed and item.bench == bench and item.corner.name in order]
+    return sorted(chosen, key=lambda item: (order.index(item.corner.name), item.index))
+
+
+def _lines(runs, corners, modes):
+    """Colour, style, label and transparency of every run and mode to draw."""
+    colours = {corner.name: f"C{index}" for index, corner in enumerate(corners)}
+    several = len({item.index for item in runs}) > 1
+    seen = set()
+    for item in runs:
+        for mode in modes:
+            key = (item.corner.name, mode)
+            label = None if key in seen else f"{item.corner.name} {mode}"
+            seen.add(key)
+            yield item, mode, {"color": colours[item.corner.name], "linestyle": STYLES[mode],
+                               "label": label, "alpha": 0.4 if several else 1.0,
+                               "linewidth": 0.8 if several else 1.4}
+
+
+def _save(pyplot, figure, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path
+
+
+def plot_sparams(runs, corners, modes, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(2, 3, figsize=(14, 8))
+    panels = (("sdd21", axes[0][0], "|Sdd21| (dB)"),
+              ("sdd11", axes[0][1], "|Sdd11| (dB)"),
+              ("sdd22", axes[0][2], "|Sdd22| (dB)"),
+              ("k",     axes[1][0], "Rollett K"),
+              ("mu",    axes[1][1], "mu"))
+    for item, mode, style in _lines(runs, corners, modes):
+        curve = item.curves[mode]
+        for key, axis, _ in panels:
+            axis.plot(curve["frequency"] / 1e9, curve[key], **style)
+
+    for key, axis, title in panels:
+        axis.set_xscale("log")
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_title(title)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="grey", alpha=0.08)
+        if key in ("k", "mu"):
+            axis.set_yscale("log")
+            axis.axhline(1, color="tab:red", linewidth=0.8)
+    axes[1][2].axis("off")
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    axes[1][2].legend(handles, labels, loc="center")
+    figure.suptitle("lna mixed-mode S-parameters and stability")
+    return _save(pyplot, figure, path)
+
+
+def plot_noise(runs, corners, modes, path):
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(7, 4.5))
+    for item, mode, style in _lines(runs, corners, modes):
+        curve = item.curves[mode]
+        axis.plot(curve["frequency"] / 1e9, curve["nf"], **style)
+    axis.axvline(CENTRE / 1e9, color="grey", linewidth=0.8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("noise figure (dB)")
+    axis.set_title("lna noise figure")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    return _save(pyplot, figure, path)
+
+
+def plot_compression(runs, corners, modes, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(1, len(modes), figsize=(6.5 * len(modes), 4.8), squeeze=False)
+    panels = {mode: axes[0][index] for index, mode in enumerate(modes)}
+    for item, mode, style in _lines(runs, corners, modes):
+        curve, axis = item.curves[mode], panels[mode]
+        style = dict(style, linestyle="-")
+        axis.plot(curve["pin"], curve["pout"], marker=".", markersize=3, **style)
+        axis.plot(curve["pin"], curve["pin"] + curve["gain"], color=style["color"], linestyle=":",
+                  linewidth=0.8, alpha=style["alpha"])
+        axis.plot(curve["ip1db"], curve["op1db"], marker="x", markersize=8, color=style["color"],
+                  alpha=style["alpha"])
+    for mode, axis in panels.items():
+        axis.set_xlabel("available input power (dBm)")
+        axis.set_ylabel("output power (dBm)")
+        axis.set_title(f"{mode}, small-signal line dotted, IP1dB marked x")
+        axis.grid(True, alpha=0.3)
+        axis.legend()
+    return _save(pyplot, figure, path)
+
+
+def plot_stages(runs, corners, modes, path):
+    pyplot = _pyplot()
+    names = [corner.name for corner in corners if any(item.corner.name == corner.name for item in runs)]
+    figure, axes = pyplot.subplots(len(names), len(modes), figsize=(6.5 * len(modes), 4 * len(names)),
+                                   squeeze=False)
+    colours = {name: f"C{index}" for index, (name, _) in enumerate(lna.STAGES)}
+    alpha = 0.4 if len({item.index for item in runs}) > 1 else 1.0
+    seen = set()
+    for item in runs:
+        for column, mode in enumerate(modes):
+            row = names.index(item.corner.name)
+            axis = axes[row][column]
+            for name, stage in item.stages[mode].items():
+                label = None if (row, column, name) in seen else name
+                seen.add((row, column, name))
+                axis.plot(stage["pin"], stage["gain"], color=colours[name], label=label, alpha=alpha)
+                if stage["ip1db"] is not None:
+                    axis.plot(stage["ip1db"], np.interp(stage["ip1db"], stage["pin"], stage["gain"]),
+                              marker="o", color=colours[name], alpha=alpha)
+    for row, name in enumerate(names):
+        for column, mode in enumerate(modes):
+            axis = axes[row][column]
+            axis.set_title(f"{name} {mode}, 1 dB points marked")
+            axis.set_xlabel("available input power (dBm)")
+            axis.set_ylabel("node level over input power (dB)")
+            axis.grid(True, alpha=0.3)
+            axis.legend()
+    return _save(pyplot, figure, path)
+
+
+def write_plots(runs, corners, modes, root=lna.ROOT):
+    """Every plot the passed runs allow; a plot left over from an earlier run is removed."""
+    root = Path(root)
+    written = {}
+    for key, bench, draw in (("sp", "sp", plot_sparams), ("noise", "noise", plot_noise),
+                             ("ip1db", "ip1db", plot_compression), ("stages", "ip1db", plot_stages)):
+        chosen = _passed(runs, bench, corners)
+        if chosen:
+            written[key] = draw(chosen, corners, modes, root / PLOTS[key])
+    for key, name in PLOTS.items():
+        if key not in written:
+            (root / name).unlink(missing_ok=True)
+    return list(written.values())

@@ -21,7 +21,7 @@ The other targets are listed in the following table.
 | target | does |
 |---|---|
 | prims | the primitive example cells into build/prims/ |
-| lna | the blocks of the front end into build/lna/ (lna_bias so far) |
+| lna | the blocks of the front end into build/lna/: lna_bias (layout and schematic), lna_core and lna (schematics) |
 | check-layout | the layout checker on bias_mirror and lna_bias |
 | mc-full | 500 mismatch samples of the bias bench on the extracted lna_bias, and the report doc/bias_mc.rst |
 
@@ -36,7 +36,7 @@ The tools in the following table must be on the PATH, with the kit under `$PDK_R
 | signoff | DRC, LVS, extraction and the specification benches; the project's sign-off |
 | ngspice | benches and the project's own simulations |
 | magic, netgen, klayout | called by signoff |
-| python3 (3.11 or later) | the package, from PyPI: klayout, matplotlib, numpy, spicelib, and pytest for the tests |
+| python3 (3.11 or later) | the package, from PyPI: klayout, matplotlib, numpy, spicelib, and pytest and scikit-rf for the tests |
 
 Every package that the project names is served by PyPI under its own name.
 
@@ -72,6 +72,15 @@ vouko block lna_bias -o build/lna/lna_bias.gds --png build/lna/lna_bias.png
 
 The command writes the GDS, the schematic (lna_bias.spice) and the recipe (lna_bias.recipe.json) side by side. The recipe records the placement of every matched unit and every guard ring, which the layout checker reads. The design of the bias generator and its figures are in doc/lna_bias.rst.
 
+The LNA core and the top cell have no layout yet. Their schematics are written by `vouko schematic`, and signoff holds rows 1 to 5 on them.
+
+```
+vouko schematic lna_core -o build/lna/lna_core.spice
+vouko schematic lna -o build/lna/lna.spice
+```
+
+lna.spice holds the top cell alone, which instantiates lna_core and lna_bias from their own files. The design of the core and its figures are in doc/lna_core.rst.
+
 ## 5 Layout checker
 
 The layout checker reads a GDS and its recipe and checks what extraction cannot see. The unit devices are found in the GDS and grouped by the output that they drive, and the centroid of every group must lie on the array centre within one grid step. Every row must end in a dummy on both sides, and every guard ring must be one closed loop around its devices.
@@ -91,3 +100,26 @@ vouko sim bias --mc 500 --seed 1 --report doc/bias_mc.rst
 ```
 
 It uses the extracted netlist build/extracted/lna_bias.spice (from `signoff extract signoff/lna.toml lna_bias`), or the schematic with `--schematic`. It prints the mean, σ, mean + 3σ and worst sample of every ratio error, and writes build/mc/bias_mc.csv, a histogram build/mc/bias_mc.png and, with `--report`, the report. A sample that fails makes the command fail.
+
+## 7 Simulation of the LNA
+
+The sp, noise and ip1db benches run over corners and mismatch samples through the project's own runner, one ngspice run and one thread per run, each in its own folder under build/sim/lna/.
+
+```
+vouko sim lna --mode comm,radar --corners typ,slow,fast --mc 0 --schematic
+```
+
+The options are listed in the following table.
+
+| option | meaning |
+|---|---|
+| --mode | modes to report, comm and radar; every bench runs both |
+| --corners | corners of signoff/lna.limits.toml, every one by default |
+| --mc | 0 for the nominal models, N for N mismatch samples a corner, with seeds from --seed |
+| --schematic | the schematic in place of build/extracted/lna.spice, which needs the layout of lna |
+| --benches | sp, noise and ip1db by default |
+| --jobs | ngspice runs at once, the core count by default |
+
+It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/. A run that fails makes the command fail.
+
+Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study with the MR switch working and held open (doc/lift_study.rst).
