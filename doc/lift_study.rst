@@ -30,10 +30,8 @@ written as the lna hierarchy (lna_bias, lna_core and lna) into its own run
 folder. The ip1db bench is run as signed off, with the corner header placed
 after its title line and one wrdata of the differential nodes vin, d1, d2, d3
 and gr added after each tran. Every level lasts 32 periods and the last five
-are read, as in the signed-off bench. The variant runs of Section 4 were made
-while the bench held each level for 16 periods, which reads IP1dB up to 0.4 dB
-low (doc/ip1db_stepped.rst). The quiescent supply current is the mean of i(vdd) over the last five
-periods of the first level.
+are read, as in the signed-off bench. The quiescent supply current is the mean
+of i(vdd) over the last five periods of the first level.
 
 With the MR switch held open, the gates of MTN and MTP are tied to vss and vdd
 and the gate of MG to vdd. The MR gate is then held at vss by MG in both modes
@@ -116,51 +114,56 @@ load3_third_i2_1_5          load3_third and i2_1_5
 load3_third_mc_83_i2_1_5    load3_third, mc_83 and i2_1_5
 ==========================  ================================================================
 
-The variants were run at typ with the sweep shortened to -30 to -5 dBm and a
-hold of 16 periods. The results are given in the following table. The shortened sweep reads the
-small-signal gain up to 0.1 dB lower and places IP1dB in comm mode up to 0.6 dB
-higher than the full bench, so its lifts read 0.2 to 0.6 dB low and are for
-comparison between variants only. The column MR is the
-change of IP1dB in radar mode when MR is switched from held open to working.
+The variants were run at typ with the sweep shortened to -30 to -5 dBm. The
+results are given in the following table. The shortened sweep takes the
+small-signal gain from levels nearer compression and places IP1dB in comm mode
+up to 0.5 dB higher than the full bench, so its lifts read up to 0.4 dB low
+and are for comparison between variants only. The column MR is the change of
+IP1dB in radar mode when MR is switched from held open to working.
 
 ==========================  =====  =====  =====  =====  =====  =====  =======  =======  =====  =====
 variant                     lift   open   MR     dG2    dIP3   G c    order c  order r  Idd c  Idd r
 ==========================  =====  =====  =====  =====  =====  =====  =======  =======  =====  =====
-cs_x4                       1.0    5.7    -4.7   0.6    \-     13.6   2, 1     3, 2, 1  11.6   10.8
-mr_low                      2.6    3.7    -1.1   3.6    -2.7   17.3   2, 3, 1  3, 2, 1  11.8   10.5
-mr_low_cs_x4                1.9    5.7    -3.8   0.4    \-     13.6   2, 1     3, 2, 1  11.6   10.5
-mr_high                     2.0    3.7    -1.7   3.7    -3.5   17.3   2, 3, 1  3, 2, 1  11.8   11.3
-mr_30                       2.1    3.7    -1.6   3.4    -2.9   17.3   2, 3, 1  3, 2, 1  11.8   10.6
-mr_30_low                   2.5    3.7    -1.2   3.4    -2.5   17.3   2, 3, 1  3, 2, 1  11.8   10.5
-mr_30_cs_x4                 0.8    5.7    -4.9   -0.1   \-     13.5   2, 1     3, 2, 1  11.6   10.6
-mr_15_high                  2.0    3.8    -1.7   3.3    -2.9   17.3   2, 3, 1  3, 2, 1  11.8   10.7
-load2_low                   2.4    4.1    -1.7   4.1    -3.7   16.3   3, 2, 1  3, 1, 2  11.9   10.8
-stg2_long                   0.7    2.3    -1.6   3.2    -3.1   15.6   2, 3, 1  3, 2, 1  11.5   10.6
-mc_wide                     2.6    4.4    -1.9   3.7    -3.4   17.1   2, 3, 1  3, 2, 1  11.7   10.7
-load3_low                   2.4    4.4    -2.0   3.6    \-     17.0   2, 1     3, 2, 1  11.9   11.0
-load3_low_mr_30_low         3.1    4.4    -1.3   3.4    \-     17.0   2, 1     3, 2, 1  11.9   10.7
-load3_third                 3.6    4.9    -1.3   3.6    \-     15.7   2, 1     2, 1     12.1   11.2
-load3_third_mc_83           3.7    5.0    -1.3   3.7    \-     17.1   2, 1     2, 1     13.3   12.3
-i2_1_5                      5.4    7.6    -2.2   6.3    -5.0   17.3   2, 3, 1  3, 1, 2  11.8   10.3
-i2_1_5_mr_30_low            5.8    7.6    -1.8   6.0    -4.5   17.3   2, 3, 1  3, 1, 2  11.8   10.1
-load3_third_i2_1_5          7.2    8.3    -1.1   6.2    \-     15.7   2, 1     1, 2     12.1   10.8
-load3_third_mc_83_i2_1_5    7.7    8.7    -1.0   6.4    \-     17.1   2, 1     3, 1, 2  13.3   11.9
+base                          2.3    4.0   -1.7    3.6   -2.9   17.3  2, 3, 1  3, 2, 1   11.8   10.8
+cs_x4                         1.1    5.8   -4.7    0.6     \-   13.6  2, 1     3, 2, 1   11.6   10.8
+mr_low                        2.9    4.0   -1.1    3.6   -2.3   17.3  2, 3, 1  3, 2, 1   11.8   10.6
+mr_low_cs_x4                  2.0    5.8   -3.8    0.4     \-   13.6  2, 1     3, 2, 1   11.6   10.6
+mr_high                       2.2    4.0   -1.8    3.7   -3.2   17.3  2, 3, 1  3, 2, 1   11.8   11.3
+mr_30                         2.4    4.1   -1.7    3.4   -2.6   17.4  2, 3, 1  3, 2, 1   11.8   10.7
+mr_30_low                     2.7    4.1   -1.4    3.4   -2.1   17.4  2, 3, 1  3, 2, 1   11.8   10.6
+mr_30_cs_x4                   0.9    5.9   -5.0   -0.1     \-   13.5  2, 1     3, 2, 1   11.6   10.7
+mr_15_high                    2.2    4.1   -1.9    3.3   -2.5   17.4  2, 3, 1  3, 2, 1   11.8   10.7
+load2_low                     2.6    4.3   -1.7    4.1   -3.4   16.4  3, 2, 1  3, 1, 2   11.9   10.8
+stg2_long                     1.1    2.9   -1.8    3.2   -2.6   15.6  2, 3, 1  3, 2, 1   11.6   10.7
+mc_wide                       2.8    4.7   -1.9    3.7   -2.9   17.1  2, 3, 1  3, 2, 1   11.7   10.7
+load3_low                     2.9    4.7   -1.8    3.6     \-   17.0  2, 1     3, 2, 1   12.0   11.0
+load3_low_mr_30_low           3.5    4.8   -1.3    3.4     \-   17.0  2, 1     3, 2, 1   12.0   10.7
+load3_third                   3.9    5.0   -1.1    3.6     \-   15.7  2, 1     2, 1      12.2   11.3
+load3_third_mc_83             4.1    5.3   -1.2    3.7     \-   17.1  2, 1     2, 1      13.3   12.3
+i2_1_5                        5.8    7.7   -1.9    6.3   -4.6   17.3  2, 3, 1  3, 1, 2   11.8   10.4
+i2_1_5_mr_30_low              6.2    7.7   -1.5    6.0   -3.9   17.4  2, 3, 1  3, 1, 2   11.8   10.1
+load3_third_i2_1_5            7.4    8.4   -1.0    6.2     \-   15.7  2, 1     1, 2      12.2   10.8
+load3_third_mc_83_i2_1_5      7.7    8.7   -1.0    6.4     \-   17.1  2, 1     1, 2      13.3   11.9
 ==========================  =====  =====  =====  =====  =====  =====  =======  =======  =====  =====
 
-MR lowers the radar IP1dB in every variant, by 1.0 to 4.9 dB. STG3 is limited
+MR lowers the radar IP1dB in every variant, by 1.0 to 5.0 dB. STG3 is limited
 by the headroom at its drain d3 and not by the overdrive of MC, so the
 expanding current of MR does not offset a compression of MC. The rectified
 current of MR flows in load3 and pulls d3 down, which brings MC into triode
 earlier. A lower load3 halves the loss (load3_low, load3_third) but does not
-turn it into a gain. The MR gate sees 37 % of the d2 swing at typ (41 % at
-slow), so couple_mr is about 0.6 times the MR gate capacitance and not the five
-times that the plan asks for. A larger Cs lets MR see more of the swing, and
+turn it into a gain. In radar mode the MR gate sees 37 % of the d2 swing at typ
+and 41 % at slow (base runs of Section 6, read from their run folders with
+vouko.sim.lift.figures; later runs print it as the column share), so couple_mr
+is about 0.6 times the gate capacitance that MR presents in the circuit, with
+its Miller part and its bias resistor, and not the five times that the plan
+asks for. Against the Cgg of the operating point alone (9.8 fF) it is six
+times. A larger Cs lets MR see more of the swing, and
 the loss grows with it (cs_x4). Note that a larger Cs also hangs on d2 in comm
-mode, where MG grounds the MR gate, and costs 3.9 dB of comm gain.
+mode, where MG grounds the MR gate, and costs 3.7 dB of comm gain.
 
 dG2 is moved only by the counts of the bias generator. With i2 : i2_comm at
 1 : 5 it reaches 6.0 to 6.4 dB, while the core knobs (load2, a longer STG2,
-MC and load3) leave it between 3.2 and 4.1 dB.
+MC and load3) leave it between -0.1 and 4.1 dB.
 
 5  Best point
 =============
@@ -213,10 +216,9 @@ build/lift. It took 7 min 30 s with four runs at a time.
 
    python3 -m vouko.sim.lift --corners typ,slow --variants base,load3_third_mc_83_i2_1_5
 
-The table of Section 4 comes from runs with the shortened sweep and the hold of
-16 periods that the bench had then. The following command reruns the same list
-with the bench as it stands and prints the table; it was not rerun after the
-hold was changed to 32 periods.
+The table of Section 4 comes from runs with the shortened sweep, made by the
+following command with the bench as it stands. It took 34 min with four runs
+at a time.
 
 .. code-block:: sh
 

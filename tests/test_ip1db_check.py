@@ -73,3 +73,13 @@ def test_line_twice():
 def test_unknown_name():
     with pytest.raises(CheckError, match="not a schedule parameter"):
         ip1db_check.rewrite(TEXT, tstop=1e-9)
+
+
+def test_a_failed_run_fails_the_check(monkeypatch, tmp_path, capsys):
+    def broken(task, *arguments):
+        raise ip1db_check.spice.SpiceError("timestep too small")
+
+    monkeypatch.setattr(ip1db_check, "run_task", broken)
+    monkeypatch.setattr(ip1db_check, "ROOT", tmp_path)
+    assert ip1db_check.main(["--jobs", "2"]) == 1
+    assert "runs failed" in capsys.readouterr().err

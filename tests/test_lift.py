@@ -101,3 +101,25 @@ def test_every_variant_builds(point):
     for name, changes in lift.VARIANTS:
         core, bias = lift.apply(changes, *point)
         assert ".subckt lna_core" in lift.hierarchy(core, bias, mr=False), name
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_unknown_variant_is_refused(capsys):
+    with pytest.raises(SystemExit) as stop:
+        lift.main(["--variants", "base,nothing"])
+    assert stop.value.code == 2
+    assert "unknown variant nothing" in capsys.readouterr().err
+
+
+def test_a_failed_run_fails_the_command(monkeypatch, tmp_path, capsys):
+    def broken(*arguments):
+        raise lift.spice.SpiceError("no convergence")
+
+    monkeypatch.setattr(lift, "simulate", broken)
+    assert lift.main(["--corners", "typ", "--variants", "base", "--root", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "no convergence" in captured.out
+    assert "2 runs failed" in captured.err

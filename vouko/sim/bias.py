@@ -90,13 +90,14 @@ def operating_point_deck(netlist, probes):
 # Runs
 # ------------------------------------------------------------------------------
 
-def check_netlist(netlist):
+def check_netlist(netlist, cell="lna_bias"):
+    """The netlist path, once it is known to hold the subcircuit of the cell."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise InputError(f"netlist {netlist} is missing")
-    if not re.search(r"^\s*\.subckt\s+lna_bias\b", netlist.read_text(errors="replace"),
+    if not re.search(rf"^\s*\.subckt\s+{cell}\b", netlist.read_text(errors="replace"),
                      re.IGNORECASE | re.MULTILINE):
-        raise InputError(f"netlist {netlist} holds no subcircuit lna_bias")
+        raise InputError(f"netlist {netlist} holds no subcircuit {cell}")
     return netlist
 
 

@@ -7,7 +7,6 @@ import re
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from vouko.measure import MeasureError, compression
 from vouko.measure import lna as lna_measure
 from vouko.measure.figures import parse
 from vouko.measure.sparams import read_wrdata
-from vouko.sim import corners
+from vouko.sim import corners, monte_carlo
 
 BENCH       = Path("benches/ip1db.sp")
 ROOT        = Path("build/ip1db_check")
@@ -167,7 +166,6 @@ def measure(folder, log, task):
 
 
 def run_all(corner, jobs=JOBS, bench=BENCH, root=ROOT, stream=None):
-    stream = sys.stderr if stream is None else stream
     if not Path(bench).is_file():
         raise CheckError(f"bench {bench} is missing")
     bench_text = Path(bench).read_text()
@@ -176,18 +174,20 @@ def run_all(corner, jobs=JOBS, bench=BENCH, root=ROOT, stream=None):
     root = Path(root) / corner.name
     began = time.monotonic()
 
-    results = {}
-    pool = ThreadPoolExecutor(max_workers=jobs)
-    try:
-        futures = {pool.submit(run_task, task, bench_text, corner, netlist_text, root): task.name
-                   for task in plan}
-        for done, future in enumerate(as_completed(futures), start=1):
-            results[futures[future]] = future.result()
-            stream.write(f"ip1db check  {done}/{len(plan)} runs  {time.monotonic() - began:.0f} s\n")
-            stream.flush()
-    finally:
-        # one failed run ends the check, so the runs not yet started are dropped
-        pool.shutdown(wait=True, cancel_futures=True)
+    results, errors = {}, {}
+
+    def done(task, result, error):
+        if error is None:
+            results[task.name] = result
+        else:
+            errors[task.name] = error
+
+    monte_carlo.gather(plan, lambda task: run_task(task, bench_text, corner, netlist_text, root),
+                       done, jobs, monte_carlo.Progress("ip1db check", len(plan), stream))
+    if errors:
+        name, error = next(iter(errors.items()))
+        raise CheckError(f"{len(errors)} of {len(plan)} runs failed, first {name}: "
+                         f"{type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}")
     return plan, step, results, time.monotonic() - began
 
 

@@ -6,8 +6,6 @@ import argparse
 import dataclasses
 import math
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +16,7 @@ from vouko.measure import compression, sparams
 from vouko.measure import lna as lna_measure
 from vouko.measure.figures import MeasureError, parse
 from vouko.sim import corners as corner_file
+from vouko.sim import monte_carlo
 
 BENCH    = Path("benches/ip1db.sp")
 ROOT     = Path("build/lift")
@@ -243,25 +242,19 @@ def jobs_for(variants, corners):
     return runs
 
 
-def run_all(variants, corners, jobs=4, root=ROOT, start=None, stream=sys.stderr):
+def run_all(variants, corners, jobs=4, root=ROOT, start=None, stream=None):
+    """Figures of every run by (variant, corner, MR working); a failed run holds its error."""
     runs = jobs_for(variants, corners)
     results = {}
 
-    def one(entry):
-        name, changes, corner, mr = entry
-        began = time.monotonic()
-        try:
-            result = simulate(name, changes, corner, mr, root, start)
-        except (spice.SpiceError, MeasureError, ValueError, KeyError) as error:
-            result = {"error": str(error).splitlines()[0]}
-        stream.write(f"{name} {corner.name} {'mr' if mr else 'open'}  "
-                     f"{time.monotonic() - began:.0f} s\n")
-        stream.flush()
-        return entry, result
+    def done(entry, result, error):
+        name, _, corner, mr = entry
+        if error is not None:
+            result = {"error": f"{type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}"}
+        results[name, corner.name, mr] = result
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for (name, _, corner, mr), result in pool.map(one, runs):
-            results[name, corner.name, mr] = result
+    monte_carlo.gather(runs, lambda entry: simulate(*entry, root, start), done, jobs,
+                       monte_carlo.Progress("lift", len(runs), stream))
     return results
 
 
@@ -281,7 +274,7 @@ def _order(result, mode):
 def table(results, variants, corners):
     head = (f"{'variant':<12} {'corner':<6} {'lift':>5} {'open':>5} {'dG2':>5} {'dIP3':>5} "
             f"{'IP1 c':>6} {'IP1 r':>6} {'G c':>5} {'G r':>5} {'order c':>7} {'order r':>7} "
-            f"{'Idd c':>5} {'Idd r':>5}")
+            f"{'Idd c':>5} {'Idd r':>5} {'share':>5}")
     lines = [head]
     for corner in corners:
         for name, _ in variants:
@@ -297,7 +290,7 @@ def table(results, variants, corners):
                          f"{_number(radar['ip1db']):>6} {_number(comm['gain']):>5} "
                          f"{_number(radar['gain']):>5} {_order(on, 'comm'):>7} "
                          f"{_order(on, 'radar'):>7} {_number(comm['idd']):>5} "
-                         f"{_number(radar['idd']):>5}")
+                         f"{_number(radar['idd']):>5} {_number(100 * radar['mr_share'], 0):>5}")
     return "\n".join(lines)
 
 
@@ -310,13 +303,27 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
 
-    corners = corner_file.pick(arguments.corners.split(","))
+    try:
+        corners = corner_file.pick(arguments.corners.split(","))
+    except corner_file.CornerError as error:
+        parser.error(str(error))
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     variants = VARIANTS
     if arguments.variants:
         wanted = arguments.variants.split(",")
+        known = [name for name, _ in VARIANTS]
+        unknown = [name for name in wanted if name not in known]
+        if unknown:
+            parser.error(f"unknown variant {unknown[0]}; the list holds {', '.join(known)}")
         variants = [entry for entry in VARIANTS if entry[0] in wanted]
-    results = run_all(variants, corners, min(arguments.jobs, 4), arguments.root, arguments.start)
+
+    results = run_all(variants, corners, arguments.jobs, arguments.root, arguments.start)
     print(table(results, variants, corners))
+    failed = [key for key, result in results.items() if "error" in result]
+    if failed:
+        print(f"lift: {len(failed)} of {len(results)} runs failed", file=sys.stderr)
+        return 1
     return 0
 
 

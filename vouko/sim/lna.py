@@ -14,6 +14,7 @@ from vouko.measure import compression, fom, noise, sparams
 from vouko.measure import lna as lna_measure
 from vouko.measure.figures import MeasureError, parse
 from vouko.sim import monte_carlo
+from vouko.sim import bias as bias_sim
 from vouko.sim.bias import SEED_SKIPPED, clear_runs
 
 MODES      = lna_measure.MODES
@@ -34,8 +35,8 @@ QUEUE = ("ip1db", "noise", "sp")
 SMALL_SIGNAL = 3
 
 
-class InputError(ValueError):
-    pass
+# one error class for the inputs of every simulation command
+InputError = bias_sim.InputError
 
 
 def pick(kind, text, allowed):
@@ -61,13 +62,7 @@ def write_schematic(root=ROOT):
 
 
 def check_netlist(netlist):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"netlist {netlist} is missing")
-    if not re.search(rf"^\s*\.subckt\s+{lna_block.NAME}\s", netlist.read_text(errors="replace"),
-                     re.IGNORECASE | re.MULTILINE):
-        raise InputError(f"netlist {netlist} holds no subcircuit {lna_block.NAME}")
-    return netlist
+    return bias_sim.check_netlist(netlist, lna_block.NAME)
 
 
 def stage_probe_lines(mode):
