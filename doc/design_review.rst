@@ -108,9 +108,8 @@ that will show the fix holds.
      - STG1 runs at 2.5 mA per side with 14 dB of loaded gain. Row 2 at the
        slow corner with 0.5 dB of margin is a constraint of the optimiser.
        Noise budget of architecture, Section 4.4.
-     - Row 2 on the schematic at every corner, 4.31 dB at slow with STG1 at
-       3.0 mA per side and 15.6 dB of loaded gain at typ (signoff/lna.toml,
-       doc/lna_core.rst). The constraint log of vouko opt lna is not built
+     - Row 2 on the schematic at every corner, 4.31 dB at slow, with STG1 at
+       3.0 mA per side (signoff/lna.toml, doc/lna_core.rst). The constraint log of vouko opt lna is not built
        yet.
    * - 3
      - Doubling STG3 does not earn the lift, and stg3_switch_open then cannot

@@ -58,7 +58,8 @@ seven.
 =====================
 
 The devices and their currents at typ are listed in the following table.
-The currents are from the operating point of the schematic at typ.
+The currents are those of the operating point of the schematic at typ that
+tests/test_lna_core.py runs (probes i_stg1, i_stg2, i_mc and i_mr).
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +88,13 @@ The currents are from the operating point of the schematic at typ.
    * - STG3 MC
      - 61.2/0.13 µm, 17
      - i3, 3.6/0.13 µm
-     - 1.59
-     - 1.57
+     - 1.54
+     - 1.52
    * - STG3 MR
      - 60/0.13 µm, 8
      - i4, 20/0.13 µm
      - 0
-     - 0.17
+     - 0.16
 
 The passives are listed in the following table. Resistances are those of
 the bars at typ, capacitances those of the plates.
@@ -161,16 +162,17 @@ the test that holds it (tests/test_lna_core.py unless named).
      - 0.44 of the comm current
      - test_stg2_radar_current_is_about_one_third, a listed miss
    * - bias time constants of about 1 ns for STG2 and STG3
-     - 1.1 ns (STG2), 1.2 ns (MC) and 0.75 ns (MR) by hand
+     - 1.1 ns (STG2), 1.2 ns (MC) and 0.75 ns (MR), from the bar and plate
+       sizes
      - test_bias_time_constants_are_about_1_ns
 
 The bias outputs drop I2 to one third in radar mode, but the STG2 drain then
-sits 0.26 V higher than in communication mode, and the drain-induced barrier
+sits 0.31 V higher than in communication mode, and the drain-induced barrier
 lowering of the 0.13 µm device leaves STG2 at 0.44 of its current. Cs meets
 its rule at the operating point, but at large signal the MR gate sees only
 37 % of the STG2 drain swing, because the Miller capacitance of MR and its
-bias resistor load the gate node (doc/lift_study.rst). The hand figures of
-the time constants take the gate capacitance as 1.5 fF per µm. The stepped
+bias resistor load the gate node (doc/lift_study.rst). The time constants
+are estimated with a gate capacitance of 1.5 fF per µm. The stepped
 ip1db bench settles with about 2 ns, which doc/ip1db_stepped.rst measures.
 
 4  Figures on the schematic
@@ -273,10 +275,11 @@ row 5.
 ===========================
 
 In communication mode STG2 and STG3 compress together. The gain from the
-input to the STG3 drain falls by 1 dB at -20.8 dBm, while the gain to the STG2
-drain holds until -18.4 dBm and the own gain of each stage has fallen by less
-than 1 dB there (vouko sim lna and the lift study, typ). In radar mode STG3
-compresses first. The lift is 2.3 to 2.9 dB against the 6 dB of row 3, and the lift
+input to the STG3 drain falls by 1 dB at -20.7 dBm, while the gain to the STG2
+drain holds until -18.5 dBm, and the own gain of neither stage has fallen by
+1 dB there (``vouko sim lna --corners typ --schematic`` and the lift study).
+In radar mode STG3 compresses first, at -18.2 dBm against -12.6 dBm at the
+STG2 drain. The lift is 2.3 to 2.9 dB against the 6 dB of row 3, and the lift
 study (doc/lift_study.rst) explains why. The gain of STG2 falls by only
 3.7 dB in radar mode, and MR, held near threshold, lowers the radar IP1dB
 instead of raising it. Its rectified current flows in the shared load and

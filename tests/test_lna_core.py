@@ -123,7 +123,10 @@ def test_bias_time_constants_are_about_1_ns(resistor, capacitor, device):
 # ------------------------------------------------------------------------------
 
 PROBES = {
+    "i_stg1":   "@n.xdut.xcore.xm1np.nsg13_lv_nmos[ids]",
     "i_stg2":   "@n.xdut.xcore.xm2p.nsg13_lv_nmos[ids]",
+    "i_mc":     "@n.xdut.xcore.xm3cp.nsg13_lv_nmos[ids]",
+    "v_d2":     "v(xdut.xcore.d2p)",
     "i_mr":     "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[ids]",
     "vgs_mr":   "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[vgs]",
     "vth_mr":   "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[vth]",
@@ -163,7 +166,7 @@ def test_stg2_runs_near_25_ua_per_um(point):
 
 @pytest.mark.sim
 @pytest.mark.xfail(strict=True, reason="listed miss: the bias outputs drop I2 to one third, but "
-                   "the STG2 drain sits 0.26 V higher in radar mode and DIBL of the 0.13 um device "
+                   "the STG2 drain sits 0.31 V higher in radar mode and DIBL of the 0.13 um device "
                    "leaves STG2 at 0.44 of its comm current (doc/lift_study.rst)")
 def test_stg2_radar_current_is_about_one_third(point):
     assert 0.25 <= point["i_stg2_radar"] / point["i_stg2_comm"] <= 0.42

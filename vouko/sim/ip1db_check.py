@@ -182,8 +182,9 @@ def run_all(corner, jobs=JOBS, bench=BENCH, root=ROOT, stream=None):
         else:
             errors[task.name] = error
 
+    progress = monte_carlo.Progress("ip1db check", len(plan), stream, unit="runs")
     monte_carlo.gather(plan, lambda task: run_task(task, bench_text, corner, netlist_text, root),
-                       done, jobs, monte_carlo.Progress("ip1db check", len(plan), stream))
+                       done, jobs, progress)
     if errors:
         name, error = next(iter(errors.items()))
         raise CheckError(f"{len(errors)} of {len(plan)} runs failed, first {name}: "

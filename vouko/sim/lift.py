@@ -254,7 +254,7 @@ def run_all(variants, corners, jobs=4, root=ROOT, start=None, stream=None):
         results[name, corner.name, mr] = result
 
     monte_carlo.gather(runs, lambda entry: simulate(*entry, root, start), done, jobs,
-                       monte_carlo.Progress("lift", len(runs), stream))
+                       monte_carlo.Progress("lift", len(runs), stream, unit="runs"))
     return results
 
 

@@ -261,7 +261,7 @@ def run(corners, benches, count, seed, netlist, jobs=None, root=ROOT, stream=Non
             item.error = f"{type(error).__name__}: {lines[0]}".strip()
 
     monte_carlo.gather(runs, lambda item: simulate(item, texts[item.bench], netlist), done, jobs,
-                       monte_carlo.Progress("sim lna", len(runs), stream))
+                       monte_carlo.Progress("sim lna", len(runs), stream, unit="runs"))
     return runs
 
 

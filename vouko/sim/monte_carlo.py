@@ -63,9 +63,10 @@ class Progress:
     of the run instead, so the log stays readable.
     """
 
-    def __init__(self, label, count, stream=None):
+    def __init__(self, label, count, stream=None, unit="samples"):
         self.label = label
         self.count = count
+        self.unit = unit
         self.stream = sys.stderr if stream is None else stream
         self.terminal = hasattr(self.stream, "isatty") and self.stream.isatty()
         self.done = 0
@@ -81,7 +82,7 @@ class Progress:
     def show(self):
         elapsed = time.monotonic() - self.start
         failed = f"  {self.failed} failed" if self.failed else ""
-        line = f"{self.label}  {self.done}/{self.count} samples{failed}  {elapsed:.0f} s"
+        line = f"{self.label}  {self.done}/{self.count} {self.unit}{failed}  {elapsed:.0f} s"
         self.stream.write(f"\r{line}\033[K" if self.terminal else f"{line}\n")
         self.stream.flush()
 
