@@ -121,22 +121,22 @@ def _dbm(watts):
     return 10 * np.log10(watts / 1e-3)
 
 
+def _power_dbm(amplitude, ohm, divisor, what):
+    values = _levels(np.atleast_1d(amplitude), f"{what} amplitude")
+    if np.any(values <= 0):
+        raise MeasureError(f"{what} amplitude must be positive")
+    power = _dbm(values ** 2 / (divisor * positive(ohm, f"{what} resistance")))
+    return float(power[0]) if np.ndim(amplitude) == 0 else power
+
+
 def available_dbm(amplitude_volts, source_ohm):
     """Available power of a source of peak EMF amplitude_volts, in dBm."""
-    amplitude = _levels(np.atleast_1d(amplitude_volts), "source amplitude")
-    if np.any(amplitude <= 0):
-        raise MeasureError("source amplitude must be positive")
-    power = _dbm(amplitude ** 2 / (8 * positive(source_ohm, "source resistance")))
-    return float(power[0]) if np.ndim(amplitude_volts) == 0 else power
+    return _power_dbm(amplitude_volts, source_ohm, 8, "source")
 
 
 def output_dbm(amplitude, load_ohm):
     """Power of a peak amplitude across a load, in dBm."""
-    values = _levels(np.atleast_1d(amplitude), "output amplitude")
-    if np.any(values <= 0):
-        raise MeasureError("output amplitude must be positive")
-    power = _dbm(values ** 2 / (2 * positive(load_ohm, "load resistance")))
-    return float(power[0]) if np.ndim(amplitude) == 0 else power
+    return _power_dbm(amplitude, load_ohm, 2, "output")
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 import csv
 import re
 import shutil
-import tomllib
 from pathlib import Path
 
 from vouko import design, pdk, spice
@@ -13,6 +12,7 @@ from vouko.blocks.lna_bias import PORTS
 from vouko.measure import bias as bias_measure
 from vouko.measure.figures import parse
 from vouko.sim import monte_carlo
+from vouko.sim.corners import read_limits
 
 BENCH      = Path("benches/bias.sp")
 EXTRACTED  = Path("build/extracted/lna_bias.spice")
@@ -170,13 +170,7 @@ def gm_over_id(netlist, folder, units=("PU_ref_1", "NU_sink_1")):
 
 def ratio_limit(path=LIMITS, row=ROW):
     """Limit in percent of the bias ratio row, judged at mean + 3 sigma."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"limits file {path} is missing")
-    try:
-        specs = tomllib.loads(path.read_text()).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"limits file {path} is not valid TOML: {error}") from None
+    specs = read_limits(path, InputError).get("spec", [])
     for spec in specs:
         if spec.get("name") == row:
             if spec.get("statistic") != "3sigma":

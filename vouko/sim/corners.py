@@ -37,15 +37,20 @@ class Corner:
                 f".param vdd={self.vdd:g}"]
 
 
-def load(path=LIMITS):
-    """Every [[corner]] of a limits file, by name, in the file's order."""
+def read_limits(path=LIMITS, error=CornerError):
+    """The parsed limits file; a missing or garbled file raises the caller's error."""
     path = Path(path)
     if not path.is_file():
-        raise CornerError(f"limits file {path} is missing")
+        raise error(f"limits file {path} is missing")
     try:
-        entries = tomllib.loads(path.read_text()).get("corner", [])
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"limits file {path} is not valid TOML: {error}") from None
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"limits file {path} is not valid TOML: {failure}") from None
+
+
+def load(path=LIMITS):
+    """Every [[corner]] of a limits file, by name, in the file's order."""
+    entries = read_limits(path).get("corner", [])
     if not entries:
         raise CornerError(f"limits file {path} holds no [[corner]]")
 

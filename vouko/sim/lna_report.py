@@ -3,14 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from vouko.measure.lna import BAND, CENTRE
 from vouko.sim import lna
-from vouko.sim.corners import LIMITS
+from vouko.sim.corners import LIMITS, read_limits
 
 # ------------------------------------------------------------------------------
 # Rows of the tables
@@ -51,13 +50,7 @@ class InputError(ValueError):
 
 def limits(path=LIMITS):
     """Specification rows of the limits file, by figure name."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"limits file {path} is missing")
-    try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"limits file {path} is not valid TOML: {error}") from None
+    rows = read_limits(path, InputError).get("spec", [])
 
     spec = {}
     for row in rows:
