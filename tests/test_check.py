@@ -22,7 +22,7 @@ GRID = 5
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    cell = prims.mirror([1, 2, 2, 4], prims.Unit(2000, 1000), name="bias_mirror")
+    cell = prims.mirror([1, 2, 2, 4], prims.Unit(2, 1), ring=True, name="bias_mirror")
     gds, _ = cell.write(tmp_path_factory.mktemp("built") / "bias_mirror.gds")
     return gds
 
@@ -126,7 +126,7 @@ def test_recipe_is_written_beside_the_gds(built):
 
 
 def test_wrapped_mirror_passes(tmp_path):
-    bare = prims.mirror([1, 2, 2, 4], prims.Unit(2000, 1000), ring=False, name="bare")
+    bare = prims.mirror([1, 2, 2, 4], prims.Unit(2, 1), ring=False, name="bare")
     gds, _ = prims.guard_ring(bare, "vss").write(tmp_path / "bare_ring.gds")
     report = check.check(gds)
     assert report.findings == [] and report.rings == 1
@@ -134,7 +134,7 @@ def test_wrapped_mirror_passes(tmp_path):
 
 
 def test_block_recipe_from_cell_array_passes(tmp_path):
-    bare = prims.mirror([1, 2, 2, 4], prims.Unit(2000, 1000), ring=False, name="bare")
+    bare = prims.mirror([1, 2, 2, 4], prims.Unit(2, 1), ring=False, name="bare")
     wrapped = prims.guard_ring(bare, "vss")
     top = wrapped.layout.create_cell("holder")
     top.insert(db.CellInstArray(wrapped.cell.cell_index(), db.Trans(db.Vector(7000, -3000))))

@@ -2,6 +2,8 @@
 # test_cli.py  vouko prim mirror on good and bad input
 # ------------------------------------------------------------------------------
 
+import json
+
 import pytest
 
 from vouko import cli
@@ -84,3 +86,128 @@ def test_missing_kit_is_one_line(tmp_path, capsys, monkeypatch):
     finally:
         pdk.tech.cache_clear()
     assert code == 2 and "PDK_ROOT" in err and err.count("\n") == 1
+
+
+# ------------------------------------------------------------------------------
+# Output paths
+# ------------------------------------------------------------------------------
+
+SCHEMATIC = ["schematic", "lna_bias"]
+
+
+@pytest.mark.parametrize("command", [GOOD, SCHEMATIC], ids=["prim", "schematic"])
+def test_output_into_a_file_is_one_line(tmp_path, capsys, command):
+    blocker = tmp_path / "plain"
+    blocker.write_text("a file, not a folder\n")
+    suffix = ".gds" if command is GOOD else ".spice"
+    code, _, err = run(capsys, command + ["-o", str(blocker / f"x{suffix}")])
+    assert code == 2 and err.count("\n") == 1 and "Traceback" not in err
+    assert "is not a folder" in err
+    assert blocker.read_text() == "a file, not a folder\n"
+
+
+@pytest.mark.parametrize("command", [GOOD, SCHEMATIC], ids=["prim", "schematic"])
+def test_output_into_a_missing_folder_is_refused(tmp_path, capsys, command):
+    suffix = ".gds" if command is GOOD else ".spice"
+    code, _, err = run(capsys, command + ["-o", str(tmp_path / "no" / "such" / f"x{suffix}")])
+    assert code == 2 and err.count("\n") == 1
+    assert "does not exist" in err
+    assert not (tmp_path / "no").exists()
+
+
+def test_missing_picture_folder_is_refused_before_any_file(tmp_path, capsys):
+    gds = tmp_path / "x.gds"
+    code, _, err = run(capsys, GOOD + ["-o", str(gds), "--png", str(tmp_path / "no" / "x.png")])
+    assert code == 2 and "picture" in err
+    assert not gds.exists() and not (tmp_path / "no").exists()
+
+
+def test_folders_under_build_are_created(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code, _, err = run(capsys, GOOD + ["-o", "build/deep/er/bias_mirror.gds"])
+    assert code == 0, err
+    assert (tmp_path / "build/deep/er/bias_mirror.gds").is_file()
+
+
+def test_build_outside_the_working_folder_is_not_created(tmp_path, capsys, monkeypatch):
+    work = tmp_path / "work"
+    work.mkdir()
+    monkeypatch.chdir(work)
+    code, _, err = run(capsys, GOOD + ["-o", str(tmp_path / "build" / "x.gds")])
+    assert code == 2 and "does not exist" in err
+    assert not (tmp_path / "build").exists()
+
+
+# ------------------------------------------------------------------------------
+# Pin table, ring default, kit and help
+# ------------------------------------------------------------------------------
+
+def test_pin_table_is_written_beside_the_gds(tmp_path, capsys):
+    gds = tmp_path / "bias_mirror.gds"
+    code, out, err = run(capsys, GOOD + ["-o", str(gds)])
+    assert code == 0, err
+    table = (tmp_path / "bias_mirror.pins.csv").read_text().splitlines()
+    assert table[0] == "pin,net,layer,left_um,bottom_um,right_um,top_um"
+    assert [line.split(",")[0] for line in table[1:]] == ["ref", "out1", "out2", "out3", "vss"]
+    printed = [line.split()[0] for line in out.splitlines()
+               if line.split() and line.split()[0] in ("ref", "out1", "out2", "out3", "vss")]
+    assert printed == ["ref", "out1", "out2", "out3", "vss"]
+    assert f"pins     {tmp_path / 'bias_mirror.pins.csv'}" in out
+
+
+def test_ring_default_is_the_same_in_python_and_on_the_command_line(tmp_path, capsys):
+    from vouko import prims
+
+    plain = [argument for argument in GOOD if argument != "--ring"]
+    code, _, err = run(capsys, plain + ["-o", str(tmp_path / "m.gds")])
+    assert code == 0, err
+    recipe = json.loads((tmp_path / "m.recipe.json").read_text())
+    cell = prims.mirror("1:2:2:4", prims.Unit("2u", "1u"), name="m")
+    assert recipe["arrays"][0]["ring"] is False
+    assert cell.recipe["ring"] is False
+    assert cell.size_um() == pytest.approx(tuple(_size(tmp_path / "m.gds")))
+
+
+def _size(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().bbox()
+    return box.width() * layout.dbu, box.height() * layout.dbu
+
+
+@pytest.mark.parametrize("command, suffix", [(GOOD, ".gds"), (SCHEMATIC, ".spice")],
+                         ids=["prim", "schematic"])
+def test_kit_not_on_the_list_is_refused(tmp_path, capsys, monkeypatch, command, suffix):
+    monkeypatch.setenv("PDK", "nokit")
+    output = tmp_path / f"x{suffix}"
+    code, _, err = run(capsys, command + ["--pdk", "nokit", "-o", str(output)])
+    assert code == 2 and err.count("\n") == 1
+    assert "'nokit' is not supported" in err
+    assert not output.exists()
+
+
+def test_named_kit_draws(tmp_path, capsys):
+    code, _, err = run(capsys, GOOD + ["--pdk", "ihp-sg13g2", "-o", str(tmp_path / "x.gds")])
+    assert code == 0, err
+
+
+def test_help_shows_defaults_and_says_what_sim_runs(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["prim", "mirror", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "(default: centroid)" in text
+    assert "every row (default: 1)" in text
+    assert "rows of the array (default: 1)" in text
+    assert "$PDK is not read" in text
+
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "Monte Carlo" not in text
+
+    with pytest.raises(SystemExit):
+        cli.main(["sim", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "nominal models unless --mc is given" in text

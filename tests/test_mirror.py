@@ -9,7 +9,7 @@ from vouko import pdk, prims
 
 
 def example(**change):
-    options = dict(ratio=[1, 2, 2, 4], unit=prims.Unit(2000, 1000), pattern="centroid",
+    options = dict(ratio=[1, 2, 2, 4], unit=prims.Unit(2, 1), pattern="centroid",
                    dummies=1, ring=True, kind="nmos", rows=1, name="bias_mirror")
     options.update(change)
     return prims.mirror(**options)
@@ -111,3 +111,55 @@ def test_ratio_and_dummy_count_are_checked():
         example(ratio=[1, 0])
     with pytest.raises(prims.LayoutError):
         example(dummies=-1)
+
+
+# ------------------------------------------------------------------------------
+# Python arguments in the units of the command line
+# ------------------------------------------------------------------------------
+
+def test_python_call_takes_micrometres_and_strings():
+    numbers = prims.mirror([1, 2, 2, 4], prims.Unit(2, 1), name="m")
+    strings = prims.mirror("1:2:2:4", prims.Unit("2u", "1000n"), name="m")
+    assert numbers.netlist == strings.netlist
+    assert "w=2u l=1u" in numbers.netlist.splitlines()[1].lower()
+    assert numbers.size_um() == strings.size_um()
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda: prims.Unit(2e-6, 1e-6),         "unit w=2e-06 um is outside"),
+    (lambda: prims.Unit(2, 1e-6),            "unit l=1e-06 um is outside"),
+    (lambda: prims.Unit("2x", 1),            "unit w='2x' is not a length"),
+    (lambda: prims.Unit(None, 1),            "unit w=None is not a length"),
+    (lambda: prims.Unit(-2, 1),              "unit w=-2 must be positive"),
+    (lambda: prims.Unit(2, 1, 0),            "unit ng must be 1 or more"),
+    (lambda: prims.Unit(2, 1, 1.5),          "unit ng 1.5 is not a whole number"),
+    (lambda: prims.Unit(2.0005, 1),          "off the kit's"),
+    (lambda: prims.Unit(0.3, 1, 4),          "minimum finger width"),
+])
+def test_wrong_unit_names_the_argument(make, words):
+    with pytest.raises(prims.LayoutError) as caught:
+        prims.mirror([1, 2], make(), name="m")
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(ratio="1:2:2:x"),              "ratio '1:2:2:x': 'x' is not a whole number"),
+    (dict(ratio="4"),                    "at least one output"),
+    (dict(ratio=[1, 2.5]),               "2.5 is not a whole number"),
+    (dict(ratio=7),                      "ratio 7 is neither"),
+    (dict(unit=(2000, 1000)),            "is not a prims.Unit"),
+    (dict(pattern="zigzag"),             "unknown pattern 'zigzag'"),
+    (dict(kind="nokit_nmos"),            "unknown kind"),
+    (dict(dummies="two"),                "dummy count 'two' is not a whole number"),
+    (dict(rows=0),                       "row count must be 1 or more"),
+])
+def test_wrong_argument_is_named(change, words):
+    with pytest.raises(prims.LayoutError) as caught:
+        example(**change)
+    assert words in str(caught.value)
+
+
+def test_guard_ring_lists_every_pin_once():
+    wrapped = prims.guard_ring(example(ring=False, name="bare"), "vss")
+    names = [pin.name for pin in wrapped.pins]
+    assert sorted(names) == sorted(set(names)) == sorted(["ref", "out1", "out2", "out3", "vss"])

@@ -14,7 +14,7 @@ from vouko.model import pelgrom
 from vouko.pdk import KitError
 
 RATIO        = [1, 2, 2, 4]
-UNIT         = prims.Unit(2000, 1000)
+UNIT         = prims.Unit(2, 1)
 UNIT_CURRENT = 10e-6
 SUPPLY       = 1.2
 STEP         = 0.01
@@ -147,7 +147,7 @@ def spread(tmp_path_factory):
     errors = [mirror.errors_from_log(runs[seed].log) for seed in SEEDS]
     simulated = {name: float(np.std([sample[name] for sample in errors], ddof=1))
                  for name in counts}
-    hand = {name: pelgrom.ratio_sigma_pct("nmos", UNIT.w / 1000, UNIT.l / 1000, gm_over_id,
+    hand = {name: pelgrom.ratio_sigma_pct("nmos", UNIT.w, UNIT.l, gm_over_id,
                                           count, RATIO[0])
             for name, count in counts.items()}
     return {"gm_over_id": gm_over_id, "simulated": simulated, "hand": hand}

@@ -162,6 +162,89 @@ def test_spread_table_judges_3sigma_rows_at_3sigma_and_others_at_worst():
 
 
 # ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def synthetic_runs():
+    corner = corners.load()["typ"]
+    grid = np.geomspace(0.1e9, 10e9, 41)
+    flat = np.ones_like(grid)
+    sp = {mode: {"frequency": grid, "sdd21": 17 * flat, "sdd11": -12 * flat, "sdd22": -9 * flat,
+                 "k": 3 * flat, "mu": 2 * flat} for mode in lna.MODES}
+    power = np.arange(-40.0, -4.0, 1.0)
+    ip1db = {mode: {"pin": power, "pout": power + 17, "gain": 17.0, "ip1db": point, "op1db": point + 16}
+             for mode, point in (("comm", -22.0), ("radar", -14.0))}
+    return [lna.Run(corner, "sp", 0, None, Path("sp"), curves=sp),
+            lna.Run(corner, "noise", 0, None, Path("noise"),
+                    curves={mode: {"frequency": grid, "nf": 3 * flat} for mode in lna.MODES}),
+            lna.Run(corner, "ip1db", 0, None, Path("ip1db"), curves=ip1db)]
+
+
+def legend_labels(figure):
+    labels = set()
+    for axis in figure.axes:
+        legend = axis.get_legend()
+        if legend is not None:
+            labels.update(text.get_text() for text in legend.get_texts())
+    return labels
+
+
+def red_levels(axis):
+    """(level, left GHz, right GHz) of every dashed limit line of an axis."""
+    levels = []
+    for collection in axis.collections:
+        for segment in collection.get_segments():
+            if len(segment) == 2 and segment[0][1] == segment[1][1]:
+                levels.append((segment[0][1], segment[0][0], segment[1][0]))
+    for line in axis.get_lines():
+        ys = line.get_ydata()
+        if line.get_linestyle() == "--" and len(ys) == 2 and ys[0] == ys[1]:
+            levels.append((ys[0], None, None))
+    return levels
+
+
+def test_sparams_plot_draws_every_limit_and_names_the_band():
+    runs = synthetic_runs()
+    spec = lna_report.limits()
+    picked = [corners.load()["typ"]]
+    figure = lna_report.plot_sparams(runs[:1], picked, list(lna.MODES), spec)
+    labels = legend_labels(figure)
+    assert "comm_gain: min 15 dB at 2.4 GHz" in labels
+    assert "s11_comm, s11_radar: max -10 dB, 1 to 3 GHz" in labels
+    assert "k_comm, k_radar: min 1, 0.1 to 10 GHz" in labels
+    assert "1 to 3 GHz, band of the |Sdd11| rows" in labels
+    assert "2.4 GHz" in labels
+    gain, s11 = figure.axes[0], figure.axes[1]
+    assert (15, None, None) in red_levels(gain)
+    assert (-10, 1, 3) in red_levels(s11)
+    for axis in figure.axes[:5]:
+        assert any(list(line.get_xdata()) == [2.4, 2.4] for line in axis.get_lines())
+
+
+def test_noise_and_compression_plots_draw_their_limits():
+    runs = synthetic_runs()
+    spec = lna_report.limits()
+    picked = [corners.load()["typ"]]
+    noise = lna_report.plot_noise(runs[1:2], picked, list(lna.MODES), spec)
+    assert "comm_nf: max 5 dB at 2.4 GHz" in legend_labels(noise)
+    assert (5, None, None) in red_levels(noise.axes[0])
+    assert any(list(line.get_xdata()) == [2.4, 2.4] for line in noise.axes[0].get_lines())
+
+    compression = lna_report.plot_compression(runs[2:], picked, list(lna.MODES), spec)
+    radar = compression.axes[1]
+    marks = [line for line in radar.get_lines() if "ip1db_lift" in str(line.get_label())]
+    assert [list(line.get_xdata()) for line in marks] == [[-16.0, -16.0]]
+    assert "typ comm IP1dB + 6 dB (ip1db_lift: min 6 dB)" in legend_labels(compression)
+
+
+def test_limit_lines_skip_a_mode_without_a_row():
+    spec = {"sp.gain_comm_db": {"name": "comm_gain", "min": 15, "unit": "dB"}}
+    assert lna_report.limit_lines(spec, "sp.gain_{mode}_db", ["comm", "radar"]) == \
+        [(15.0, "comm_gain: min 15 dB")]
+    assert lna_report.limit_lines(spec, "sp.gain_{mode}_db", ["radar"]) == []
+
+
+# ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
 

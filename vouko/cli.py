@@ -4,6 +4,7 @@
 
 import argparse
 import importlib
+import os
 import shlex
 import sys
 from pathlib import Path
@@ -30,21 +31,7 @@ class Parser(argparse.ArgumentParser):
 # Argument parsing
 # ------------------------------------------------------------------------------
 
-def parse_ratio(text):
-    parts = text.split(":")
-    counts = []
-    for part in parts:
-        if not part.strip().isdigit():
-            raise UsageError(f"ratio {text!r}: {part!r} is not a whole number of units")
-        if int(part) == 0:
-            raise UsageError(f"ratio {text!r}: a unit count of zero draws nothing")
-        counts.append(int(part))
-    if len(counts) < 2:
-        raise UsageError(f"ratio {text!r}: give the reference and at least one output, as 1:4")
-    return counts
-
-
-def parse_unit(text, kind):
+def parse_unit(text):
     from vouko.prims import Unit
 
     fields = {}
@@ -59,86 +46,111 @@ def parse_unit(text, kind):
     for key in ("W", "L"):
         if key not in fields:
             raise UsageError(f"unit {text!r}: {key} is missing")
+    return Unit(fields["W"], fields["L"], fields.get("NG", "1"))
 
-    tech = pdk.tech()
-    sizes = {}
-    for key in ("W", "L"):
-        try:
-            value = pdk.parse_length(fields[key])
-        except ValueError:
-            raise UsageError(f"unit {key}={fields[key]} is not a length (2u, 150n)") from None
-        if value <= 0:
-            raise UsageError(f"unit {key}={fields[key]} must be positive")
-        size = value / tech.dbu
-        if abs(size - round(size)) > 1e-6 or round(size) % tech.grid:
-            raise UsageError(f"unit {key}={fields[key]} is off the kit's {tech.grid * tech.dbu:g} um grid")
-        sizes[key] = round(size)
-        low = tech.size(f"{kind}_min{key}")
-        high = tech.size(f"{kind}_max{key}")
-        if sizes[key] < low or sizes[key] > high:
-            raise UsageError(f"unit {key}={fields[key]} is outside the kit's {kind} range "
-                             f"{low * tech.dbu:g} to {high * tech.dbu:g} um")
 
-    ng = fields.get("NG", "1")
-    if not ng.isdigit() or int(ng) < 1:
-        raise UsageError(f"unit NG={ng} must be a whole number of 1 or more")
-    if sizes["W"] // int(ng) < tech.size(f"{kind}_minW"):
-        raise UsageError(f"unit W={fields['W']} over NG={ng} fingers is under the kit's minimum finger width")
-    return Unit(sizes["W"], sizes["L"], int(ng))
+def output_file(text, suffixes, what="output"):
+    """An output path whose folder exists or lies under build/ of the project.
+
+    Nothing is created here; a folder outside build/ that does not exist is an error,
+    so a mistyped path never grows a folder tree."""
+    path = Path(text)
+    if path.suffix.lower() not in suffixes:
+        raise UsageError(f"{what} {text} must end in {' or '.join(suffixes)}")
+    folder = path.parent
+    if folder.exists():
+        if not folder.is_dir():
+            raise UsageError(f"{what} {text}: {folder} is not a folder")
+        if not os.access(folder, os.W_OK):
+            raise UsageError(f"{what} {text}: folder {folder} is not writable")
+        return path
+    build = (Path.cwd() / "build").resolve()
+    inside = folder.resolve()
+    if inside != build and build not in inside.parents:
+        raise UsageError(f"{what} {text}: folder {folder} does not exist; only folders under build/ "
+                         f"are created")
+    reach = next(parent for parent in [inside, *inside.parents] if parent.exists())
+    if not reach.is_dir() or not os.access(reach, os.W_OK):
+        raise UsageError(f"{what} {text}: folder {folder} cannot be created under {reach}")
+    return path
+
+
+def kit(args):
+    if args.pdk != pdk.KIT:
+        raise UsageError(f"kit {args.pdk!r} is not supported; vouko draws for {pdk.KIT} only "
+                         f"until the second release")
 
 
 def build_parser():
+    kit_option = Parser(add_help=False)
+    kit_option.add_argument("--pdk", default=pdk.KIT,
+                            help="process kit under $PDK_ROOT; %(default)s is the only one until the "
+                                 "second release, and $PDK is not read (default: %(default)s)")
+
     parser = Parser(prog="vouko", description="SG13G2 layout primitives and the dual-mode LNA")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    def leaf(group, name, **options):
+        return group.add_parser(name, parents=[kit_option], **options)
 
     prim = commands.add_parser("prim", help="draw a primitive cell")
     kinds = prim.add_subparsers(dest="primitive", required=True, parser_class=Parser)
 
-    mirror = kinds.add_parser("mirror", help="current mirror of unit devices")
+    mirror = leaf(kinds, "mirror", help="current mirror of unit devices")
     mirror.add_argument("--ratio", required=True, help="unit counts, reference first (1:2:2:4)")
-    mirror.add_argument("--unit", required=True, help="unit device, W=2u,L=1u[,NG=1]")
-    mirror.add_argument("--pattern", default="centroid", help="centroid or interdigitated")
-    mirror.add_argument("--dummies", default="1", help="dummies at each end of every row")
-    mirror.add_argument("--ring", action="store_true", help="closed guard ring tied to the rail")
-    mirror.add_argument("--type", default="nmos", choices=["nmos", "pmos"], help="device polarity")
-    mirror.add_argument("--rows", default="1", help="rows of the array")
+    mirror.add_argument("--unit", required=True, help="unit device in micrometres, W=2u,L=1u[,NG=1]")
+    mirror.add_argument("--pattern", default="centroid",
+                        help="centroid or interdigitated (default: %(default)s)")
+    mirror.add_argument("--dummies", default="1",
+                        help="dummies at each end of every row (default: %(default)s)")
+    mirror.add_argument("--ring", action="store_true",
+                        help="closed guard ring tied to the rail (default: no ring)")
+    mirror.add_argument("--type", default="nmos", choices=["nmos", "pmos"],
+                        help="device polarity (default: %(default)s)")
+    mirror.add_argument("--rows", default="1", help="rows of the array (default: %(default)s)")
     mirror.add_argument("--png", help="also write a picture of the layout")
     mirror.add_argument("-o", "--output", required=True,
-                        help="GDS file; the netlist and the recipe go beside it")
+                        help="GDS file; the netlist, the recipe and the pin table go beside it")
 
     check = commands.add_parser("check", help="check a written layout")
     checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)
-    layout = checks.add_parser("layout", help="common centroid, end dummies and guard rings")
+    layout = leaf(checks, "layout", help="common centroid, end dummies and guard rings")
     layout.add_argument("gds", nargs="+", help="GDS files, each with its recipe beside it")
 
-    block = commands.add_parser("block", help="draw a block of the front end")
+    block = leaf(commands, "block", help="draw a block of the front end")
     block.add_argument("name", choices=list(BLOCKS), help="block to draw")
     block.add_argument("--png", help="also write a picture of the layout")
     block.add_argument("-o", "--output", required=True,
-                       help="GDS file; the schematic and the recipe go beside it")
+                       help="GDS file; the schematic, the recipe and the pin table go beside it")
 
-    schematic = commands.add_parser("schematic", help="write the schematic netlist of a block")
+    schematic = leaf(commands, "schematic", help="write the schematic netlist of a block")
     schematic.add_argument("name", choices=list(SCHEMATICS), help="block to write")
     schematic.add_argument("-o", "--output", required=True, help="SPICE file")
 
-    sim = commands.add_parser("sim", help="Monte Carlo runs of a block")
+    sim = commands.add_parser("sim", help="run the benches of a block over corners or mismatch samples")
     benches = sim.add_subparsers(dest="bench", required=True, parser_class=Parser)
-    bias = benches.add_parser("bias", help="ratio errors of lna_bias over mismatch samples")
+    bias = leaf(benches, "bias", help="ratio errors of lna_bias over mismatch samples")
     bias.add_argument("--mc", required=True, help="number of samples")
-    bias.add_argument("--seed", default="1", help="seed of the run, from which every sample's seed follows")
-    bias.add_argument("--jobs", help="ngspice runs at once, the core count by default")
+    bias.add_argument("--seed", default="1",
+                      help="seed of the run, from which every sample's seed follows (default: %(default)s)")
+    bias.add_argument("--jobs", help="ngspice runs at once (default: the core count)")
     bias.add_argument("--schematic", action="store_true",
                       help="simulate the schematic in place of the extracted netlist")
     bias.add_argument("--report", help="also write a reStructuredText report")
 
-    lna = benches.add_parser("lna", help="figures of lna over corners, modes and mismatch samples")
+    lna = leaf(benches, "lna", help="figures of lna over corners and modes, on nominal models unless "
+                                    "--mc is given")
     lna.add_argument("--mode", default="comm,radar",
-                     help="modes to report, comm and radar; every deck runs both")
-    lna.add_argument("--corners", help="corners of signoff/lna.limits.toml, all of them by default")
-    lna.add_argument("--mc", default="0", help="mismatch samples per corner and bench, 0 for nominal models")
-    lna.add_argument("--seed", default="1", help="seed of the run, from which every sample's seed follows")
-    lna.add_argument("--jobs", help="ngspice runs at once, the core count by default")
-    lna.add_argument("--benches", default="sp,noise,ip1db", help="benches to run, of sp, noise and ip1db")
+                     help="modes to report, comm and radar; every deck runs both (default: %(default)s)")
+    lna.add_argument("--corners", help="corners of signoff/lna.limits.toml (default: every one)")
+    lna.add_argument("--mc", default="0",
+                     help="mismatch samples per corner and bench, 0 for the nominal models "
+                          "(default: %(default)s)")
+    lna.add_argument("--seed", default="1",
+                     help="seed of the run, from which every sample's seed follows (default: %(default)s)")
+    lna.add_argument("--jobs", help="ngspice runs at once (default: the core count)")
+    lna.add_argument("--benches", default="sp,noise,ip1db",
+                     help="benches to run, of sp, noise and ip1db (default: %(default)s)")
     lna.add_argument("--schematic", action="store_true",
                      help="simulate the schematic in place of the extracted netlist")
     return parser
@@ -159,28 +171,20 @@ def whole(name, text, least):
 def prim_mirror(args):
     from vouko import prims
     from vouko.prims.cell import recipe_path
-    from vouko.prims.patterns import PATTERNS
 
-    counts = parse_ratio(args.ratio)
-    unit = parse_unit(args.unit, args.type)
-    if args.pattern not in PATTERNS:
-        raise UsageError(f"unknown pattern {args.pattern!r}; use {' or '.join(PATTERNS)}")
-    dummies = whole("dummy count", args.dummies, 0)
-    rows = whole("row count", args.rows, 1)
-    output = Path(args.output)
-    if output.suffix.lower() != ".gds":
-        raise UsageError(f"output {args.output} must end in .gds")
-
+    kit(args)
+    output = output_file(args.output, (".gds",))
+    if args.png:
+        output_file(args.png, (".png",), "picture")
     try:
-        cell = prims.mirror(counts, unit, args.pattern, dummies, args.ring, args.type, rows,
-                            name=output.stem)
+        cell = prims.mirror(args.ratio, parse_unit(args.unit), args.pattern, args.dummies, args.ring,
+                            args.type, args.rows, name=output.stem)
     except (prims.PatternError, prims.LayoutError) as error:
         raise UsageError(str(error)) from None
     gds, spice = cell.write(output)
-    recipe = recipe_path(gds)
 
     width, height = cell.size_um()
-    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
+    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe_path(gds)})")
     letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
     order = {}
     for unit_place in cell.recipe["units"]:
@@ -188,16 +192,19 @@ def prim_mirror(args):
             "d" if unit_place["group"] is None else letters[unit_place["group"] % 26])
     for row in sorted(order, reverse=True):
         print(f"row {row}  {' '.join(order[row])}")
-    print_pins(cell)
+    print_pins(cell, gds)
     picture(gds, args.png)
     return 0
 
 
-def print_pins(cell):
+def print_pins(cell, gds):
+    from vouko.prims.cell import pins_path
+
     dbu = cell.layout.dbu
     print(f"{'pin':<8} {'net':<8} {'layer':<8} box (um)")
     for pin in cell.pins:
         print(pin.describe(dbu))
+    print(f"pins     {pins_path(gds)}")
 
 
 def picture(gds, png):
@@ -210,6 +217,8 @@ def picture(gds, png):
 
 def check_layout(args):
     from vouko import check
+
+    kit(args)
 
     # every input is read before any check runs, so a bad file never gives a partial pass
     sheets = []
@@ -234,9 +243,10 @@ def draw_block(args):
     from vouko.prims import LayoutError, PatternError
     from vouko.route import RouteError
 
-    output = Path(args.output)
-    if output.suffix.lower() != ".gds":
-        raise UsageError(f"output {args.output} must end in .gds")
+    kit(args)
+    output = output_file(args.output, (".gds",))
+    if args.png:
+        output_file(args.png, (".png",), "picture")
     module = importlib.import_module(BLOCKS[args.name])
     try:
         cell, gds, spice, recipe = module.write(output)
@@ -245,7 +255,7 @@ def draw_block(args):
 
     width, height = cell.size_um()
     print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
-    print_pins(cell)
+    print_pins(cell, gds)
     picture(gds, args.png)
     return 0
 
@@ -253,9 +263,8 @@ def draw_block(args):
 def write_schematic(args):
     from vouko.design import DesignError
 
-    output = Path(args.output)
-    if output.suffix.lower() not in (".spice", ".sp", ".cir"):
-        raise UsageError(f"output {args.output} must end in .spice")
+    kit(args)
+    output = output_file(args.output, (".spice", ".sp", ".cir"))
     module = importlib.import_module(SCHEMATICS[args.name])
     try:
         path = module.write(output)
@@ -273,8 +282,9 @@ def sim_bias(args, argv):
     count = whole("sample count", args.mc, 1)
     seed = whole("seed", args.seed, 0)
     jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
-    if args.report and Path(args.report).suffix != ".rst":
-        raise UsageError(f"report {args.report} must end in .rst")
+    kit(args)
+    if args.report:
+        output_file(args.report, (".rst",), "report")
 
     # inputs
     if args.schematic:
@@ -342,6 +352,7 @@ def sim_lna(args, argv):
     from vouko.sim import lna, lna_report, monte_carlo
 
     # options
+    kit(args)
     try:
         modes = lna.pick("mode", args.mode, lna.MODES)
         benches = lna.pick("bench", args.benches, lna.BENCHES)
@@ -391,7 +402,7 @@ def sim_lna(args, argv):
     try:
         print(lna_report.tables(runs, corners, modes, spec, count, seed))
         print()
-        for path in lna_report.write_plots(runs, corners, modes):
+        for path in lna_report.write_plots(runs, corners, modes, spec):
             print(f"plot  {path}")
     except MeasureError as error:
         print(f"vouko: {error}", file=sys.stderr)

@@ -92,7 +92,7 @@ def nm(value_um):
 
 def _array(top, kind, unit, counts, drains, gate):
     groups = list(counts)
-    drawn = mirror([counts[group] for group in groups], Unit(nm(unit.w), nm(unit.l), unit.ng),
+    drawn = mirror([counts[group] for group in groups], Unit(unit.w, unit.l, unit.ng),
                    pattern="centroid", dummies=1, ring=True, kind=kind, rows=ARRAY_ROWS[kind],
                    name=f"{NAME}_{kind}", gate=gate, drains=[drains[group] for group in groups])
     cell = top.layout.create_cell(drawn.name)

@@ -11,12 +11,19 @@ import klayout.db as db
 from vouko import pdk
 
 RECIPE_SUFFIX = ".recipe.json"
+PINS_SUFFIX   = ".pins.csv"
 
 
 def recipe_path(gds_path):
     """The recipe file written beside a GDS (bias_mirror.recipe.json)."""
     gds = Path(gds_path)
     return gds.with_name(gds.stem + RECIPE_SUFFIX)
+
+
+def pins_path(gds_path):
+    """The pin table written beside a GDS (bias_mirror.pins.csv)."""
+    gds = Path(gds_path)
+    return gds.with_name(gds.stem + PINS_SUFFIX)
 
 
 @dataclass(frozen=True)
@@ -95,8 +102,20 @@ class Cell:
             arrays, rings = [], []
         return {"cell": self.name, "arrays": list(arrays), "rings": list(rings)}
 
+    def pin_table(self):
+        """The pin list as CSV, boxes in micrometres."""
+        dbu = self.layout.dbu
+        lines = ["pin,net,layer,left_um,bottom_um,right_um,top_um"]
+        for pin in self.pins:
+            b = pin.box
+            lines.append(f"{pin.name},{pin.net},{pin.layer},{b.left * dbu:.3f},{b.bottom * dbu:.3f},"
+                         f"{b.right * dbu:.3f},{b.top * dbu:.3f}")
+        return "\n".join(lines) + "\n"
+
     def write_layout(self, gds_path):
-        """Write the GDS and the recipe (.recipe.json) beside it; returns both paths."""
+        """Write the GDS, the recipe (.recipe.json) and the pin table (.pins.csv) beside it.
+
+        Returns the GDS and recipe paths; pins_path gives the third."""
         gds = Path(gds_path)
         gds.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
@@ -104,6 +123,7 @@ class Cell:
         self.layout.write(str(gds), options)
         recipe = recipe_path(gds)
         recipe.write_text(json.dumps(self.recipe_file(), indent=1, default=_plain) + "\n")
+        pins_path(gds).write_text(self.pin_table())
         return gds, recipe
 
     def write(self, gds_path):

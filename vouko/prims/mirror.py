@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from vouko import pdk
 from vouko.prims import patterns
 from vouko.prims.cell import Cell, Device, Pin
 from vouko.prims.devices import Canvas, LayoutError, mos, poly_contact, tap_strip, via1, via2
@@ -15,29 +16,121 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 TAP = {"nmos": "ptap", "pmos": "ntap"}
 
 
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+
 @dataclass(frozen=True)
 class Unit:
+    """One unit device: W and L in micrometres (2 or '2u'), NG fingers."""
+
+    w: float
+    l: float
+    ng: int = 1
+
+    def __post_init__(self):
+        for key in ("w", "l"):
+            object.__setattr__(self, key, _length(key, getattr(self, key)))
+        object.__setattr__(self, "ng", whole("unit ng", self.ng, 1))
+
+
+@dataclass(frozen=True)
+class Drawn:
+    """A unit in database units, as drawn."""
+
     w: int
     l: int
-    ng: int = 1
+    ng: int
+
+
+def _length(key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise LayoutError(f"unit {key}={value!r} is not a length; give micrometres (2 or '2u')")
+    try:
+        length = pdk.parse_length(value)
+    except ValueError:
+        raise LayoutError(f"unit {key}={value!r} is not a length; give micrometres (2 or '2u')") from None
+    if not length > 0:
+        raise LayoutError(f"unit {key}={value!r} must be positive")
+    return length
+
+
+def whole(name, value, least):
+    """A whole number of at least least from an int or a string of digits."""
+    text = str(value).strip()
+    if isinstance(value, bool) or isinstance(value, float) or not text.lstrip("-").isdigit():
+        raise LayoutError(f"{name} {value!r} is not a whole number")
+    if int(text) < least:
+        raise LayoutError(f"{name} must be {least} or more, got {value}")
+    return int(text)
+
+
+def parse_ratio(ratio):
+    """Unit counts from '1:2:2:4' or a sequence of whole numbers."""
+    parts = ratio.split(":") if isinstance(ratio, str) else ratio
+    try:
+        parts = list(parts)
+    except TypeError:
+        raise LayoutError(f"ratio {ratio!r} is neither '1:2:2:4' nor a list of unit counts") from None
+    counts = []
+    for part in parts:
+        text = str(part).strip()
+        if isinstance(part, (bool, float)) or not text.isdigit():
+            raise LayoutError(f"ratio {ratio!r}: {part!r} is not a whole number of units")
+        if int(text) == 0:
+            raise LayoutError(f"ratio {ratio!r}: a unit count of zero draws nothing")
+        counts.append(int(text))
+    if len(counts) < 2:
+        raise LayoutError(f"ratio {ratio!r}: give the reference and at least one output, as 1:4")
+    return counts
+
+
+def drawn_unit(unit, kind):
+    """The unit in database units, on the kit's grid and within its range for kind."""
+    if not isinstance(unit, Unit):
+        raise LayoutError(f"unit {unit!r} is not a prims.Unit; use Unit(w=2, l=1) in micrometres")
+    tech = pdk.tech()
+    sizes = {}
+    for key in ("w", "l"):
+        value = getattr(unit, key)
+        size = value / tech.dbu
+        low = tech.size(f"{kind}_min{key.upper()}")
+        high = tech.size(f"{kind}_max{key.upper()}")
+        if size < low - 1e-6 or size > high + 1e-6:
+            raise LayoutError(f"unit {key}={value:g} um is outside the kit's {kind} range "
+                              f"{low * tech.dbu:g} to {high * tech.dbu:g} um; give micrometres (2 or '2u')")
+        if abs(size - round(size)) > 1e-6 or round(size) % tech.grid:
+            raise LayoutError(f"unit {key}={value:g} um is off the kit's {tech.grid * tech.dbu:g} um grid")
+        sizes[key] = round(size)
+    if sizes["w"] // unit.ng < tech.size(f"{kind}_minW"):
+        raise LayoutError(f"unit w={unit.w:g} um over ng={unit.ng} fingers is under the kit's "
+                          f"minimum finger width")
+    return Drawn(sizes["w"], sizes["l"], unit.ng)
 
 
 def port_names(groups):
     return ["ref"] + [f"out{index}" for index in range(1, groups)]
 
 
-def mirror(ratio, unit, pattern="centroid", dummies=1, ring=True, kind="nmos", rows=1,
+# ------------------------------------------------------------------------------
+# Mirror
+# ------------------------------------------------------------------------------
+
+def mirror(ratio, unit, pattern="centroid", dummies=1, ring=False, kind="nmos", rows=1,
            name="mirror", gate=None, drains=None):
     """Draw a mirror of unit devices on one gate net.
 
     Without gate, the first ratio entry is the diode-connected reference and
     its drain net is the gate. With gate, no group is diode-connected and the
     gate is a port of its own. drains names the drain net of every group."""
-    counts = [int(count) for count in ratio]
-    if len(counts) < 2 or min(counts) < 1:
-        raise LayoutError(f"ratio needs two or more positive unit counts, got {ratio}")
-    if dummies < 0:
-        raise LayoutError(f"dummy count must not be negative, got {dummies}")
+    counts = parse_ratio(ratio)
+    if kind not in RAIL:
+        raise LayoutError(f"unknown kind {kind!r}; use nmos or pmos")
+    if pattern not in patterns.PATTERNS:
+        raise LayoutError(f"unknown pattern {pattern!r}; use {' or '.join(patterns.PATTERNS)}")
+    unit = drawn_unit(unit, kind)
+    dummies = whole("dummy count", dummies, 0)
+    rows = whole("row count", rows, 1)
     nets = list(drains) if drains is not None else port_names(len(counts))
     rail = RAIL[kind]
     if len(nets) != len(counts):

@@ -53,8 +53,11 @@ def guard_ring(cell, net, tap=None):
              and (pin.box.left == core.left or pin.box.right == core.right)]
     outer = add_ring(canvas, core, tap, net, rails)
 
+    # the ring's own pin stands for net, so an inner pin of net is not listed again
     pins = []
     for pin in cell.pins:
+        if pin.net == net:
+            continue
         canvas.label(pin.layer, pin.box, pin.name)
         pins.append(pin)
     size = canvas.tech.size(f"{tap}1_minLW")

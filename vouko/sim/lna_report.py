@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vouko.measure.lna import BAND, CENTRE
+from vouko.measure.lna import BAND, CENTRE, WIDE
 from vouko.sim import lna
 from vouko.sim.corners import LIMITS, read_limits
 
@@ -278,54 +278,119 @@ def _save(pyplot, figure, path):
     return path
 
 
-def plot_sparams(runs, corners, modes, path):
+def _unit(row):
+    unit = row.get("unit", "")
+    return f" {unit}" if unit else ""
+
+
+def limit_lines(spec, template, modes):
+    """The rows of a figure template, merged where modes share one limit.
+
+    Each entry is (value, label); a row with neither min nor max is left out."""
+    merged = {}
+    for mode in modes:
+        row = spec.get(template.format(mode=mode))
+        if row is None:
+            continue
+        for key in ("min", "max"):
+            if row.get(key) is not None:
+                merged.setdefault((key, float(row[key]), _unit(row)), []).append(row.get("name", mode))
+    return [(value, f"{', '.join(names)}: {key} {value:g}{unit}")
+            for (key, value, unit), names in merged.items()]
+
+
+def _mark_frequency(axis, band=False):
+    if band:
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="grey", alpha=0.08,
+                     label="1 to 3 GHz, band of the |Sdd11| rows")
+    axis.axvline(CENTRE / 1e9, color="grey", linewidth=0.8, linestyle="-.",
+                 label=f"{CENTRE / 1e9:g} GHz")
+
+
+def _draw_limits(axis, lines, span=None, where=""):
+    for value, label in lines:
+        text = f"{label}{where}"
+        if span is None:
+            axis.axhline(value, color="tab:red", linewidth=1.0, linestyle="--", label=text)
+        else:
+            axis.hlines(value, span[0] / 1e9, span[1] / 1e9, color="tab:red", linewidth=1.0,
+                        linestyle="--", label=text)
+
+
+def _legend(axis, axes):
+    handles, labels, seen = [], [], set()
+    for source in axes:
+        for handle, label in zip(*source.get_legend_handles_labels()):
+            if label not in seen:
+                seen.add(label)
+                handles.append(handle)
+                labels.append(label)
+    axis.legend(handles, labels, loc="center", fontsize="small")
+
+
+#  key     panel title      row template            span of the row
+SP_PANELS = (
+    ("sdd21", "|Sdd21| (dB)", "sp.gain_{mode}_db",  None),
+    ("sdd11", "|Sdd11| (dB)", "sp.s11_{mode}_db",   BAND),
+    ("sdd22", "|Sdd22| (dB)", None,                 None),
+    ("k",     "Rollett K",    "sp.k_{mode}_min",    WIDE),
+    ("mu",    "mu",           None,                 None),
+)
+
+
+def plot_sparams(runs, corners, modes, spec):
     pyplot = _pyplot()
-    figure, axes = pyplot.subplots(2, 3, figsize=(14, 8))
-    panels = (("sdd21", axes[0][0], "|Sdd21| (dB)"),
-              ("sdd11", axes[0][1], "|Sdd11| (dB)"),
-              ("sdd22", axes[0][2], "|Sdd22| (dB)"),
-              ("k",     axes[1][0], "Rollett K"),
-              ("mu",    axes[1][1], "mu"))
+    figure, grid = pyplot.subplots(2, 3, figsize=(14, 8))
+    axes = {key: grid[index // 3][index % 3] for index, (key, *_) in enumerate(SP_PANELS)}
     for item, mode, style in _lines(runs, corners, modes):
         curve = item.curves[mode]
-        for key, axis, _ in panels:
+        for key, axis in axes.items():
             axis.plot(curve["frequency"] / 1e9, curve[key], **style)
 
-    for key, axis, title in panels:
+    for key, title, template, span in SP_PANELS:
+        axis = axes[key]
         axis.set_xscale("log")
         axis.set_xlabel("frequency (GHz)")
         axis.set_title(title)
         axis.grid(True, which="both", alpha=0.3)
-        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="grey", alpha=0.08)
+        _mark_frequency(axis, band=True)
+        if template:
+            where = f" at {CENTRE / 1e9:g} GHz" if span is None else \
+                f", {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz"
+            _draw_limits(axis, limit_lines(spec, template, modes), span, where)
         if key in ("k", "mu"):
             axis.set_yscale("log")
-            axis.axhline(1, color="tab:red", linewidth=0.8)
-    axes[1][2].axis("off")
-    handles, labels = axes[0][0].get_legend_handles_labels()
-    axes[1][2].legend(handles, labels, loc="center")
-    figure.suptitle("lna mixed-mode S-parameters and stability")
-    return _save(pyplot, figure, path)
+        if key == "mu":
+            axis.axhline(1, color="tab:purple", linewidth=0.8, linestyle=":",
+                         label="mu = 1, unconditional stability (no row of its own)")
+    legend = grid[1][2]
+    legend.axis("off")
+    _legend(legend, axes.values())
+    figure.suptitle("lna mixed-mode S-parameters and stability, limits of the specification dashed")
+    return figure
 
 
-def plot_noise(runs, corners, modes, path):
+def plot_noise(runs, corners, modes, spec):
     pyplot = _pyplot()
-    figure, axis = pyplot.subplots(figsize=(7, 4.5))
+    figure, axis = pyplot.subplots(figsize=(7.5, 4.8))
     for item, mode, style in _lines(runs, corners, modes):
         curve = item.curves[mode]
         axis.plot(curve["frequency"] / 1e9, curve["nf"], **style)
-    axis.axvline(CENTRE / 1e9, color="grey", linewidth=0.8)
+    _mark_frequency(axis)
+    _draw_limits(axis, limit_lines(spec, "noise.nf_{mode}_db", modes), where=f" at {CENTRE / 1e9:g} GHz")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.set_title("lna noise figure")
     axis.grid(True, alpha=0.3)
-    axis.legend()
-    return _save(pyplot, figure, path)
+    axis.legend(fontsize="small")
+    return figure
 
 
-def plot_compression(runs, corners, modes, path):
+def plot_compression(runs, corners, modes, spec):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(1, len(modes), figsize=(6.5 * len(modes), 4.8), squeeze=False)
     panels = {mode: axes[0][index] for index, mode in enumerate(modes)}
+    lift = limit_lines(spec, "ip1db.lift_db", ["lift"])
     for item, mode, style in _lines(runs, corners, modes):
         curve, axis = item.curves[mode], panels[mode]
         style = dict(style, linestyle="-")
@@ -334,16 +399,23 @@ def plot_compression(runs, corners, modes, path):
                   linewidth=0.8, alpha=style["alpha"])
         axis.plot(curve["ip1db"], curve["op1db"], marker="x", markersize=8, color=style["color"],
                   alpha=style["alpha"])
+
+        # the lift row puts the radar 1 dB point right of the comm one
+        if mode == "radar" and "comm" in item.curves:
+            for value, label in lift:
+                axis.axvline(item.curves["comm"]["ip1db"] + value, color=style["color"],
+                             linestyle="--", linewidth=1.0, alpha=style["alpha"],
+                             label=f"{item.corner.name} comm IP1dB + {value:g} dB ({label})")
     for mode, axis in panels.items():
         axis.set_xlabel("available input power (dBm)")
         axis.set_ylabel("output power (dBm)")
         axis.set_title(f"{mode}, small-signal line dotted, IP1dB marked x")
         axis.grid(True, alpha=0.3)
-        axis.legend()
-    return _save(pyplot, figure, path)
+        axis.legend(fontsize="small")
+    return figure
 
 
-def plot_stages(runs, corners, modes, path):
+def plot_stages(runs, corners, modes, spec):
     pyplot = _pyplot()
     names = [corner.name for corner in corners if any(item.corner.name == corner.name for item in runs)]
     figure, axes = pyplot.subplots(len(names), len(modes), figsize=(6.5 * len(modes), 4 * len(names)),
@@ -365,15 +437,15 @@ def plot_stages(runs, corners, modes, path):
     for row, name in enumerate(names):
         for column, mode in enumerate(modes):
             axis = axes[row][column]
-            axis.set_title(f"{name} {mode}, 1 dB points marked")
+            axis.set_title(f"{name} {mode}, 1 dB points marked, inner nodes with no row")
             axis.set_xlabel("available input power (dBm)")
             axis.set_ylabel("node level over input power (dB)")
             axis.grid(True, alpha=0.3)
             axis.legend()
-    return _save(pyplot, figure, path)
+    return figure
 
 
-def write_plots(runs, corners, modes, root=lna.ROOT):
+def write_plots(runs, corners, modes, spec, root=lna.ROOT):
     """Every plot the passed runs allow; a plot left over from an earlier run is removed."""
     root = Path(root)
     written = {}
@@ -381,7 +453,7 @@ def write_plots(runs, corners, modes, root=lna.ROOT):
                              ("ip1db", "ip1db", plot_compression), ("stages", "ip1db", plot_stages)):
         chosen = _passed(runs, bench, corners)
         if chosen:
-            written[key] = draw(chosen, corners, modes, root / PLOTS[key])
+            written[key] = _save(_pyplot(), draw(chosen, corners, modes, spec), root / PLOTS[key])
     for key, name in PLOTS.items():
         if key not in written:
             (root / name).unlink(missing_ok=True)

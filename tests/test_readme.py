@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------
+# test_readme.py  the Python examples of the README run as written
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from vouko.prims.cell import pins_path, recipe_path
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = re.findall(r"```python\n(.*?)```", (ROOT / "README.md").read_text(), re.S)
+
+
+def test_readme_has_the_python_examples():
+    assert len(BLOCKS) == 2
+
+
+def test_python_examples_run_in_order_and_write_their_files(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    names = {}
+    for index, block in enumerate(BLOCKS):
+        exec(compile(block, f"README.md python block {index + 1}", "exec"), names)
+        written = re.findall(r'write\("([^"]+)"\)', block)
+        assert written
+        for name in written:
+            gds = tmp_path / name
+            for path in (gds, gds.with_suffix(".spice"), recipe_path(gds), pins_path(gds)):
+                assert path.is_file(), path
+    pins = [pin.name for pin in names["ringed"].pins]
+    assert sorted(pins) == sorted(set(pins)) == ["out1", "out2", "out3", "ref", "vdd"]

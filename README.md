@@ -48,19 +48,41 @@ The mirror primitive draws a current mirror of unit devices. The first entry of 
 vouko prim mirror --ratio 1:2:2:4 --unit W=2u,L=1u --pattern centroid --dummies 1 --ring -o build/bias_mirror.gds
 ```
 
-The command writes the GDS, the netlist beside it (build/bias_mirror.spice, written from the device list) and, with `--png FILE`, a picture of the layout. It prints the cell size, the placement of every row and the pin list. The options are listed in the following table.
+The command writes the GDS and, beside it, the netlist (build/bias_mirror.spice, written from the device list), the recipe that the layout checker reads (build/bias_mirror.recipe.json) and the pin table (build/bias_mirror.pins.csv, boxes in micrometres). With `--png FILE` it also writes a picture of the layout. It prints the cell size, the placement of every row and the pin list. The options are listed in the following table.
 
 | option | meaning |
 |---|---|
 | --ratio | unit counts, reference first (1:2:2:4) |
-| --unit | W and L of one unit, and NG fingers (W=2u,L=1u,NG=2) |
-| --pattern | centroid (every output's centroid on the array centre) or interdigitated |
-| --dummies | dummies at each end of every row, with every terminal on the rail |
-| --ring | closed ptap ring (nmos) or ntap ring (pmos) tied to the rail |
-| --type | nmos (rail vss) or pmos (rail vdd) |
-| --rows | rows of the array; outputs of different rows are joined on Metal3 |
+| --unit | W and L of one unit in micrometres, and NG fingers (W=2u,L=1u,NG=2) |
+| --pattern | centroid (every output's centroid on the array centre, the default) or interdigitated |
+| --dummies | dummies at each end of every row, with every terminal on the rail (default 1) |
+| --ring | closed ptap ring (nmos) or ntap ring (pmos) tied to the rail; no ring without it |
+| --type | nmos (rail vss, the default) or pmos (rail vdd) |
+| --rows | rows of the array (default 1); outputs of different rows are joined on Metal3 |
+| --pdk | the kit under `$PDK_ROOT`; ihp-sg13g2 is the only one until the second release |
+| -o | the GDS file; its folder must exist, except for folders under build/, which are created |
 
-The ports are ref, out1, out2 and so on, and the rail. Without a ring, a tap strip runs under the rail of every row. A centroid array can hold at most one group of odd unit count, and that only in an array of odd size, so 1:3 must be drawn as 2:6.
+The ports are ref, out1, out2 and so on, and the rail. Without a ring, a tap strip runs under the rail of every row. A centroid array can hold at most one group of odd unit count, and that only in an array of odd size, so 1:3 must be drawn as 2:6. The kit is chosen by `--pdk` alone, and the environment variable `$PDK` is not read. Every command of section 4 to 7 takes `--pdk` too.
+
+From Python, the same call takes the same units and forms as the command line. Lengths are in micrometres, as numbers or as strings such as "2u" or "150n", and the ratio is a list of unit counts or a string such as "1:2:2:4". The call returns a Cell, which holds the layout, the netlist (`cell.netlist`) and the pin list (`cell.pins`), and `cell.write` writes the four files of the command. The defaults are those of the command line, so no ring is drawn unless `ring=True` is given.
+
+```python
+from vouko import prims
+
+cell = prims.mirror("1:2:2:4", prims.Unit(w=2, l=1), pattern="centroid", dummies=1, ring=True,
+                    name="bias_mirror")
+cell.write("build/bias_mirror.gds")
+```
+
+A wrong unit or form raises `prims.LayoutError` with a message that names the argument, for example `unit w=2e-06 um is outside the kit's nmos range 0.15 to 10 um` for a width given in metres.
+
+`prims.guard_ring(cell, net)` wraps a drawn cell in a closed ring tied to `net` and returns a new Cell named after the old one with `_ring` appended. The ring is ptap unless every device of the cell is a PMOS, and the Metal1 pins of `net` that reach the cell's edge are run out to it. The new cell lists every pin once, with the ring's own pin standing for `net`.
+
+```python
+bare = prims.mirror([2, 4, 4, 8], prims.Unit("2u", "2u"), kind="pmos", rows=2, name="pmirror")
+ringed = prims.guard_ring(bare, "vdd")
+ringed.write("build/pmirror_ring.gds")
+```
 
 ## 4 Blocks
 
@@ -120,6 +142,6 @@ The options are listed in the following table.
 | --benches | sp, noise and ip1db by default |
 | --jobs | ngspice runs at once, the core count by default |
 
-It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/. A run that fails makes the command fail.
+It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
 
 Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study with the MR switch working and held open (doc/lift_study.rst).
