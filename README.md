@@ -16,6 +16,8 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
+On 8 cores it takes about 10 minutes. In the CI run of commit c6738bf it took 589 s, of which pytest took 1 min 50 s, signoff/prims.toml 22 s and signoff/lna.toml 7 min 30 s.
+
 The other targets are listed in the following table.
 
 | target | does |
