@@ -53,10 +53,10 @@ def guard_ring(cell, net, tap=None):
              and (pin.box.left == core.left or pin.box.right == core.right)]
     outer = add_ring(canvas, core, tap, net, rails)
 
-    # the ring's own pin stands for net, so an inner pin of net is not listed again
+    # the ring's own pin stands for every inner pin that is run out to it
     pins = []
     for pin in cell.pins:
-        if pin.net == net:
+        if pin.net == net and pin.box in rails:
             continue
         canvas.label(pin.layer, pin.box, pin.name)
         pins.append(pin)
