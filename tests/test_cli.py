@@ -129,6 +129,13 @@ def test_folders_under_build_are_created(tmp_path, capsys, monkeypatch):
     assert (tmp_path / "build/deep/er/bias_mirror.gds").is_file()
 
 
+def test_folder_named_like_build_is_not_created(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code, _, err = run(capsys, GOOD + ["-o", "buildx/x.gds"])
+    assert code == 2 and "does not exist" in err
+    assert not (tmp_path / "buildx").exists()
+
+
 def test_build_outside_the_working_folder_is_not_created(tmp_path, capsys, monkeypatch):
     work = tmp_path / "work"
     work.mkdir()

@@ -126,8 +126,12 @@ def test_python_call_takes_micrometres_and_strings():
 
 
 @pytest.mark.parametrize("make, words", [
-    (lambda: prims.Unit(2e-6, 1e-6),         "unit w=2e-06 um is outside"),
-    (lambda: prims.Unit(2, 1e-6),            "unit l=1e-06 um is outside"),
+    (lambda: prims.Unit(2e-6, 1e-6),         "unit w=2e-06 um is outside the kit's nmos range 0.15 to "
+                                             "10 um; give micrometres"),
+    (lambda: prims.Unit(0.145, 1),           "unit w=0.145 um is outside the kit's nmos range 0.15 to 10 um"),
+    (lambda: prims.Unit(10.005, 1),          "unit w=10.005 um is outside"),
+    (lambda: prims.Unit(2, 1e-6),            "unit l=1e-06 um is outside the kit's nmos range 0.13 to "
+                                             "10 um; give micrometres"),
     (lambda: prims.Unit("2x", 1),            "unit w='2x' is not a length"),
     (lambda: prims.Unit(None, 1),            "unit w=None is not a length"),
     (lambda: prims.Unit(-2, 1),              "unit w=-2 must be positive"),
@@ -140,6 +144,8 @@ def test_wrong_unit_names_the_argument(make, words):
     with pytest.raises(prims.LayoutError) as caught:
         prims.mirror([1, 2], make(), name="m")
     assert words in str(caught.value)
+    if "is outside" in words:
+        assert str(caught.value).endswith("'2u')") == ("give micrometres" in words)
 
 
 @pytest.mark.parametrize("change, words", [

@@ -161,11 +161,7 @@ def build_parser():
 # ------------------------------------------------------------------------------
 
 def whole(name, text, least):
-    if not text.strip().lstrip("-").isdigit():
-        raise UsageError(f"{name} {text!r} is not a whole number")
-    if int(text) < least:
-        raise UsageError(f"{name} must be {least} or more, got {text}")
-    return int(text)
+    return pdk.whole(name, text, least, UsageError)
 
 
 def prim_mirror(args):

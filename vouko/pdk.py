@@ -99,6 +99,16 @@ def parse_length(text):
     return float(number) * factor
 
 
+def whole(name, value, least, error=ValueError):
+    """A whole number of at least least from an int or a string of digits; error names name."""
+    text = str(value).strip()
+    if isinstance(value, (bool, float)) or not text.lstrip("-").isdigit():
+        raise error(f"{name} {value!r} is not a whole number")
+    if int(text) < least:
+        raise error(f"{name} must be {least} or more, got {value}")
+    return int(text)
+
+
 @lru_cache(maxsize=None)
 def tech(kit=KIT):
     base = klayout_dir(kit)

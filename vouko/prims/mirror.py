@@ -56,13 +56,7 @@ def _length(key, value):
 
 
 def whole(name, value, least):
-    """A whole number of at least least from an int or a string of digits."""
-    text = str(value).strip()
-    if isinstance(value, bool) or isinstance(value, float) or not text.lstrip("-").isdigit():
-        raise LayoutError(f"{name} {value!r} is not a whole number")
-    if int(text) < least:
-        raise LayoutError(f"{name} must be {least} or more, got {value}")
-    return int(text)
+    return pdk.whole(name, value, least, LayoutError)
 
 
 def parse_ratio(ratio):
@@ -97,8 +91,9 @@ def drawn_unit(unit, kind):
         low = tech.size(f"{kind}_min{key.upper()}")
         high = tech.size(f"{kind}_max{key.upper()}")
         if size < low - 1e-6 or size > high + 1e-6:
+            hint = "; give micrometres (2 or '2u')" if value < 1e-3 else ""
             raise LayoutError(f"unit {key}={value:g} um is outside the kit's {kind} range "
-                              f"{low * tech.dbu:g} to {high * tech.dbu:g} um; give micrometres (2 or '2u')")
+                              f"{low * tech.dbu:g} to {high * tech.dbu:g} um{hint}")
         if abs(size - round(size)) > 1e-6 or round(size) % tech.grid:
             raise LayoutError(f"unit {key}={value:g} um is off the kit's {tech.grid * tech.dbu:g} um grid")
         sizes[key] = round(size)

@@ -302,7 +302,7 @@ def limit_lines(spec, template, modes):
 def _mark_frequency(axis, band=False):
     if band:
         axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="grey", alpha=0.08,
-                     label="1 to 3 GHz, band of the |Sdd11| rows")
+                     label=f"{BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz, band of the |Sdd11| rows")
     axis.axvline(CENTRE / 1e9, color="grey", linewidth=0.8, linestyle="-.",
                  label=f"{CENTRE / 1e9:g} GHz")
 
