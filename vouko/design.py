@@ -9,21 +9,26 @@ from pathlib import Path
 
 DEFAULT = Path("design/lna.toml")
 TYPES = ("nmos", "pmos")
-PMOS_GROUPS = ("ref", "loop", "sink", "i2", "i2_comm", "i3", "i4")
+PMOS_GROUPS = ("ref", "loop", "sink", "i2", "i3", "i3_comm", "i4", "i5")
 NMOS_GROUPS = ("sink", "i1")
 DEVICES = ("m1", "m2", "amp_tail", "amp_input", "amp_load", "start_pull", "start_sense",
-           "start_kick", "inv_p", "inv_n", "gate_i2_n", "gate_i2_p", "gate_i2c_n",
-           "gate_i2c_p", "gate_i4_n", "gate_i4_p")
-RESISTORS = ("source", "ref", "shift", "i4")
+           "start_kick", "inv_p", "inv_n", "gate_i3_n", "gate_i3_p", "gate_i3c_n",
+           "gate_i3c_p", "gate_i5_n", "gate_i5_p")
+RESISTORS = ("source", "ref", "shift", "i5")
 CAPACITORS = ("comp",)
-MASTERS = ("i1", "i2", "i3", "i4")
+MASTERS = ("i1", "i2", "i3", "i4", "i5")
 MODES = ("comm", "radar")
 
-CORE_DEVICES = ("stg1_n", "stg1_p", "stg2", "stg3_mc", "stg3_mr", "mr_pass_n", "mr_pass_p",
-                "mr_ground", "inv_p", "inv_n")
-CORE_RESISTORS = ("feedback", "bias1", "load2", "bias2", "load3", "bias_mc", "bias_mr")
-CORE_CAPACITORS = ("input", "pmos", "couple2", "couple_mc", "couple_mr", "output")
-NEUTRALISED = ("stg1", "stg2", "stg3")
+CORE_DEVICES = ("stg1_n", "stg1_p", "stg2", "stg3", "stg4_mc", "stg4_mr", "sink_mc", "sink_mr",
+                "replica", "replica_gate", "feed", "mr_pass_n", "mr_pass_p", "mr_ground",
+                "sink_pass_n", "sink_pass_p", "sink_ground", "load_switch", "inv_p", "inv_n")
+CORE_RESISTORS = ("feedback", "bias1", "load2", "bias2", "load3", "bias3", "bias_mc", "bias_mr",
+                  "degeneration", "load4", "load4_radar", "replica")
+CORE_CAPACITORS = ("input", "pmos", "couple2", "couple3", "couple4", "couple_mr", "output")
+NEUTRALISED = ("stg1", "stg2", "stg3", "stg4")
+
+# master of every device whose current a bias output sets
+CORE_MASTERS = {"stg1_p": "i1", "stg2": "i2", "stg3": "i3", "sink_mc": "i4", "sink_mr": "i5"}
 
 
 class DesignError(ValueError):
@@ -67,9 +72,10 @@ class Bias:
         p, n = self.pmos, self.nmos
         i1 = n["i1"] / n["sink"] * p["sink"] / p["ref"]
         return {
-            "comm":  {"i1": i1, "i2": (p["i2"] + p["i2_comm"]) / p["ref"], "i3": p["i3"] / p["ref"]},
-            "radar": {"i1": i1, "i2": p["i2"] / p["ref"], "i3": p["i3"] / p["ref"],
+            "comm":  {"i1": i1, "i2": p["i2"] / p["ref"], "i3": (p["i3"] + p["i3_comm"]) / p["ref"],
                       "i4": p["i4"] / p["ref"]},
+            "radar": {"i1": i1, "i2": p["i2"] / p["ref"], "i3": p["i3"] / p["ref"],
+                      "i4": p["i4"] / p["ref"], "i5": p["i5"] / p["ref"]},
         }
 
     def mode_ratios(self):
@@ -88,8 +94,7 @@ class Core:
 
     def ratio(self, stage, bias):
         """Width ratio of a stage device to the master that sets its current."""
-        master = {"stg1_p": "i1", "stg2": "i2", "stg3_mc": "i3", "stg3_mr": "i4"}[stage]
-        return self.device[stage].w / bias.master[master].w
+        return self.device[stage].w / bias.master[CORE_MASTERS[stage]].w
 
 
 # ------------------------------------------------------------------------------

@@ -17,8 +17,8 @@ def netlist():
     # from vdd, as both pins stay inside the top cell.
     return "\n".join([
         f".subckt {NAME} {' '.join(PORTS)}",
-        "Xcore vdd vss mode inp inn outp outn i1 i2 i3 i4 lna_core",
-        "Xbias vdd vss mode i1 i2 i3 i4 vss vdd lna_bias",
+        "Xcore vdd vss mode inp inn outp outn i1 i2 i3 i4 i5 lna_core",
+        "Xbias vdd vss mode i1 i2 i3 i4 i5 vss vdd lna_bias",
         f".ends {NAME}",
     ]) + "\n"
 

@@ -5,12 +5,12 @@
 from vouko import design as design_file
 
 NAME = "lna_bias"
-PORTS = ("vdd", "vss", "mode", "i1", "i2", "i3", "i4", "sref", "vstart")
+PORTS = ("vdd", "vss", "mode", "i1", "i2", "i3", "i4", "i5", "sref", "vstart")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # drain net of every group of the two matched arrays
-PMOS_DRAINS = {"ref": "d4", "loop": "nb", "sink": "y", "i2": "x2a", "i2_comm": "x2s",
-               "i3": "i3", "i4": "x4"}
+PMOS_DRAINS = {"ref": "d4", "loop": "nb", "sink": "y", "i2": "i2", "i3": "x3a", "i3_comm": "x3s",
+               "i4": "i4", "i5": "x5"}
 NMOS_DRAINS = {"sink": "y", "i1": "i1"}
 PMOS_GATE, NMOS_GATE = "pb", "g"
 
@@ -83,17 +83,17 @@ def netlist(bias=None):
 
     lines += mode_inverters(device["inv_p"], device["inv_n"])
     lines += [
-        "* i2 units of both modes, level shift in radar mode",
-        mos("MG2N", "x2a", "mb", "i2", device["gate_i2_n"]),
-        mos("MG2P", "x2a", "md", "i2", device["gate_i2_p"]),
-        rppd("RSHIFT", "x2a", "i2", resistor["shift"]),
-        "* i2 units of communication mode",
-        mos("MG2CN", "x2s", "mb", "i2", device["gate_i2c_n"]),
-        mos("MG2CP", "x2s", "md", "i2", device["gate_i2c_p"]),
-        "* i4, radar mode only",
-        mos("MG4N", "x4", "md", "y4", device["gate_i4_n"]),
-        mos("MG4P", "x4", "mb", "y4", device["gate_i4_p"]),
-        rppd("RI4", "y4", "i4", resistor["i4"]),
+        "* i3 units of both modes, level shift in radar mode",
+        mos("MG3N", "x3a", "mb", "i3", device["gate_i3_n"]),
+        mos("MG3P", "x3a", "md", "i3", device["gate_i3_p"]),
+        rppd("RSHIFT", "x3a", "i3", resistor["shift"]),
+        "* i3 units of communication mode",
+        mos("MG3CN", "x3s", "mb", "i3", device["gate_i3c_n"]),
+        mos("MG3CP", "x3s", "md", "i3", device["gate_i3c_p"]),
+        "* i5, radar mode only",
+        mos("MG5N", "x5", "md", "y5", device["gate_i5_n"]),
+        mos("MG5P", "x5", "mb", "y5", device["gate_i5_p"]),
+        rppd("RI5", "y5", "i5", resistor["i5"]),
     ]
     lines.append(f".ends {NAME}")
     return "\n".join(lines) + "\n"
