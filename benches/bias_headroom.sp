@@ -1,68 +1,131 @@
-* bias_headroom.sp  drain headroom of the lna_bias mirror units in both modes
+* bias_headroom.sp  drain headroom of the lna_bias mirror units, from the pins only
 *
-* Inner nets are probed, so this deck stays out of the fault runs. The
-* saturation voltage of each unit type comes from a replica unit on the
-* mirror gate voltage of the instance.
+* Only pins of lna_bias are probed, because a layout fault can remove an inner
+* net, and a probe of a missing net voids the run instead of failing the row.
+* The outputs are held at their master voltages as in bias.sp.
+*
+* The drain of a unit behind a gate or a resistor (i3, i3_comm, i5) and of the
+* ref units (d4) is not a pin. Its voltage is inferred from the current per
+* unit of its group against that of the i2 units, whose drain is the pin i2,
+* and from the output conductance of one unit. That conductance is measured at
+* the pin: a second operating point lowers i2 by pin_step, and the rise of
+* I2 over 6 units and pin_step is the slope. Without mismatch every pmos unit
+* sits on one gate line, so a unit that carries more current than an i2 unit
+* has more drain voltage by the difference over the slope. The post script
+* (vouko.bench headroom) does the arithmetic. The drain step of the i3 units is the change of their
+* inferred drain voltage between modes. In comm mode it is the mean of the i3
+* and i3_comm units, which sit at one level because their gates give each
+* unit the same on-resistance.
+*
+* The sink units drain into y, which the drain amplifier holds at the pin i1.
+* The loop units drain into nb, the diode of M1, taken here from a replica of
+* M1 fed with the loop current. VDSsat of each unit type comes from a replica
+* unit at the unit current: I_ref over the ref units for pmos, I1 over the i1
+* units for nmos.
 
+.param r1 = 2  r2 = 1.5  r3c = 2    r3r = 0.5  r4 = 1  r5 = 1
+.param k_ref = 4  k_loop = 4  k_i1 = 8  pin_step = 0.05
+.csparam pin_step = {pin_step}
 
 Vdd   vdd    0      {vdd}
 Vsel  sel    0      0
 Bmode mode   0      V = v(vdd) * v(sel)
 Vref  sref   0      0
-Xdut  vdd 0 mode i1 i2 i3 i4 sref vdd lna_bias
+Xdut  vdd 0 mode i1 i2 i3 i4 i5 sref vdd lna_bias
 
-* masters of the core as loads
-XP1 i1 i1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
-XN2 i2 i2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XN3 i3 i3 0 0 sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
-XN4 i4 i4 0 0 sg13_lv_nmos w=20u l=0.13u ng=1 m=1
+* diode masters
+Bm1   h1 0  I = i(vref) * r1
+XPm1  h1 h1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+Bm2   0  h2 I = i(vref) * r2
+XNm2  h2 h2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+Bm3   0  h3 I = i(vref) * (r3c + (r3r - r3c) * v(sel))
+XNm3  h3 h3 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
-* replica units for the saturation voltage
-Ep    pg 0 xdut.pb 0 1
-Ed    pd 0 xdut.x2a 0 1
-XPrep pd pg vdd vdd sg13_lv_pmos w=10u l=4u ng=1 m=1
-En    ng 0 xdut.g 0 1
-Ei    nd 0 i1 0 1
-XNrep nd ng 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
+* STG4 gate line of the core
+XPfd  vg4 h1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+XNxg  vg4 vg4 xg 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XRrep xg 0 0 rppd w=0.5u l=7.7u b=0 m=1
+
+* sink masters under their replica halves
+Bm4   0  h4 I = i(vref) * r4
+XNx4  h4 vg4 x4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNm4  x4 h4 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
+Bm5   0  h5 I = i(vref) * r5 * v(sel)
+XNx5  h5 vg4 x5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNm5  x5 h5 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
+
+* outputs held at the master voltages, i2 moved by V2 for the slope
+E1    e1 0 h1 0 1
+E2    e2 0 h2 0 1
+E3    e3 0 h3 0 1
+E4    e4 0 h4 0 1
+E5    e5 0 h5 0 1
+V1    e1 i1 0
+V2    i2 e2 0
+V3    i3 e3 0
+V4    i4 e4 0
+V5    i5 e5 0
+
+* replica units for VDSsat, and M1 for the level of nb
+Bup   up 0  I = i(vref) / k_ref
+XPu   up up vdd vdd sg13_lv_pmos w=10u l=4u ng=1 m=1
+Bun   0  un I = i(v1) / k_i1
+XNu   un un 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
+Bnb   0  nb I = i(vref) * k_loop / k_ref
+XNm1  nb nb 0 0 sg13_lv_nmos w=8u l=1u ng=2 m=1
+
+* A mismatch sample at typ (seed 1016035223 of make mc-full) found no radar
+* operating point from a cold start with i5 just switched on.
+.nodeset v(h4) = 0.5  v(h5) = 0.5  v(vg4) = 0.95  v(x4) = 0.27  v(x5) = 0.27
 
 .control
+set numdgt=12
+let pin_step_v = pin_step
+print pin_step_v
+
+* comm mode
 op
-let vdsat_p = @n.xprep.nsg13_lv_pmos[vdss]
-let vdsat_n = @n.xnrep.nsg13_lv_nmos[vdss]
-let room_ref_comm     = v(vdd) - v(xdut.d4)  - vdsat_p - 0.1
-let room_loop_comm    = v(vdd) - v(xdut.nb)  - vdsat_p - 0.1
-let room_sink_comm    = v(vdd) - v(xdut.y)   - vdsat_p - 0.1
-let room_i2_comm      = v(vdd) - v(xdut.x2a) - vdsat_p - 0.1
-let room_i2c_comm     = v(vdd) - v(xdut.x2s) - vdsat_p - 0.1
-let room_i3_comm      = v(vdd) - v(i3)       - vdsat_p - 0.1
-let room_i1_comm      = v(i1)                - vdsat_n - 0.1
-let room_nsink_comm   = v(xdut.y)            - vdsat_n - 0.1
-let x2a_comm          = v(xdut.x2a)
-print vdsat_p vdsat_n room_ref_comm room_loop_comm room_sink_comm room_i2_comm room_i2c_comm room_i3_comm room_i1_comm room_nsink_comm
+let vdd_comm     = v(vdd)
+let vdsat_p_comm = @n.xpu.nsg13_lv_pmos[vdss]
+let vdsat_n_comm = @n.xnu.nsg13_lv_nmos[vdss]
+let v_nb_comm    = v(nb)
+let v_i1_comm    = v(i1)
+let v_i2_comm    = v(i2)
+let v_i4_comm    = v(i4)
+let i_ref_comm   = i(vref)
+let i_i1_comm    = i(v1)
+let i_i2_comm    = i(v2)
+let i_i3_comm    = i(v3)
+let i_i4_comm    = i(v4)
+print vdd_comm vdsat_p_comm vdsat_n_comm v_nb_comm v_i1_comm v_i2_comm v_i4_comm
+print i_ref_comm i_i1_comm i_i2_comm i_i3_comm i_i4_comm
+alter v2 dc = -pin_step
+op
+let i_i2_step_comm = i(v2)
+print i_i2_step_comm
+alter v2 dc = 0
+
+* radar mode
 alter vsel dc = 1
 op
-let vdsat_p = @n.xprep.nsg13_lv_pmos[vdss]
-let vdsat_n = @n.xnrep.nsg13_lv_nmos[vdss]
-let room_i2_radar     = v(vdd) - v(xdut.x2a) - vdsat_p - 0.1
-let room_i3_radar     = v(vdd) - v(i3)       - vdsat_p - 0.1
-let room_i4_radar     = v(vdd) - v(xdut.x4)  - vdsat_p - 0.1
-let room_i1_radar     = v(i1)                - vdsat_n - 0.1
-let i2_drain_step_mv  = abs(v(xdut.x2a) - op1.x2a_comm) * 1000
-print room_i2_radar room_i3_radar room_i4_radar room_i1_radar i2_drain_step_mv
-let rooms = vector(12)
-let rooms[0]  = op1.room_ref_comm
-let rooms[1]  = op1.room_loop_comm
-let rooms[2]  = op1.room_sink_comm
-let rooms[3]  = op1.room_i2_comm
-let rooms[4]  = op1.room_i2c_comm
-let rooms[5]  = op1.room_i3_comm
-let rooms[6]  = op1.room_i1_comm
-let rooms[7]  = op1.room_nsink_comm
-let rooms[8]  = room_i2_radar
-let rooms[9]  = room_i3_radar
-let rooms[10] = room_i4_radar
-let rooms[11] = room_i1_radar
-let headroom_mv = vecmin(rooms) * 1000
-print headroom_mv
+let vdd_radar     = v(vdd)
+let vdsat_p_radar = @n.xpu.nsg13_lv_pmos[vdss]
+let vdsat_n_radar = @n.xnu.nsg13_lv_nmos[vdss]
+let v_nb_radar    = v(nb)
+let v_i1_radar    = v(i1)
+let v_i2_radar    = v(i2)
+let v_i4_radar    = v(i4)
+let i_ref_radar   = i(vref)
+let i_i1_radar    = i(v1)
+let i_i2_radar    = i(v2)
+let i_i3_radar    = i(v3)
+let i_i4_radar    = i(v4)
+let i_i5_radar    = i(v5)
+print vdd_radar vdsat_p_radar vdsat_n_radar v_nb_radar v_i1_radar v_i2_radar v_i4_radar
+print i_ref_radar i_i1_radar i_i2_radar i_i3_radar i_i4_radar i_i5_radar
+alter v2 dc = -pin_step
+op
+let i_i2_step_radar = i(v2)
+print i_i2_step_radar
 .endc
 .end

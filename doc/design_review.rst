@@ -19,7 +19,8 @@ was eased.
 
 The table of Section 3 is the project's own record of that review (Design
 review of the front end plan). The table of Section 4 records a second review
-of the plan, which was filed as an issue. The limits named here are those of
+of the plan, which was filed as an issue, and Section 5 the third review,
+which followed the move to four stages. The limits named here are those of
 architecture, Section 3.
 
 2  Status of the parts
@@ -32,23 +33,25 @@ resistance, and the fault mirror_group_swapped is caught by it.
 
 The bias generator lna_bias is drawn from the primitives and passes drc, lvs
 and pex in signoff/lna.toml. Row 6 holds on its extracted netlist with 30
-mismatch samples at typ, and the 500-sample run of ``make mc-full`` is
-reported in doc/bias_mc.rst. The design and its figures are in
-doc/lna_bias.rst. The layout checker (vouko.check, ``make check-layout``)
+mismatch samples at typ, and the 500-sample run of ``make mc-full`` on the
+outputs I1 to I5 reads 1.43 % at mean + 3σ (doc/bias_mc.rst). The design and
+its figures are in doc/lna_bias.rst. The layout checker (vouko.check, ``make check-layout``)
 reads the GDS and recipe of bias_mirror and lna_bias. The faults
-mirror_unit_shrunk, mirror_dummy_deleted and ring_opened are entered in
-signoff/lna.toml and caught, and start_kick_open was added with the
-start-up bench that it guards.
+mirror_unit_shrunk, i5_unit_narrow, rshift_short, mirror_dummy_deleted and
+ring_opened are entered in signoff/lna.toml and caught. start_kick_open and
+start_kick_wide guard the start-up benches.
 
-The schematics of lna_core and lna are built (doc/lna_core.rst) with the
-sp, noise and ip1db benches, the RF functions of vouko.measure and
-``vouko sim lna``. signoff/lna.toml holds rows 1 to 5 on the schematic at
-typ, slow and fast while lna has no layout. Rows 1, 2, 4 and 5 are met there
-and row 3 is missed. Two studies ran outside CI, the lift study
-(doc/lift_study.rst) and the comparison of the stepped ip1db bench with one
-run per level (doc/ip1db_stepped.rst).
+The four-stage schematics of lna_core and lna are built (doc/lna_core.rst)
+with the sp, noise and ip1db benches, the RF functions of vouko.measure and
+``vouko sim lna``. signoff/lna.toml holds rows 1 to 5 and the own rows
+radar_gain_step, k_cm_comm and k_cm_radar on the schematic at typ, slow and
+fast while lna has no layout, and all of them are met there. The fault
+output_switch_open is caught by row 3 on the schematic, and
+mr_gate_only_open is a listed miss. Two studies ran outside CI, the lift
+study (doc/lift_study.rst) and the comparison of the stepped ip1db bench
+with one run per level (doc/ip1db_stepped.rst).
 
-Findings 1 to 5, 7 to 11, 13 and 14 and cases 1 and 2 of the second review
+Findings 1 to 5, 7 to 14 and 20 to 24 and cases 1 and 2 of the second review
 are covered by these parts, some of them in part, as the table says. The parts that carry
 the remaining tests are listed in the following table.
 
@@ -62,7 +65,7 @@ the remaining tests are listed in the following table.
      - issue "gm/ID tables, stage hand model and the neutralisation study"
    * - neutralisation study on the schematic
      - issue "gm/ID tables, stage hand model and the neutralisation study"
-   * - vouko opt lna, stage decision, stg3_switch_open on the schematic
+   * - vouko opt lna and the input-stage decision
      - issue "Optuna sizing of the LNA at the whole slow corner, and the
        stage decision"
    * - layout of lna_core and lna, extracted sign-off
@@ -108,8 +111,9 @@ that will show the fix holds.
      - STG1 runs at 2.5 mA per side with 14 dB of loaded gain. Row 2 at the
        slow corner with 0.5 dB of margin is a constraint of the optimiser.
        Noise budget of architecture, Section 4.4.
-     - Row 2 on the schematic at every corner, 4.31 dB at slow, with STG1 at
-       3.0 mA per side (signoff/lna.toml, doc/lna_core.rst). The constraint log of vouko opt lna is not built
+     - Row 2 on the schematic of the four-stage core at every corner,
+       4.36 dB at slow, with STG1 at 3.0 mA per side (signoff/lna.toml,
+       doc/lna_core.rst). The constraint log of vouko opt lna is not built
        yet.
    * - 3
      - Doubling STG3 does not earn the lift, and stg3_switch_open then cannot
@@ -128,12 +132,12 @@ that will show the fix holds.
        typ. With MR at 0.35 V the trial lift was 5.3 dB against 2.1 dB with
        MR off. If no point holds both constraints, the fault stays listed as
        a miss. Architecture, Sections 4.1 and 4.4.
-     - Row 3 on the ip1db bench at every corner, missed on the schematic
-       (2.30 to 2.90 dB). The lift study (doc/lift_study.rst, python3 -m
-       vouko.sim.lift) ran the power sweeps with MR working and held open:
-       MR lowers the radar IP1dB at every point tried, so no point holds
-       both constraints and stg3_switch_open cannot fail row 3 there. The
-       fault itself is not built yet.
+     - Superseded by the third review (Section 5). The three-stage lift
+       study found that MR near threshold lowers the radar IP1dB at every
+       point, so the plan moved to four stages with a degenerated STG4 and
+       the fault output_switch_open. Row 3 is met on the four-stage
+       schematic at every corner (6.68 to 7.05 dB), and output_switch_open
+       fails it at every corner (doc/lift_study.rst).
    * - 4
      - The plan had the compression order of communication mode wrong.
      - STG2 (1 mA, 450 Ω) reaches its own 1-dB point at 0.46 V of output
@@ -197,7 +201,7 @@ that will show the fix holds.
        every ratio against the σ of 200 samples within a factor of 1.3
        (tests/test_bias_sigma.py). The pmos units run at gm/ID 5.5 and the
        nmos units at 7.2 (typ), above 5, because the STG1 master leaves them
-       0.44 V at the slow corner; doc/lna_bias.rst, Section 6.
+       0.44 V at the slow corner; doc/lna_bias.rst, Section 7.
    * - 9
      - The I2 mirror output has no headroom for a ratio that does not depend
        on the mode.
@@ -211,7 +215,8 @@ that will show the fix holds.
        ratio printed. Architecture, Section 5.
      - Per-ratio figures of the bias bench (err_*_pct) at every corner. The
        rows headroom (VDS above VDSsat + 0.1 V for every unit in both modes)
-       and i2_drain_step (at most 20 mV) of the headroom bench, signoff/lna.toml.
+       and i3_drain_step (at most 20 mV) of the headroom bench, signoff/lna.toml.
+       The switched output is I3 since the core has four stages.
    * - 10
      - mirror_unit_shrunk is caught only when I2 has few units.
      - Narrowing a unit that radar mode switches out moves only the comm
@@ -221,7 +226,7 @@ that will show the fix holds.
      - The patch narrows a k2r unit, which conducts in both modes and moves
        the radar ratio by 20/k2r %. Architecture, Section 10.3.
      - The mirror_unit_shrunk fault (tests/faults/mirror_unit_shrunk.patch),
-       which narrows one of the two k2r units and is caught by
+       which narrows one of the two k3r units of I3 and is caught by
        spec:bias_ratio at about 10 %.
    * - 11
      - The start-up leakage limit was placed at the corner of least leakage.
@@ -245,7 +250,10 @@ that will show the fix holds.
      - medium
      - The fault holds the transmission gate open and the VSS switch closed.
        Architecture, Section 10.3.
-     - The stg3_switch_open fault (not built yet).
+     - The fault output_switch_open, which replaces stg3_switch_open in the
+       four-stage plan, holds both transmission gates open and both vss
+       switches on (tests/faults/output_switch_open.patch and the test
+       test_fault_patch_holds_the_switches_of_its_state).
    * - 13
      - Inner probes in the ip1db bench void the switch-fault run.
      - Under a layout fault only nets labelled in the top cell can be
@@ -255,8 +263,9 @@ that will show the fix holds.
      - Per-stage compression moves to vouko sim, and the signed-off bench
        probes ports only. Architecture, Section 4.4.
      - benches/ip1db.sp probes the ports only, and the per-stage
-       compression is printed by vouko sim lna from its own copy of the
-       bench. The stg3_switch_open fault run is not built yet.
+       compression is printed by vouko sim lna and the lift study from their
+       own copies of the bench. The output_switch_open fault runs the
+       signed-off bench on the schematic and is caught by row 3.
    * - 14
      - imbalance_db measured common-mode feedthrough instead of mismatch.
      - With port 1 driven alone and no tail current,
@@ -367,7 +376,91 @@ and 2 are built, and those of cases 3 and 4 are not.
        once and outside CI.
      - Crossings study, not built yet.
 
-5  Not checked
+5  Third review: the output-stage mechanism
+===========================================
+
+The lift study of the three-stage core showed that MR near threshold lowered
+the radar IP1dB at every point, and a probe on the schematic found that only
+a degenerated output pair with one current sink per half lets the second half
+raise the lift. The plan moved to four stages, and the change was reviewed
+once more (Design review of the front end plan, third review). Its findings
+apply to the plan as written, and the project takes the fix given for each.
+The findings are listed in the following table with the test or run that
+covers them in the four-stage schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 46
+
+   * - No.
+     - finding
+     - fix in the design
+     - covered by
+   * - 20
+     - Cs costs communication gain when the MR gate is switched straight to
+       vss, 1.9 dB at 75 fF on the probe.
+     - The switch acts on the far end of the MR bias resistors (node tr),
+       so Cs sees the resistor and the MR gate in series in comm mode.
+     - test_switch_network_follows_the_mode and
+       test_stg4_halves_share_source_drain_and_load (tests/test_lna_core.py);
+       row 1 on the schematic at slow, 16.33 dB in the sign-off run
+       of doc/lna_core.rst.
+   * - 21
+     - STG4 has no room for its sinks at the slow corner.
+     - The stack at slow is tabled in the lift study, and the sink form was
+       compared with a shared source resistor with kit devices at slow.
+     - doc/lift_study.rst, Sections 4 and 5. The budget of s4 (about 0.54 V
+       at slow) is not met. s4 sits at 0.28 V and the sinks leave saturation
+       on the radar peaks, and the sink form still lifts 7.1 dB at slow
+       against 5.8 dB for the shared resistor, so it is kept.
+   * - 22
+     - The gate replica of STG4 is undefined.
+     - A replica half (MX4, MX5) holds each sink master (MM4, MM5) at the
+       source level that the gate replica (MFEED, MXG, RXG) sets, so the
+       sinks set the current and s4 follows from the gate bias.
+     - test_replica_places_s4_on_its_master and
+       test_sinks_set_the_current_of_mc (tests/test_lna_core.py); s4 at the
+       operating point at every corner in doc/lift_study.rst.
+   * - 23
+     - A constraint made to catch the fault would weaken the design.
+     - The lift with the second half off is printed and not constrained.
+       radar_gain_step (at most 6 dB) is an own row of signoff/lna.toml.
+     - radar_gain_step at every corner on the schematic; the fault
+       output_switch_open, caught by row 3 at every corner (3.6 to 4.8 dB);
+       the lift study prints the lift in four switch states.
+   * - 24
+     - Row 6 does not see the doubled current of STG4.
+     - lna_bias has a radar-only output I5 of whole units that feeds the MR
+       sink master through the switch network of the core.
+     - Row 6 with the radar ratio of I5 and the fault i5_unit_narrow
+       (doc/lna_bias.rst).
+
+The lesser points of the review are handled as listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - point
+     - covered by
+   * - A failure of the gate switch alone leaves the MR sinks drawing their
+       current through MC, and the lift stays high.
+     - The fault mr_gate_only_open lifts 6.2 to 6.4 dB on the schematic and
+       is not caught by row 3. It stays a listed miss in signoff/pending.
+   * - STG2 must compress at least 3 dB after the chain in radar mode.
+     - The lift study prints the onset of every stage. STG2 compresses 5.1
+       to 6.3 dB after the lna in radar mode.
+   * - The slow-corner gain step of four stages is 1.2 dB.
+     - The comm gain falls by 0.7 dB from typ to slow in the lift study
+       (16.9 to 16.2 dB).
+   * - The STG4 gate shows a negative common-mode resistance above a few GHz.
+     - k_cm_comm and k_cm_radar, own rows of signoff/lna.toml.
+   * - The replica's current belongs in the current budget.
+     - The supply currents of the lift study and the noise bench include the
+       replica and both sink masters.
+
+6  Not checked
 ==============
 
 Two questions were left open by the review of the plan. The first is the K

@@ -1,5 +1,5 @@
 .. -----------------------------------------------------------------------------
-.. lift_study.rst  IP1dB lift of the core, MR working and held open
+.. lift_study.rst  IP1dB lift of the four-stage core and its switch states
 .. -----------------------------------------------------------------------------
 
 =====================================
@@ -9,221 +9,233 @@ lna: IP1dB lift of the dual-mode core
 1  Mechanism
 ============
 
-The lift is the rise of the input 1 dB compression point from communication to
-radar mode at 2.4 GHz (ip1db.lift_db, limit 6 dB). It has two parts. The fall
-of the STG2 gain in radar mode (dG2) raises the input-referred compression
-point of every stage behind STG2 by the same amount. The class-AB MR half is
-meant to raise the compression point of STG3 itself (dIP3, taken at the STG2
-drain d2). The lift is close to dG2 + dIP3 only while STG3 is the stage that
-compresses first, in both modes.
+The lift is the rise of the input 1 dB compression point from communication
+to radar mode at 2.4 GHz (ip1db.lift_db, row 3, at least 6 dB). In the
+four-stage core it has two parts. STG3 drops to the radar units of I3 (2 of 8
+units), so its gain falls (dG3) and every stage behind it sees a smaller
+signal. The second half of STG4 doubles the current of the degenerated output
+stage at the same density, which raises the compression point of STG4 itself
+(dIP4, taken at the STG3 drain). The radar gain is held by the own row
+radar_gain_step (comm gain less radar gain, at most 6 dB), so the lift cannot
+be bought with gain step alone.
 
-The design targets are a lift of at least 6.5 dB at every corner with MR
-working, and at most 5.5 dB at typ with the MR switch held open. The second
-target is what lets the planted fault stg3_switch_open fail the 6 dB row, and
-it can only be met if MR adds at least 1 dB of lift.
+The planted fault output_switch_open holds the switch network of the second
+half open, and the fault mr_gate_only_open holds the gate switch alone open.
+Both are run here as switch states of the schematic, so the lift in each
+state is known before the faults are judged by sign-off.
 
 2  Method
 =========
 
-Each variant is built in memory from design/lna.toml by vouko.sim.lift and
-written as the lna hierarchy (lna_bias, lna_core and lna) into its own run
-folder. The ip1db bench is run as signed off, with the corner header placed
-after its title line and one wrdata of the differential nodes vin, d1, d2, d3
-and gr added after each tran. Every level lasts 32 periods and the last five
-are read, as in the signed-off bench. The quiescent supply current is the mean
-of i(vdd) over the last five periods of the first level.
+Each run builds the lna hierarchy (lna_bias, lna_core and lna) from
+design/lna.toml in its own folder with vouko.sim.lift and runs the ip1db bench
+as signed off, with the corner header after its title line. The bench steps
+the available power from -40 to -5 dBm, one level each 32 periods, and reads
+the last five periods of every level. An operating point of STG4 is printed
+before each tran, and the differential drains d1 to d4, the source s4p, the
+drain d4p and the supply current are written after each tran.
 
-With the MR switch held open, the gates of MTN and MTP are tied to vss and vdd
-and the gate of MG to vdd. The MR gate is then held at vss by MG in both modes
-and is never left floating.
+The switch states are listed in the following table. A held switch has its
+gate tied so that it never conducts, and the vss switch of the same line is
+held on, so no gate floats.
+
+=============  ===============================================================
+state          switch network of the STG4 second half in radar mode
+=============  ===============================================================
+half           working, as drawn
+open           gate switch and sink switch held open (output_switch_open)
+gate_open      gate switch alone held open, MR sinks on (mr_gate_only_open)
+sink_off       sink switch alone held open, MR gate biased
+=============  ===============================================================
 
 The figures are taken as listed in the following table.
 
-=============  ===============================================================
-figure         definition
-=============  ===============================================================
-lift           IP1dB(radar) - IP1dB(comm) of the lna, MR working
-open           the same with the MR switch held open (typ only)
-dG2            small-signal gain d1 to d2, comm less radar
-dIP3           amplitude at d2 where the d2 to d3 gain has fallen 1 dB,
-               radar less comm
-order          stages by the input level at which their own gain has fallen
-               1 dB, first to compress on the left (1, 2, 3 for STG1 to STG3)
-G              small-signal gain of the lna from the first three levels
-Idd            quiescent supply current of the lna
-=============  ===============================================================
+==========  ==================================================================
+figure      definition
+==========  ==================================================================
+lift        IP1dB(radar) - IP1dB(comm) of the lna (dB)
+step        small-signal gain, comm less radar, from the first three levels
+dG3         small-signal gain d2 to d3, comm less radar
+dIP4        amplitude at d3 where the d3 to d4 gain has fallen 1 dB, radar less
+            comm; not defined where STG4 does not reach 1 dB in one mode
+IP1 c, r    IP1dB in comm and radar mode (dBm)
+G c, r      small-signal gain of the lna (dB)
+order       stages by the input level at which their own gain has fallen
+            1 dB, first to compress on the left; a stage that does not reach
+            1 dB up to -5 dBm is left out
+Idd         quiescent supply current of the lna (mA)
+==========  ==================================================================
 
-Lifts and gains are given in dB, IP1dB in dBm and currents in mA. A stage
-that does not reach 1 dB of compression up to -5 dBm is left out of
-the order, and dIP3 is then not defined. The runs were made at typ (tt, 1.2 V,
-27 C) and slow (ss, 1.14 V, 85 C, res and cap wcs) on the schematic, one
-ngspice thread per run and at most four runs at once.
-
-3  Current design point
-=======================
+3  Lift at the design point
+===========================
 
 The design point of design/lna.toml gives the figures in the following table
-(full bench, -40 to -5 dBm).
+(sink form of STG4, full bench, schematic).
 
-======  ====  =====  ====  =====  =======  =======  =====  ===========  ===========
-corner  MR    lift   dG2   dIP3   IP1 c    IP1 r    G c    order c      order r
-======  ====  =====  ====  =====  =======  =======  =====  ===========  ===========
-typ     on    2.5    3.7   -3.2   -20.7    -18.2    17.5   2, 3, 1      3, 2, 1
-typ     open  4.4    \-    \-     -20.7    -16.3    17.5   \-           \-
-slow    on    2.3    3.4   -2.9   -21.8    -19.5    16.5   2, 3, 1      3, 2, 1
-======  ====  =====  ====  =====  =======  =======  =====  ===========  ===========
+======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
+corner  state      lift   step   dG3    dIP4   IP1 c   IP1 r   G c    G r    order c  order r  Idd c  Idd r
+======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
+typ     half       6.7    3.2    4.1    \-     -29.6   -22.9   16.9   13.7   3>4>2>1  3>2>1    14.8   16.7
+typ     open       4.1    4.9    4.1    -1.3   -29.6   -25.5   16.9   12.0   3>4>2>1  4>3>2>1  14.8   13.1
+typ     gate_open  6.2    2.9    4.1    \-     -29.6   -23.4   16.9   14.1   3>4>2>1  3>2>1    14.8   16.3
+typ     sink_off   4.7    5.0    4.1    -0.7   -29.6   -24.9   16.9   11.9   3>4>2>1  4>3>2>1  14.8   13.3
+slow    half       7.1    2.5    3.7    \-     -30.2   -23.1   16.2   13.7   3>2>4>1  3>2>1    14.5   16.5
+slow    open       4.8    4.4    3.7    -1.6   -30.2   -25.4   16.2   11.8   3>2>4>1  4>3>2>1  14.5   12.9
+slow    gate_open  6.4    2.1    3.7    \-     -30.2   -23.8   16.2   14.1   3>2>4>1  3>2>1    14.5   16.0
+slow    sink_off   5.4    4.4    3.7    -0.9   -30.2   -24.8   16.2   11.8   3>2>4>1  3>4>2>1  14.5   13.1
+fast    half       6.8    3.8    4.4    \-     -29.1   -22.3   16.9   13.1   4>3>2>1  3>2>1    14.5   16.2
+fast    open       3.6    5.4    4.4    -0.8   -29.1   -25.5   16.9   11.5   4>3>2>1  4>3>2>1  14.5   12.8
+fast    gate_open  6.2    3.4    4.4    2.8    -29.1   -22.8   16.9   13.5   4>3>2>1  4>3>2>1  14.5   15.8
+fast    sink_off   4.3    5.6    4.4    -0.2   -29.1   -24.8   16.9   11.3   4>3>2>1  4>3>2>1  14.5   13.0
+======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
 
-The supply current is 11.5 mA in comm mode and 10.7 mA in radar mode at typ.
-Taken stage by stage, STG2 compresses first in comm mode, just ahead of STG3,
-and STG3 first in radar mode, so the order that the plan asks for holds in
-radar mode only.
+With the second half working the lift is 6.7 dB at typ, 7.1 dB at slow and
+6.8 dB at fast, and the gain step is 2.5 to 3.8 dB. STG3 is the first stage
+to compress in radar mode at every corner, and STG4 does not reach 1 dB of
+its own compression up to -5 dBm there, which is why dIP4 is not defined in
+that state. The doubled current of STG4 carries the lift by keeping the
+output stage out of compression, not by moving a compression point that the
+sweep can see. With the whole network held open, STG4 compresses first in
+radar mode, and the lift falls to 4.1 dB at typ, 4.8 dB at slow and 3.6 dB
+at fast, so output_switch_open fails row 3 at every corner. The gain step
+rises to 4.4 to 5.4 dB in that state, because STG4 loses half its gm and
+keeps the halved load.
 
-Two effects keep the lift low. dG2 is 3.7 dB instead of about 4.5 dB because
-the STG2 drain sits 0.3 V higher in radar mode and raises the drain current
-through DIBL. dIP3 is negative. STG3 compresses earlier in radar mode than in
-comm mode, and MR working takes a further 1.9 dB off the radar IP1dB. MR
-therefore lowers the lift by 1.9 dB at typ instead of raising it.
+With the gate switch alone held open, the MR sinks draw their current through
+MC, which then runs at twice its density. The stage keeps most of its radar
+compression point and the lift stays at 6.2 to 6.4 dB, so mr_gate_only_open
+passes row 3, as the plan expects, and stays a listed miss. With the sink
+switch alone held open, MR shares the current of the MC sinks and the lift is
+4.3 to 5.4 dB.
 
-4  Variants
-===========
+STG2 compresses 5.1 dB (slow), 5.7 dB (typ) and 6.3 dB (fast) after the lna
+in radar mode with the second half working, against the 3 dB that the plan
+asks. In comm mode the lna compresses at -29.6 dBm (typ), and STG3 is the
+first stage to reach its own 1 dB point at typ and slow, STG4 at fast. The
+STG3 drain sits at 0.45 V in comm mode at typ and 0.36 V at slow (1.29 mA
+through load3 at typ), so STG3 is held to a small swing there, and much of
+the lift is the comm-mode compression of STG3 that radar mode removes. A
+designer would not keep so little drain room, and the sizing study is where
+that balance is revisited.
 
-The variants change one or two knobs at a time. Their changes to
-design/lna.toml are listed in the following table.
+4  STG4 stack at the slow corner
+================================
 
-==========================  ================================================================
-variant                     change
-==========================  ================================================================
-cs_x4                       couple_mr 12.6 x 12.6 um (four times the area)
-mr_low                      bias.master.i4 w 60 um (MR gate about 60 mV lower)
-mr_low_cs_x4                mr_low and cs_x4
-mr_high                     bias.master.i4 w 8 um
-mr_30                       stg3_mr w 30 um, ng 4
-mr_30_low                   mr_30 and mr_low
-mr_30_cs_x4                 mr_30 and cs_x4
-mr_15_high                  stg3_mr w 15 um, ng 2, bias.master.i4 w 10 um
-load2_low                   load2 w 3.0 um (two thirds of the resistance)
-stg2_long                   stg2 w 72 um, l 0.26 um, ng 24, bias.master.i2 w 6 um, l 0.26 um
-mc_wide                     stg3_mc w 93.6 um, ng 26, bias.master.i3 w 5.4 um (same current)
-load3_low                   load3 w 6.0 um (two thirds of the resistance)
-load3_low_mr_30_low         load3_low, mr_30 and mr_low
-load3_third                 load3 w 12.0 um (one third of the resistance)
-load3_third_mc_83           load3_third and stg3_mc w 82.8 um, ng 23
-i2_1_5                      bias.pmos i2 = 1, i2_comm = 5 (radar STG2 current 1/6)
-i2_1_5_mr_30_low            i2_1_5, mr_30 and mr_low
-load3_third_i2_1_5          load3_third and i2_1_5
-load3_third_mc_83_i2_1_5    load3_third, mc_83 and i2_1_5
-==========================  ================================================================
+The stack of STG4 is given in the following table for the design point at
+slow. s4 and the drain d4 are given at the operating point and as their
+lowest value over the level nearest the radar IP1dB. Every sink (MC and MR,
+both sides) sits between s4 and vss, so its VDS is s4. The VDSsat of the
+sinks is 0.226 V at the operating point (slow, radar).
 
-The variants were run at typ with the sweep shortened to -30 to -5 dBm. The
-results are given in the following table. The shortened sweep takes the
-small-signal gain from levels nearer compression and places IP1dB in comm mode
-up to 0.5 dB higher than the full bench, so its lifts read up to 0.4 dB low
-and are for comparison between variants only. The column MR is the change of
-IP1dB in radar mode when MR is switched from held open to working.
+=========  =====  =====  ======  ======  ======  ======  =======
+state      mode   level  s4 op   s4 min  d4 op   d4 min  d4 - s4
+=========  =====  =====  ======  ======  ======  ======  =======
+half       comm   -23    0.276   0.172   0.913   0.844   0.363
+half       radar  -23    0.276   0.121   0.909   0.849   0.413
+open       comm   -25    0.276   0.181   0.913   0.851   0.396
+open       radar  -25    0.281   0.175   1.024   0.980   0.572
+gate_open  radar  -24    0.205   0.087   0.926   0.873   0.524
+sink_off   radar  -25    0.342   0.224   1.019   0.974   0.506
+=========  =====  =====  ======  ======  ======  ======  =======
 
-==========================  =====  =====  =====  =====  =====  =====  =======  =======  =====  =====
-variant                     lift   open   MR     dG2    dIP3   G c    order c  order r  Idd c  Idd r
-==========================  =====  =====  =====  =====  =====  =====  =======  =======  =====  =====
-base                          2.3    4.0   -1.7    3.6   -2.9   17.3  2, 3, 1  3, 2, 1   11.8   10.8
-cs_x4                         1.1    5.8   -4.7    0.6     \-   13.6  2, 1     3, 2, 1   11.6   10.8
-mr_low                        2.9    4.0   -1.1    3.6   -2.3   17.3  2, 3, 1  3, 2, 1   11.8   10.6
-mr_low_cs_x4                  2.0    5.8   -3.8    0.4     \-   13.6  2, 1     3, 2, 1   11.6   10.6
-mr_high                       2.2    4.0   -1.8    3.7   -3.2   17.3  2, 3, 1  3, 2, 1   11.8   11.3
-mr_30                         2.4    4.1   -1.7    3.4   -2.6   17.4  2, 3, 1  3, 2, 1   11.8   10.7
-mr_30_low                     2.7    4.1   -1.4    3.4   -2.1   17.4  2, 3, 1  3, 2, 1   11.8   10.6
-mr_30_cs_x4                   0.9    5.9   -5.0   -0.1     \-   13.5  2, 1     3, 2, 1   11.6   10.7
-mr_15_high                    2.2    4.1   -1.9    3.3   -2.5   17.4  2, 3, 1  3, 2, 1   11.8   10.7
-load2_low                     2.6    4.3   -1.7    4.1   -3.4   16.4  3, 2, 1  3, 1, 2   11.9   10.8
-stg2_long                     1.1    2.9   -1.8    3.2   -2.6   15.6  2, 3, 1  3, 2, 1   11.6   10.7
-mc_wide                       2.8    4.7   -1.9    3.7   -2.9   17.1  2, 3, 1  3, 2, 1   11.7   10.7
-load3_low                     2.9    4.7   -1.8    3.6     \-   17.0  2, 1     3, 2, 1   12.0   11.0
-load3_low_mr_30_low           3.5    4.8   -1.3    3.4     \-   17.0  2, 1     3, 2, 1   12.0   10.7
-load3_third                   3.9    5.0   -1.1    3.6     \-   15.7  2, 1     2, 1      12.2   11.3
-load3_third_mc_83             4.1    5.3   -1.2    3.7     \-   17.1  2, 1     2, 1      13.3   12.3
-i2_1_5                        5.8    7.7   -1.9    6.3   -4.6   17.3  2, 3, 1  3, 1, 2   11.8   10.4
-i2_1_5_mr_30_low              6.2    7.7   -1.5    6.0   -3.9   17.4  2, 3, 1  3, 1, 2   11.8   10.1
-load3_third_i2_1_5            7.4    8.4   -1.0    6.2     \-   15.7  2, 1     1, 2      12.2   10.8
-load3_third_mc_83_i2_1_5      7.7    8.7   -1.0    6.4     \-   17.1  2, 1     1, 2      13.3   11.9
-==========================  =====  =====  =====  =====  =====  =====  =======  =======  =====  =====
+Voltages are in volts and levels in dBm. The plan budgets s4 at VDSsat of a
+sink plus the swing plus 0.1 V, which is about 0.54 V at slow, and the drain
+0.5 V above s4. The design point misses both. s4 sits at 0.28 V and swings
+down to 0.12 V at the radar 1 dB level, so the sinks leave saturation on the
+negative peaks, and the drain stays 0.36 to 0.42 V above s4. The stack cannot
+reach the budget with this device at slow. MC needs about 0.69 V of VGS
+there, so an s4 of 0.54 V puts its gate at 1.23 V, above the 1.14 V supply,
+and the replica feed (MFEED) already runs with 0.17 V across it. The lift at
+slow is nevertheless the highest of the three corners, because the radar
+IP1dB is set by STG3 and STG4 stays short of its own 1 dB point in radar
+mode even with the sinks in triode on the peaks.
 
-MR lowers the radar IP1dB in every variant, by 1.0 to 5.0 dB. STG3 is limited
-by the headroom at its drain d3 and not by the overdrive of MC, so the
-expanding current of MR does not offset a compression of MC. The rectified
-current of MR flows in load3 and pulls d3 down, which brings MC into triode
-earlier. A lower load3 halves the loss (load3_low, load3_third) but does not
-turn it into a gain. In radar mode the MR gate sees 37 % of the d2 swing at typ
-and 41 % at slow (base runs of Section 6, read from their run folders with
-vouko.sim.lift.figures; later runs print it as the column share), so couple_mr
-is about 0.6 times the gate capacitance that MR presents in the circuit, with
-its Miller part and its bias resistor, and not the five times that the plan
-asks for. Against the Cgg of the operating point alone (9.8 fF) it is six
-times. A larger Cs lets MR see more of the swing, and
-the loss grows with it (cs_x4). Note that a larger Cs also hangs on d2 in comm
-mode, where MG grounds the MR gate, and costs 3.7 dB of comm gain.
+5  Sink form against a shared source resistor
+=============================================
 
-dG2 is moved only by the counts of the bias generator. With i2 : i2_comm at
-1 : 5 it reaches 6.0 to 6.4 dB, while the core knobs (load2, a longer STG2,
-MC and load3) leave it between -0.1 and 4.1 dB.
+The alternative of the plan returns each s4 to vss through one rppd bar
+shared by MC and MR, in place of the sinks. Its gate bias comes from a diode
+replica on I4 with a second half that the MR bias switch turns on in radar
+mode, where I5 feeds it too, so the replica's source and the core current
+rise together. The bars are scaled from the replica resistor by the width
+ratio of replica to MC, s4 sits at 0.25 V in comm mode by design, and the
+degeneration across the sides is set so that each side sees the same
+differential degeneration as in the sink form. vouko.sim.lift draws this
+form from the committed core (function resistor_form), so both forms share
+every other device. The results are given in the following table.
 
-5  Best point
-=============
+======  ========  =====  =====  =====  ======  ======  =====  =====  =====  =====
+corner  form      state  lift   step   IP1 c   IP1 r   G c    G r    Idd c  Idd r
+======  ========  =====  =====  =====  ======  ======  =====  =====  =====  =====
+typ     sink      half   6.7    3.2    -29.6   -22.9   16.9   13.7   14.8   16.7
+typ     resistor  half   5.7    4.3    -29.3   -23.6   16.3   12.1   14.3   14.1
+typ     resistor  open   4.0    4.9    -29.3   -25.3   16.3   11.4   14.3   12.6
+slow    sink      half   7.1    2.5    -30.2   -23.1   16.2   13.7   14.5   16.5
+slow    resistor  half   5.8    3.7    -30.1   -24.3   15.1   11.4   13.5   13.0
+slow    resistor  open   4.6    4.4    -30.1   -25.5   15.1   10.7   13.5   12.0
+fast    sink      half   6.8    3.8    -29.1   -22.3   16.9   13.1   14.5   16.2
+fast    resistor  half   6.2    4.5    -28.6   -22.4   16.5   12.0   14.2   14.8
+fast    resistor  open   3.5    5.4    -28.6   -25.1   16.5   11.1   14.2   12.5
+======  ========  =====  =====  =====  ======  ======  =====  =====  =====  =====
 
-No point of the list holds both targets, and none can while MR lowers the
-radar IP1dB, because the lift with MR held open is then always above the lift
-with MR working. The best point for the lift with MR working is
-load3_third_mc_83_i2_1_5. It needs the following changes to design/lna.toml,
-the first of which changes the signed-off bias generator.
+The sink form lifts 1.3 dB more at slow (7.1 against 5.8 dB) with 1.2 dB
+less gain step, and it keeps 1.1 dB more comm gain at slow. The shared
+resistor does not double the current. With the replica's second half on, s4
+rises from 0.27 to 0.37 V at slow, and the supply current of radar mode stays
+below that of comm mode, because the larger VGS of the replica at twice its
+current eats part of the rise. The sink form is therefore kept. It is the
+form of design/lna.toml and of the signed-off schematic.
 
-=================================  =====================================
-entry                              value
-=================================  =====================================
-[bias.pmos] i2                     1
-[bias.pmos] i2_comm                5
-[core.device] stg3_mc              w = 82.8, l = 0.13, ng = 23
-[core.resistor] load3              w = 12.0, l = 3.6
-=================================  =====================================
+6  Neighbours of the design point
+=================================
 
-The full bench gives the figures in the following table for this point.
+The design point was chosen at slow from the runs of the following table.
+Each variant changes one part of design/lna.toml, as the second column says,
+and was run with the second half working.
 
-======  ====  =====  ====  =====  =======  =======  =====  ===========  ===========  =====
-corner  MR    lift   dG2   dIP3   IP1 c    IP1 r    G c    order c      order r      Idd c
-======  ====  =====  ====  =====  =======  =======  =====  ===========  ===========  =====
-typ     on    8.0    6.5   \-     -18.4    -10.4    17.2   2, 1         3, 1, 2      12.9
-typ     open  8.9    \-    \-     -18.4    -9.5     17.2   \-           \-           12.9
-slow    on    7.4    6.1   \-     -20.0    -12.7    16.5   2, 1         3, 1, 2      12.6
-======  ====  =====  ====  =====  =======  =======  =====  ===========  ===========  =====
+==================  ==========================================  =====  =====  ======  ======  =====  =======  ==========
+variant             change                                      lift   step   IP1 c   IP1 r   G c    order r  STG2 after
+==================  ==========================================  =====  =====  ======  ======  =====  =======  ==========
+base                the design point                            7.1    2.5    -30.2   -23.1   16.2   3>2>1    5.1
+stg3_third          I3 of 2 against 6 units (radar one third)   5.3    2.2    -28.5   -23.2   15.9   3>2>1    5.1
+loads_before        load2 2 x 4.0 um, load3 2 x 3.5 um          6.5    2.8    -29.5   -23.0   16.5   3>2>1    3.2
+degeneration_half   Rdeg 4 x 1.1 um (half)                      6.4    2.2    -30.9   -24.5   18.2   3>2>1>4  6.4
+load4_130           load4 and load4_radar 4 x 2.0 um            7.1    2.1    -30.2   -23.1   16.6   3>2>1    5.1
+==================  ==========================================  =====  =====  ======  ======  =====  =======  ==========
 
-This point holds a lift of 8.0 dB at typ and 7.4 dB at slow with MR working,
-so it meets the 6 dB row and the 6.5 dB target at both corners. The comm gain
-is 17.2 dB at typ and the supply current is 12.9 mA in comm mode. The lift
-with MR held open is 8.9 dB, far above the 5.5 dB target, so the fault
-stg3_switch_open is not caught at this point and stays listed as a miss. Its
-radar STG2 current of one sixth also departs from the one third of the review
-fix, and its counts 1 and 5 cannot both stand in the common-centroid pmos
-array of lna_bias, which allows one group of odd count only in an array of
-odd size. The design point is therefore left as it is, and the choice goes to
-the sizing study. STG3 no longer reaches 1 dB of compression in comm
-mode, which is why dIP3 is not defined here.
+STG3 at one third of its comm units lifts 5.3 dB at slow and misses row 3,
+so I3 switches 2 of 8 units. Its 0.13 µm device carries 0.37 of its comm
+current in radar mode at typ all the same, because its drain rises by 0.47 V
+there. The loads of STG2 and STG3 were moved from 2 x 4.0 and 2 x 3.5 µm,
+which lifts 0.6 dB more and lets STG2 compress 5.1 dB rather than 3.2 dB
+after the lna in radar mode. Half the degeneration gives 2.0 dB more gain,
+and STG4 then reaches its own 1 dB point in radar mode as the plan's
+mechanism has it, but the lift is 0.7 dB lower. A larger STG4 load buys
+0.4 dB of gain at the same lift and takes the drain lower, which the stack
+of Section 4 cannot spare. These choices are left to the sizing study.
 
-6  Runs
+7  Runs
 =======
 
-The figures of Sections 3 and 5 were made with the full bench (32 periods a
-level) by the following command, which writes its run folders under
-build/lift. It took 7 min 30 s with four runs at a time.
+The figures of Sections 3 to 5 were made by the following command, which
+writes its run folders under build/lift. The 18 runs took 22 min with seven
+runs at a time, each ngspice run on one thread.
 
 .. code-block:: sh
 
-   python3 -m vouko.sim.lift --corners typ,slow --variants base,load3_third_mc_83_i2_1_5
+   python3 -m vouko.sim.lift --corners typ,slow,fast \
+       --states half,open,gate_open,sink_off --forms sink,resistor --jobs 7
 
-The table of Section 4 comes from runs with the shortened sweep, made by the
-following command with the bench as it stands. It took 34 min with four runs
-at a time.
+The variants of Section 6 were run by the following command, four runs at a
+time in 7 min.
 
 .. code-block:: sh
 
-   python3 -m vouko.sim.lift --corners typ --start -30
+   python3 -m vouko.sim.lift --corners slow --states half \
+       --variants stg3_third,loads_before,degeneration_half,load4_130
 
-The variants were not run at slow, apart from the two points of Sections 3
-and 5. The ac analysis, the extracted netlist, the fast corner and Monte Carlo
-were not run.
+The tables were read back from the run folders with ``--reuse``, which also
+prints the input level at which each stage's own gain falls by 1 dB. The
+resistor form has no separate sink switch, so its gate_open and sink_off
+states are not defined and were not run. The extracted netlist, the
+crossings and Monte Carlo were not run.

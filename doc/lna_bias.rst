@@ -9,17 +9,17 @@ lna_bias: bias generator
 1  Design
 =========
 
-lna_bias sets every stage current of the LNA core in both modes. A
-constant-gm reference with an rppd source resistor sets I_ref near 50 µA. A
-pmos mirror of 10/4 µm units on one gate line (pb) copies I_ref to the loop
-of the reference, to the reference branch of an nmos mirror and to the
-outputs I2, I3 and I4, which source current into the nmos masters of STG2
-and STG3. The nmos mirror of 4/4 µm units sinks I1 from the pmos master of
-STG1. Every output is a whole number of units, and the mode pin switches
-whole units in and out, so a unit carries the same current in both modes and
-each ratio rests on unit matching only. Every size is taken from
-design/lna.toml, which the schematic (vouko/blocks/lna_bias.py) and the
-layout (vouko/blocks/lna_bias_layout.py) read separately.
+lna_bias sets every stage current of the four-stage LNA core in both modes.
+A constant-gm reference with an rppd source resistor sets I_ref near 50 µA.
+A pmos mirror of 30 units of 10/4 µm on one gate line (pb) copies I_ref to
+the loop of the reference, to the reference branch of an nmos mirror and to
+the outputs I2 to I5, which source current into the nmos masters of the
+core. The nmos mirror of 4/4 µm units sinks I1 from the pmos master of STG1.
+Every output is a whole number of units, and the mode pin switches whole
+units in and out, so a unit carries the same current in both modes and each
+ratio rests on unit matching only. Every size is taken from design/lna.toml,
+which the schematic (vouko/blocks/lna_bias.py) and the layout
+(vouko/blocks/lna_bias_layout.py) read separately.
 
 The ports are listed in the following table.
 
@@ -35,20 +35,25 @@ The ports are listed in the following table.
      - low for communication mode, high for radar mode; gate load only
    * - i1
      - current sink, to the pmos master of STG1
-   * - i2, i3, i4
-     - current sources, to the nmos masters of STG2, MC and MR
+   * - i2, i3
+     - current sources, to the nmos diode masters of STG2 and STG3
+   * - i4
+     - current source, to the sink master of the STG4 MC sinks
+   * - i5
+     - current source in radar mode only, to the sink master of the STG4 MR
+       sinks
    * - sref
      - return of the reference branch (I_ref); tied to vss in the top cell
    * - vstart
      - supply of the start-up injector; tied to vdd in the top cell
 
 The outputs are listed in the following table. The currents are those of
-the extracted netlist at typ with every output at its master voltage
-(signoff run signoff/lna.toml, bias bench).
+the extracted netlist at typ with every output held at the voltage of its
+master (``signoff sim signoff/lna.toml bias --corner typ --samples 0``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 22 16 16 16 20
+   :widths: 9 25 12 12 17 25
 
    * - output
      - units
@@ -66,26 +71,38 @@ the extracted netlist at typ with every output at its master voltage
      - 8 nmos against 2, fed by 2 pmos
      - 2
      - 2
-     - 99.6 µA
+     - 99.4 µA
      - pmos master of STG1
    * - I2
-     - 2 pmos in both modes, 4 more in comm
-     - 1.5
-     - 0.5
-     - 74.7 / 24.9 µA
-     - nmos master of STG2
-   * - I3
      - 6 pmos
      - 1.5
      - 1.5
-     - 74.8 µA
-     - nmos master of MC
+     - 74.6 µA
+     - nmos master of STG2
+   * - I3
+     - 2 pmos in both modes, 4 more in comm
+     - 1.5
+     - 0.5
+     - 74.6 / 24.9 µA
+     - nmos master of STG3
    * - I4
+     - 4 pmos
+     - 1
+     - 1
+     - 49.8 µA
+     - sink master of the MC sinks
+   * - I5
      - 4 pmos, radar only
      - off
      - 1
-     - 49.9 µA
-     - nmos master of MR
+     - 49.8 µA
+     - sink master of the MR sinks
+
+The masters of I4 and I5 are not diodes. Each is an nmos of 3/0.26 µm whose
+gate is the pin and whose drain is the source of a replica half of STG4
+(2/0.13 µm). The gate of the replica half is vg4, made in the core by a
+pmos feed on the i1 master into a diode and an rppd. The pins i4 and i5
+therefore sit near 0.52 V at typ, against 0.62 V for i2 and i3 in comm mode.
 
 2  Circuit
 ==========
@@ -96,9 +113,10 @@ the extracted netlist at typ with every output at its master voltage
 M1 (8/1 µm, two fingers) is diode-connected on nb, and M2 has four times its
 W/L with RS in its source. The pmos units of the ref group carry the M2
 branch, which returns through sref, so I_ref is measured at that pin. RREF
-lies between the drain of the ref units (d4) and pb. It sets their drain
-0.55 V below VDD at typ, near the 0.57 to 0.61 V that the units of I2 and I3
-see, to keep the channel-length error of the pmos ratios small.
+lies between the drain of the ref units (d4) and pb. It places d4 about
+0.55 V below VDD at typ, near the 0.58 V that the units of I2 and I3 see, to
+keep the channel-length error of the pmos ratios small. The units of I4 see
+0.69 V (Section 7).
 
 2.2  Nmos mirror and drain amplifier
 ------------------------------------
@@ -110,25 +128,49 @@ units of the nmos mirror therefore do not run as a diode. A five-transistor
 amplifier (MAT, MAA, MAB, MLA, MLB) drives their common gate g so that their
 drain (y) sits at the voltage of i1, and both groups of units run at one VGS
 and one VDS. CC (20 × 20 µm cap_cmim) from g to y sets the dominant pole of
-that loop. With the pmos master of STG1 and a 150 µm gate load on i1, a 50 mV
-step of VDD settles within about 300 ns with one overshoot at typ, slow and
-fast (schematic, transient outside CI). No loop-gain bench is kept.
+that loop.
+
+The loop has two paths, both through g. The sink units and y feed MAA and
+close the loop with negative feedback. The i1 units and the STG1 master
+feed MAB and close an inner path with positive feedback, which the first
+path outweighs by the ratio of the impedance at y to that of the master.
+With the tail MAT at 4/1 µm the loop had a phase margin of 32° at typ
+(schematic), so the tail is 1/2 µm. It carries about 2.5 µA, which lowers
+the crossing from 12 MHz to 5 MHz and raises the margin to 60° or more at
+every corner.
+
+The margin is measured by benches/bias_loop.sp with Tian's method. The loop
+lies inside the block and cannot be cut there, so the bench rebuilds it
+from kit devices at the sizes of design/lna.toml, biased from the I_ref of
+the instance, with the master of STG1, the STG4 feed and both STG1 pmos gates
+through RB1 on i1. It is cut between the amplifier output and the gate line,
+where both paths pass. The copy holds no wiring of the layout. A run outside
+CI that added the extracted wiring capacitance of g, y, a, t and i1 to the
+copy as fixed capacitors gave 54.6° at typ, 56.6° at slow and 51.7° at fast.
+The mode enters only through I_ref, because every switched output is a pmos
+output on pb, outside this loop, and both modes read the same margin within
+0.01°.
 
 2.3  Mode switching
 -------------------
 
-Two inverters give mb (high in communication mode) and md. The units of I2
-that conduct in both modes (node x2a) reach i2 through MG2N and MG2P in
+Two inverters give mb (high in communication mode) and md. The units of I3
+that conduct in both modes (node x3a) reach i3 through MG3N and MG3P in
 communication mode and through RSHIFT alone in radar mode. In radar mode the
-STG2 master carries a third of its current and sits about 0.09 V lower, and
-the drop across RSHIFT makes up for it, so the drain of these units stays
-within 2.4 mV between modes at every corner. Under the constant-gm
-reference, the master's overdrive and the drop across RSHIFT both scale as
-1/(μ·R) in square law, so the match holds over the corners.
+STG3 master carries a third of its current and sits about 0.09 V lower, and
+the drop across RSHIFT makes up for it. Under the constant-gm reference, the
+master's overdrive and the drop across RSHIFT both scale as 1/(μ·R) in square
+law, so the match holds over the corners. The units that conduct only in
+communication mode (x3s) reach i3 through MG3CN and MG3CP. Both gate pairs
+give every unit the same on-resistance (8/16 µm for two units, 16/32 µm for
+four), so x3a and x3s sit at one level in communication mode.
 
-The units that conduct only in communication mode (x2s) reach i2 through
-MG2CN and MG2CP, and the units of I4 reach i4 through MG4N, MG4P and RI4 in
-radar mode. An open output gate lets its units' drain rise to VDD, where they
+The units of I5 reach i5 through MG5N, MG5P and RI5 in radar mode. The pin
+sits at the level of i4, about 0.1 V below d4, and RI5 (0.5/1 µm) with the
+gate pair lifts x5 toward d4. A longer RI5 lowers the
+fast-corner error of I5 but takes the headroom of its units at the slow
+corner, where the 4 µm bar left them 42 mV short of VDSsat + 0.1 V on the
+schematic. An open output gate lets its units' drain rise to VDD, where they
 carry no current. Every unit gate sits on pb or g, and every switch gate on
 mb or md, so no gate floats in either mode.
 
@@ -136,21 +178,34 @@ mb or md, so no gate floats in either mode.
 -------------
 
 MSP (0.3/10 µm, gate at vss) pulls the node su up, and MSS pulls it down
-once nb rises. While su is high, MSK injects current from vstart into nb.
-In operation su sits near 0 V and the gate of MSK lies about 0.4 V below its
-source, so its off current is a few pA even at ff and 85 °C. The injected
-current returns through vstart alone, which makes it measurable on the
-extracted netlist.
+once nb rises. While su is high, MSK (1/2 µm) injects current from vstart
+into nb. In operation su sits near 0 V and the gate of MSK lies about 0.4 V
+below its source, so its off current is a few pA even at ff and 85 °C. The
+injected current returns through vstart alone, which makes it measurable on
+the extracted netlist.
+
+The kick must stop injecting more than I_ref by the time nb reaches its
+operating level. M1 otherwise carries the kick on top of the loop current,
+and the reference branch passes its operating point, so the branch sets the
+reference for a while instead of starting it. The row startup_overshoot
+therefore bounds the peak of I_ref after release to 5 % above its operating
+point, the band in which the start-up rows take I_ref as reached. MSK of
+1/1 µm overshot by 17 % at the fast corner on the schematic and is now
+1/2 µm. The outputs did not overshoot in either case (below 0.1 %).
 
 3  Sign-off figures
 ===================
 
 lna_bias is signed off in signoff/lna.toml on its netlist extracted with
-wire resistance (parasitics "rc"). drc, lvs and pex pass, and LVS matches 61
-devices and 9 ports. The cell measures 111.4 × 64.9 µm (7230 µm²).
+wire resistance (parasitics "rc"). drc and lvs pass, and LVS matches 65
+devices and 10 ports (``signoff run signoff/lna.toml --only drc,lvs``). The
+figures below are taken on the netlist of ``signoff extract signoff/lna.toml
+lna_bias``. The cell measures 123.6 × 66.0 µm (8160 µm²).
 
 The figures of the extracted netlist without mismatch are given in the
-following table (signoff run signoff/lna.toml, 4 min 38 s in all).
+following table (``signoff sim signoff/lna.toml bias headroom kick loop
+startup --corner typ,slow,fast --samples 0``). The headroom and the drain
+step are inferred at the pins, as Section 4 describes.
 
 .. list-table::
    :header-rows: 1
@@ -163,101 +218,152 @@ following table (signoff run signoff/lna.toml, 4 min 38 s in all).
      - limit
    * - I_ref (µA)
      - 49.7
-     - 51.7
+     - 51.6
      - 46.0
      -
-   * - supply current, either mode (µA)
-     - 386
-     - 399
-     - 359
+   * - supply current of the block, either mode (µA)
+     - 327
+     - 338
+     - 304
      -
    * - largest ratio error without mismatch (%)
-     - 0.32
-     - 0.51
-     - 0.74
+     - 0.37
+     - 0.45
+     - 0.76
      - 0.5, stretch
    * - largest error of a mode ratio (%)
-     - 0.030
-     - 0.059
-     - 0.016
+     - 0.0033
+     - 0.035
+     - 0.0037
      -
    * - least unit headroom above VDSsat + 0.1 V (mV)
-     - 150
-     - 24
-     - 153
+     - 140
+     - 32
+     - 91
      - ≥ 0
-   * - drain step of the I2 units between modes (mV)
-     - 2.4
-     - 0.8
+   * - drain step of the I3 units between modes (mV)
      - 1.2
+     - 8.6
+     - 0.6
      - ≤ 20
+   * - phase margin of the drain amplifier loop (°)
+     - 62.3
+     - 63.6
+     - 60.3
+     - ≥ 45
    * - start-up branch current (% of I_ref)
      - 1.5e-6
      - 6.4e-7
      - 3.6e-6
      - ≤ 1
-   * - I4 in communication mode (% of I_ref)
+   * - I5 in communication mode (% of I_ref)
      - 0.0018
      - 0.0025
-     - 0.0006
+     - 0.0005
      - ≤ 1
    * - I_ref after 1 µs and 10 ms ramps (% from operating point)
-     - 0.002
-     - 8e-6
-     - 0.002
+     - 1.2e-5
+     - 6.9e-6
+     - 4.3e-5
      - ≤ 5
    * - I_ref 20 µs after release from zero current (% from operating point)
-     - 0.019
+     - 0.003
      - 0.008
-     - 0.013
+     - 0.083
+     - ≤ 5
+   * - peak of I_ref above its operating point after release (%)
+     - 0.028
+     - 0.012
+     - 2.1
      - ≤ 5
 
-Row 6 (bias_ratio) reads 1.38 % at mean + 3σ of 30 mismatch samples at typ
-in the same run, against 4 %. The 500-sample run of ``make mc-full`` reads
-1.56 % (doc/bias_mc.rst). The hand σ of every ratio from the kit's Pelgrom
-terms agrees with the σ of 200 schematic samples within a factor of 1.1
-(tests/test_bias_sigma.py). I1 sets the spread, with a σ of about 0.6 %,
-because its ratio passes through two reference units of each mirror.
+Row 6 (bias_ratio) reads 1.43 % at mean + 3σ of 30 mismatch samples at typ
+on the extracted netlist (``signoff sim signoff/lna.toml bias --corner typ
+--samples 30``, 42 s), against 4 %. The hand σ of every ratio from the kit's
+Pelgrom terms agrees with the σ of 200 schematic samples within a factor of
+1.11 (tests/test_bias_sigma.py, run with ``-m sim``). I1 sets the spread, with
+a σ of about 0.6 %, because its ratio passes through two reference units of
+each mirror.
 
-The faults of the bias generator are caught in the same run, as listed in
-the following table.
+The faults of the bias generator are listed in the following table. Each
+was applied to a copy of the project, built with ``make lna``, extracted and
+run with ``signoff sim`` on the bench of its row, and ``signoff run
+signoff/lna.toml --only faults`` caught all seven with the same figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 45 30
+   :widths: 22 45 33
 
    * - fault
      - patch
      - caught by
    * - mirror_unit_shrunk
-     - one k2r unit of I2 20 % narrower, schematic and layout
+     - one k3r unit of I3 (node x3a) 20 % narrower, schematic and layout
      - spec:bias_ratio at 10.2 %
+   * - i5_unit_narrow
+     - one unit of I5 20 % narrower, schematic and layout
+     - spec:bias_ratio at 5.0 %
+   * - rshift_short
+     - RSHIFT shorted, x3a joined to i3 in schematic and layout
+     - spec:i3_drain_step at 105 mV (slow), 79 mV or more at every corner
+   * - start_kick_open
+     - the gate of MSK tied to vss, schematic and layout
+     - spec:startup_kick at 99.996 % (fast) and 99.97 % (typ)
+   * - start_kick_wide
+     - MSK ten times wider in the design point
+     - spec:startup_overshoot at 243 % (fast), 97 % or more at every corner
    * - mirror_dummy_deleted
      - the first row of every array loses its left dummy
      - make check-layout, "has no end dummy"
    * - ring_opened
      - the right side of every ring stops halfway up
      - make check-layout, "guard ring is not closed"
-   * - start_kick_open
-     - the gate of MSK tied to vss, schematic and layout
-     - spec:startup_kick at 99.996 % (slow and fast)
 
-4  Start-up
+4  Headroom and drain step
+==========================
+
+benches/bias_headroom.sp probes pins only. A layout fault can remove an inner
+net, and a probe of a missing net voids the run instead of failing the row.
+The drains of the units behind a gate or a resistor (i3, i3_comm, i5) and of
+the ref units are not pins, so their voltage is inferred from the current
+per unit of their group against that of the i2 units, whose drain is the
+pin i2. The output conductance of one unit comes from a second operating
+point with i2 lowered by 50 mV. Without mismatch every pmos unit sits on one
+gate line, so a unit that carries more current than an i2 unit has more
+drain voltage by the current difference over that conductance. The sink
+units drain into y, which the drain amplifier holds at i1, and the loop
+units into nb, which a replica of M1 at the loop current gives. VDSsat of
+each unit type comes from a replica unit at the unit current.
+
+The inference is linear and reads low where a group sits far from the i2
+units, because the conductance rises toward saturation. Against the inner
+nodes of the schematic it read the ref units 47 mV low at the fast corner
+and the I3 units 5 to 9 mV low at the slow corner. In communication mode
+it gives the mean of the x3a and x3s units, which the equal gate
+on-resistance keeps within 4 mV of each other. The drain step is the change
+of the inferred drain of the I3 units between modes, so it equals the
+systematic error of the I3 mode ratio over the unit conductance. It read
+1.6 mV at typ against 0.7 mV at the inner node (schematic). A unit of the
+wrong width reads as a drain shift of the same current, so faults of unit
+size also move these figures.
+
+5  Start-up
 ===========
 
 The start-up is run in two benches. benches/bias_startup.sp ramps VDD from
-0 V in 1 µs and in 10 ms with every node at 0 V, as the plan asks. Both ramps
-reach I_ref at every gating corner, but they also do so with MSK cut off,
-because the gate capacitance of the pmos mirror holds pb below VDD during
-any ramp, and the mirror then starts the loop by itself. That was seen on
-the schematic at typ, at ss, 85 °C, 1.14 V, at ff, -40 °C, 1.26 V and at ss,
--40 °C, 1.14 V (transients outside CI). benches/bias_kick.sp therefore
-starts from an operating point solved with pb held at VDD and nb at 0 V, and
-releases them at t = 0. With MSK working, I_ref is within 0.02 % of its
-operating point 20 µs later. With its gate on vss (the fault
-start_kick_open), the loop stays below 0.004 % of I_ref at the slow and fast
-corners. At typ it left the zero-current state within 20 µs even without
-the branch, so the fault is caught at two corners of three.
+0 V in 1 µs and in 10 ms with every node at 0 V. Both ramps reach I_ref at
+every gating corner, but they also do so with MSK cut off, because the gate
+capacitance of the pmos mirror holds pb below VDD during any ramp, and the
+mirror then starts the loop by itself. benches/bias_kick.sp therefore starts
+from an operating point solved with pb held at VDD and nb at 0 V, and
+releases them at t = 0. With MSK working, I_ref is within 0.1 % of its
+operating point 20 µs later. With its gate on vss (start_kick_open), the loop
+stays below 0.04 % of I_ref at the typ and fast corners. At the slow corner
+it leaves the zero-current state within 20 µs even without the branch, so
+that fault is caught at two corners of three. The same bench gives the
+overshoot of Section 2.4. Neither ramp overshot by more than 0.02 % with MSK
+of 1/1 µm or of 10/1 µm (schematic), so only the release from zero current
+bounds the size of MSK.
 
 Two cases outside the gating corners were run once on the extracted netlist
 with ``signoff sim``, as listed in the following table.
@@ -272,45 +378,51 @@ with ``signoff sim``, as listed in the following table.
    * - start-up branch off current at ff, 85 °C, 1.26 V (finding 11)
      - signoff sim signoff/lna.toml bias --corner fast --at temp=85
        --samples 0
-     - 5.8 pA against I_ref of 73.3 µA, 7.9e-6 % (limit 1 %)
+     - 5.8 pA against I_ref of 73.2 µA, 7.9e-6 % (limit 1 %); I5 in comm
+       mode 0.099 %
    * - start-up at ss, -40 °C, 1.14 V (second review, case 2)
-     - signoff sim signoff/lna.toml startup kick --corner slow --at temp=-40
-     - I_ref 32.1 µA; both ramps within 0.003 % and the release from
-       zero current within 0.06 % of the operating point (limit 5 %)
+     - signoff sim signoff/lna.toml startup kick --corner slow --at
+       temp=-40
+     - I_ref 32.0 µA; both ramps within 0.0004 %, the release from zero
+       current within 0.027 % and its overshoot 0.028 % (limits 5 %)
 
 The other crossings of architecture, Section 14.2, are left to the crossings
 study.
 
-5  Layout
+6  Layout
 =========
 
-The pmos array (two rows of 12 units and two dummies) sits in the upper row
-with the amplifier, start-up pmos and CC. The nmos array (two rows of five
-units and two dummies), the reference and amplifier nmos, the resistors and
-the mode switches sit in the lower row. One routing channel runs between
-them, with Metal2 trunks and Metal3 branches from the project's channel
-router (vouko/route.py). Each array and each group of single devices lies in
-its own closed ptap or ntap ring. ``make check-layout`` confirms common
-centroid by output, a dummy at both ends of every row and closed rings on
-the three arrays (with bias_mirror) and eight rings.
+The pmos array (two rows of 15 units, each with a dummy at both ends) sits
+in the upper row with the amplifier, start-up pmos and CC. The nmos array
+(two rows of five units and two dummies), the reference and amplifier nmos,
+the resistors and the mode switches sit in the lower row. One routing channel
+runs between them, with Metal2 trunks and Metal3 branches from the project's
+channel router (vouko/route.py). Each array and each group of single devices
+lies in its own closed ptap or ntap ring. ``make check-layout`` confirms
+common centroid by output, a dummy at both ends of every row and closed
+rings on the three arrays (with bias_mirror) and eight rings.
 
-6  Limits and open points
+7  Limits and open points
 =========================
 
-The nmos units run at gm/ID of 7.2 at typ and 5.9 at the slow corner, not
-near 5 as finding 8 asks. The STG1 master leaves 0.44 V at i1 at the slow
+The nmos units run at gm/ID of 6.9 at typ and 5.6 at the slow corner
+(schematic), not near 5 as finding 8 asks. The STG1 master leaves 0.44 V at i1 at the slow
 corner, and a 2/4 µm unit at gm/ID 5 needs 0.49 V for VDSsat + 0.1 V. The
-4/4 µm unit keeps 39 mV of headroom there and a σ of about 0.7 %, and row 6
-holds with the margin shown above.
+4/4 µm unit keeps 41 mV of headroom there (extracted) and a σ of about
+0.7 %.
 
 The pmos units see VDD minus the master voltage, while the ref units see a
 voltage that does not follow VDD. Their ratio errors without mismatch
-therefore move from -0.5 % at the slow corner to +0.7 % at the fast corner,
-above the 0.5 % of the stretch row bias_systematic.
+therefore move from -0.45 % at the slow corner to +0.76 % at the fast
+corner, above the 0.5 % of the stretch row bias_systematic. I4 sets the
+fast-corner figure, because its pin sits at the level of the STG4 sink
+master, 0.1 V below the other outputs, and it has no resistor of its own.
 
-The cell takes 7230 µm², against 4000 µm² for the bias generator with its
-rings in the area budget of architecture, Section 4.4. The matched arrays
-take 3830 µm² of it.
+The loop bench measures a copy of the drain amplifier without the wiring of
+the layout (Section 2.2). The masters in the benches follow the sizes of
+design/lna.toml and move with the core sizing, which a test checks.
 
-The masters in the benches are the budget sizes of design/lna.toml and will
-follow the sizing of the core. Antenna rules are not run by signoff.
+The cell takes 8160 µm², against 7200 µm² for the bias generator with its
+rings in the area budget of architecture, Section 4.4. ``make mc-full`` was
+not run on this design, so doc/bias_mc.rst still holds the figures of the
+former outputs. Antenna rules are not run by signoff.

@@ -9,21 +9,37 @@ lna_core: dual-mode LNA core
 1  Design
 =========
 
-lna_core is a three-stage pseudo-differential amplifier for 2.4 GHz. Each
+lna_core is a four-stage pseudo-differential amplifier for 2.4 GHz. Each
 side is drawn alike, and every size is per side. STG1 is a current-reuse
 inverter. Its NMOS gate takes the input through 12 pF of cap_cmim (two 6 pF
-plates), and the NMOS biases itself through the feedback resistor Rf from
-drain to gate. The PMOS gate takes the same input through 1 pF and its DC
-from the PMOS master of I1, so the PMOS sets the stage current and adds its
-gm to that of the NMOS. STG2 is an NMOS common-source stage with an rppd
-load, coupled from STG1 and biased from the NMOS master of I2. STG3 has two
-halves on one rppd load. MC is coupled from the STG2 drain and biased from
-the master of I3 in both modes. MR has its own gate node, coupled from the
-STG2 drain through Cs. In radar mode a transmission gate connects the MR
-gate through a resistor to the master of I4, which holds MR near threshold.
-In communication mode the transmission gate is open and an NMOS switch ties
-the MR gate to vss. The outputs leave through 4 pF of cap_cmim, so no RF pin
-carries DC.
+plates) and biases itself through the feedback resistor Rf from drain to
+gate. The PMOS gate takes the same input through 1 pF and its DC from the
+PMOS master of I1, so the PMOS sets the stage current and adds its gm to that
+of the NMOS. STG2 is an NMOS common-source stage with an rppd load, coupled
+from STG1 and biased from the NMOS master of I2 in both modes. STG3 is the
+same, biased from the master of I3, whose current lna_bias drops from 8 to 2
+units in radar mode, so the stage moves toward class-B.
+
+STG4 is the output stage. On each side two equal NMOS halves, MC and MR,
+share the source node s4, the drain d4 and the rppd load. Each half has its
+own NMOS current sink from s4 to vss, and the degeneration bar Rdeg joins s4p
+and s4n, so no DC current flows in it and the degeneration acts on the
+differential signal only. MC is coupled from the STG3 drain and biased from
+vg4 through a 2 kΩ bar. MR is coupled from the MC gate through Cs and biased
+through a 3 kΩ bar whose far end (node tr) is switched. In radar mode a
+transmission gate ties tr to vg4 and a second one ties the MR sink gates
+(node sr) to the master of I5, so MR carries the current of MC at the same
+density and the stage current doubles. In communication mode an NMOS switch
+holds each of tr and sr at vss. A second load bar joins d4 through a PMOS
+switch in radar mode, so the drain stays within 50 mV between the modes. The
+outputs leave through 4 pF of cap_cmim, so no RF pin carries DC.
+
+The gate bias vg4 comes from a replica of one half. MFEED, a PMOS copy of the
+I1 master, feeds the diode MXG, whose source sits on the bar RXG, so vg4 lies
+one VGS of a half above the s4 target. The sink masters of I4 (MM4) and I5
+(MM5) each sit below a replica half (MX4, MX5) whose gate is vg4, so they are
+held at the VDS that the core's sinks see, and the sinks, not the gate
+voltage, set the current of the stage.
 
 The masters sit in the core and take the currents of lna_bias. A stage
 device is drawn with the finger width of its master, so each stage current
@@ -51,19 +67,22 @@ seven.
      - differential output, AC-coupled
    * - i1
      - drain of the PMOS master of STG1, sunk by lna_bias
-   * - i2, i3, i4
-     - drains of the NMOS masters of STG2, MC and MR, fed by lna_bias
+   * - i2, i3
+     - drains of the NMOS diode masters of STG2 and STG3, fed by lna_bias
+   * - i4, i5
+     - gates of the sink masters of the MC and MR sinks, fed by lna_bias;
+       i5 carries current in radar mode only
 
 2  Sizes and currents
 =====================
 
-The devices and their currents at typ are listed in the following table.
-The currents are those of the operating point of the schematic at typ that
-tests/test_lna_core.py runs (probes i_stg1, i_stg2, i_mc and i_mr).
+The devices and their currents at typ are listed in the following table. The
+currents are those of the operating point of the schematic at typ that
+tests/test_lna_core.py runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 18 20 20
+   :widths: 20 24 20 18 18
 
    * - device
      - size (W/L, fingers)
@@ -72,7 +91,7 @@ tests/test_lna_core.py runs (probes i_stg1, i_stg2, i_mc and i_mr).
      - radar (mA)
    * - STG1 NMOS
      - 72/0.13 µm, 8
-     - none, Rf 600 Ω
+     - none, Rf 594 Ω
      - 3.00
      - 3.00
    * - STG1 PMOS
@@ -83,105 +102,163 @@ tests/test_lna_core.py runs (probes i_stg1, i_stg2, i_mc and i_mr).
    * - STG2
      - 36/0.13 µm, 12
      - i2, 3/0.13 µm
-     - 0.99
-     - 0.43
-   * - STG3 MC
-     - 61.2/0.13 µm, 17
-     - i3, 3.6/0.13 µm
-     - 1.54
-     - 1.52
-   * - STG3 MR
-     - 60/0.13 µm, 8
-     - i4, 20/0.13 µm
+     - 1.03
+     - 1.03
+   * - STG3
+     - 52/0.13 µm, 13
+     - i3, 4/0.13 µm
+     - 1.29
+     - 0.48
+   * - STG4 MC
+     - 64/0.13 µm, 32
+     - sinks
+     - 1.77
+     - 1.77
+   * - STG4 MR
+     - 64/0.13 µm, 32
+     - sinks
      - 0
-     - 0.16
+     - 1.77
+   * - MC and MR sinks
+     - 96/0.26 µm, 32 each
+     - i4 and i5, 3/0.26 µm
+     - 1.77 (MC)
+     - 1.77 each
+   * - replica halves MX4, MX5
+     - 2/0.13 µm
+     - i4, i5
+     - 0.05
+     - 0.05 each
+   * - gate replica MFEED, MXG
+     - 5/0.13 µm PMOS, 4/0.13 µm, 2
+     - copy of the i1 master
+     - 0.10
+     - 0.10
+
+The sinks carry 1.77 mA, 11 % above 32 times I4, because they sit at a VDS
+of 0.30 V where their masters sit at 0.27 V (typ). vg4 is 0.96 V, s4 0.30 V
+and the STG4 drain 0.997 V in comm mode and 0.993 V in radar mode, a step of
+3.5 mV. The supply current of lna is 14.7 mA in comm mode and 16.6 mA in
+radar mode at typ.
+
+The switches are listed in the following table. Each is sized so that its
+on-resistance is below 5 % of the resistance that it switches
+(test_load_switch_is_below_5_percent_of_its_bar and
+test_mr_bias_switch_is_below_5_percent_of_its_resistors at typ; the load
+switch reads 4.5 % at slow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - switch
+     - size
+     - role
+   * - MT_P, MT_N
+     - 64/0.13 µm PMOS, 4/0.13 µm NMOS
+     - ties tr, the far end of both MR bias bars, to vg4 in radar mode
+   * - MT_G
+     - 2/0.13 µm NMOS
+     - holds tr at vss in comm mode
+   * - MS_P, MS_N
+     - 8/0.13 µm PMOS, 4/0.13 µm NMOS
+     - ties sr, the MR sink gates, to the i5 master in radar mode
+   * - MS_G
+     - 2/0.13 µm NMOS
+     - holds sr at vss in comm mode
+   * - MLS
+     - 480/0.13 µm PMOS, 96 fingers, per side
+     - joins the second STG4 load bar in radar mode
 
 The passives are listed in the following table. Resistances are those of
 the bars at typ, capacitances those of the plates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 48
+   :widths: 22 34 44
 
    * - part
      - size
      - value and role
    * - input capacitor
      - 2 × cmim 63 × 63 µm
-     - 12 pF, input coupling (13 Ω at 1 GHz)
+     - 11.9 pF, input coupling (13 Ω at 1 GHz)
    * - Rf
      - rppd 2 × 4.3 µm
-     - 600 Ω, feedback of STG1
+     - 594 Ω, feedback of STG1
    * - PMOS coupling, bias
      - cmim 26 × 26 µm, rppd 0.5 × 9.3 µm
-     - 1 pF and 5 kΩ
+     - 1.0 pF and 5.0 kΩ
    * - STG2 coupling, bias, load
-     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 4 µm
-     - 0.5 pF, 2 kΩ and 550 Ω
+     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 3.3 µm
+     - 0.49 pF, 2.0 kΩ and 464 Ω
+   * - STG3 coupling, bias, load
+     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 4.2 µm
+     - 0.49 pF, 2.0 kΩ and 581 Ω
    * - MC coupling, bias
      - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm
-     - 0.5 pF and 2 kΩ
+     - 0.49 pF and 2.0 kΩ
    * - Cs, MR bias
-     - cmim 6.3 × 6.3 µm, rppd 0.5 × 9.3 µm
-     - 60 fF and 5 kΩ
-   * - STG3 load
-     - rppd 4 × 3.6 µm
-     - 250 Ω
+     - cmim 14 × 14 µm, rppd 0.5 × 5.8 µm
+     - 0.30 pF and 3.2 kΩ
+   * - Rdeg
+     - rppd 4 × 2.2 µm, one across the sides
+     - 160 Ω
+   * - STG4 load, second bar
+     - rppd 4 × 1.5 µm each
+     - 115 Ω each
+   * - replica source bar RXG
+     - rppd 0.5 × 7.7 µm
+     - 4.1 kΩ, sets the s4 target
    * - output capacitor
      - cmim 51 × 51 µm
      - 3.9 pF
 
-3  Fixes of the review
-======================
+3  Checks of the schematic
+==========================
 
-The core carries the fixes of the review of the plan (doc/design_review.rst).
-Each is listed with the value of the schematic in the following table and
-the test that holds it (tests/test_lna_core.py unless named).
+The checks that hold the structure of the plan are listed in the following
+table with the value of the schematic (tests/test_lna_core.py unless named).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 34 36
+   :widths: 32 32 36
 
-   * - fix
+   * - check
      - schematic
      - test
-   * - STG2 near 25 µA/µm
-     - 27.5 µA/µm at typ
-     - test_stg2_runs_near_25_ua_per_um, 20 to 30 µA/µm
-   * - 12 pF input capacitor as two 6 pF plates
-     - 2 × 5.96 pF
-     - test_input_capacitor_is_two_plates_of_6_pf_per_side and the MIM.g area
-       test
-   * - MR near threshold from I4
-     - VGS 0.413 V against a threshold of 0.424 V (radar, typ)
-     - test_mr_sits_near_threshold_in_radar_mode, within 0.1 V
-   * - Cs at least five times the gate capacitance of MR
-     - 60 fF against Cgg of 9.8 fF at the radar operating point
-     - test_cs_is_five_times_the_mr_gate_capacitance
-   * - STG2 radar current about one third
-     - 0.44 of the comm current
-     - test_stg2_radar_current_is_about_one_third, a listed miss
-   * - bias time constants of about 1 ns for STG2 and STG3
-     - 1.1 ns (STG2), 1.2 ns (MC) and 0.75 ns (MR), from the bar and plate
-       sizes
-     - test_bias_time_constants_are_about_1_ns
-
-The bias outputs drop I2 to one third in radar mode, but the STG2 drain then
-sits 0.31 V higher than in communication mode, and the drain-induced barrier
-lowering of the 0.13 µm device leaves STG2 at 0.44 of its current. Cs meets
-its rule at the operating point, but at large signal the MR gate sees only
-37 % of the STG2 drain swing, because the Miller capacitance of MR and its
-bias resistor load the gate node (doc/lift_study.rst). The time constants
-are estimated with a gate capacitance of 1.5 fF per µm. The stepped
-ip1db bench settles with about 2 ns, which doc/ip1db_stepped.rst measures.
+   * - STG2 near 25 µA/µm, same bias in both modes
+     - 28.5 µA/µm at typ
+     - test_stg2_runs_near_25_ua_per_um, test_stg2_keeps_its_bias
+   * - STG3 toward class-B in radar mode
+     - 0.37 of its comm current at typ
+     - test_stg3_drops_toward_class_b, 0.3 to 0.5
+   * - MR off in comm mode, both gates at vss
+     - 0 mA, tr and sr at 0 V
+     - test_mr_is_off_in_comm_mode
+   * - MR at the density of MC in radar mode
+     - equal currents, MR gate on the MC gate bias
+     - test_mr_carries_the_current_of_mc_in_radar_mode
+   * - STG4 drain within 50 mV between modes
+     - 3.5 mV at typ
+     - test_stg4_drain_holds_between_modes
+   * - s4 on the source of the replica half
+     - 0.302 against 0.275 V
+     - test_replica_places_s4_on_its_master, within 50 mV
+   * - sinks set the current of MC
+     - 1.77 mA against 1.60 mA
+     - test_sinks_set_the_current_of_mc, within 15 %
+   * - bias time constants about 1 ns
+     - from the bar and plate sizes
+     - test_bias_time_constants_are_about_1_ns, STG2, STG3, MC and MR
 
 4  Figures on the schematic
 ===========================
 
 The rows of the specification on the schematic are given in the following
 table, from ``signoff run signoff/lna.toml`` (the rows of lna are held on the
-schematic while lna has no layout). Rows 1, 2, 4 and 5 are met at every
-corner. Row 3 is missed at every corner.
+schematic while lna has no layout). Every binding row and both own rows are
+met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -194,106 +271,101 @@ corner. Row 3 is missed at every corner.
      - fast
    * - gain, comm (dB)
      - ≥ 15
-     - 17.52
-     - 16.59
-     - 17.69
+     - 17.08
+     - 16.33
+     - 17.07
    * - NF, comm (dB)
      - ≤ 5
-     - 3.63
-     - 4.31
-     - 2.99
+     - 3.68
+     - 4.36
+     - 3.04
    * - IP1dB lift (dB)
      - ≥ 6
-     - 2.51
-     - 2.30
-     - 2.90
+     - 6.68
+     - 7.05
+     - 6.81
    * - \|Sdd11\| 1 to 3 GHz, comm (dB)
      - ≤ -10
-     - -11.08
-     - -10.16
-     - -11.76
+     - -11.26
+     - -10.32
+     - -11.92
    * - \|Sdd11\| 1 to 3 GHz, radar (dB)
      - ≤ -10
-     - -11.09
-     - -10.23
-     - -11.67
+     - -11.35
+     - -10.37
+     - -12.03
    * - smallest K, comm
      - ≥ 1
-     - 101.5
-     - 101.7
-     - 106.0
+     - 993
+     - 1000
+     - 1072
    * - smallest K, radar
      - ≥ 1
-     - 111.3
-     - 109.4
-     - 121.4
-   * - gain, radar (dB)
-     -
-     - 14.52
-     - 14.00
-     - 14.34
-   * - NF, radar (dB)
-     -
-     - 4.18
-     - 4.86
-     - 3.53
-   * - IP1dB comm / radar (dBm)
-     -
-     - -20.7 / -18.2
-     - -21.8 / -19.5
-     - -19.1 / -16.2
-   * - 3 dB bandwidth, comm (GHz)
-     -
-     - 2.22
-     - 2.02
-     - 2.44
+     - 1152
+     - 1099
+     - 1313
+   * - radar gain step (dB), own row
+     - ≤ 6
+     - 3.31
+     - 2.60
+     - 3.89
+   * - smallest K of Scc, comm, own row
+     - ≥ 1
+     - 1492
+     - 1470
+     - 1632
+   * - smallest K of Scc, radar, own row
+     - ≥ 1
+     - 1560
+     - 1472
+     - 1784
    * - supply current comm / radar (mA)
      - ≤ 10 (stretch)
-     - 11.5 / 10.6
-     - 11.1 / 10.3
-     - 11.4 / 10.6
+     - 14.7 / 16.6
+     - 14.4 / 16.5
+     - 14.5 / 16.1
+   * - power balance (%)
+     - ≤ 10 (stretch)
+     - 12.9
+     - 14.3
+     - 11.2
    * - smallest μ, comm / radar
      - ≥ 1 (stretch)
-     - 1.10 / 1.09
-     - 1.12 / 1.11
-     - 1.08 / 1.07
+     - 1.06 / 1.03
+     - 1.08 / 1.04
+     - 1.05 / 1.02
    * - FOM1, comm (dB)
      - ≥ 7.5 (stretch)
-     - -0.66
-     - -3.99
-     - 2.38
+     - -4.62
+     - -7.57
+     - -1.93
 
-The gain and phase imbalance over 30 mismatch samples at typ reach 0.51 dB
-and 1.6° at mean + 3σ, against stretch targets of 0.5 dB and 5°. The smallest
-μ sits at 0.1 GHz, below the band of the coupling capacitors, and the
-smallest K between 5 and 8 GHz, where the roll-off leaves the block nearly
-unilateral. No stage carries Cn yet. The
-neutralisation study chooses it, and the figures without it already hold
-row 5.
+The gain and phase imbalance over 30 mismatch samples at typ reach 0.27 dB
+and 1.2° at mean + 3σ, against stretch targets of 0.5 dB and 5°. No stage
+carries Cn yet. The neutralisation study chooses it, and the figures without
+it already hold row 5 and the common-mode K.
 
 5  Compression and the lift
 ===========================
 
-In communication mode STG2 and STG3 compress together. The gain from the
-input to the STG3 drain falls by 1 dB at -20.7 dBm, while the gain to the STG2
-drain holds until -18.5 dBm, and the own gain of neither stage has fallen by
-1 dB there (``vouko sim lna --corners typ --schematic`` and the lift study).
-In radar mode STG3 compresses first, at -18.2 dBm against -12.6 dBm at the
-STG2 drain. The lift is 2.3 to 2.9 dB against the 6 dB of row 3, and the lift
-study (doc/lift_study.rst) explains why. The gain of STG2 falls by only
-3.7 dB in radar mode, and MR, held near threshold, lowers the radar IP1dB
-instead of raising it. Its rectified current flows in the shared load and
-pulls the drain of MC toward triode. With MR held open the lift is higher
-than with MR working, so the planted fault stg3_switch_open cannot fail row
-3 at this point. A radar I2 of one sixth of the comm current reaches a lift
-of 8.0 dB at typ and 7.4 dB at slow, but only with the fault uncaught, and
-it changes the counts of the signed-off bias generator. The sizing study
-decides between these, and row 3 stays listed until a point holds it.
+The lift study (doc/lift_study.rst) runs the ip1db bench with inner probes
+in four states of the switch network. With the second half working, STG3 is
+the first stage to compress in radar mode at every corner and STG4 does not
+reach its own 1 dB point there. In comm mode STG3 compresses first at typ and
+slow, and STG4 at fast. STG2 compresses 5.1 to 6.3 dB after the lna in radar
+mode. With the switch network held open (the fault output_switch_open) the
+lift falls to 3.6 to 4.8 dB, so row 3 catches it at every corner. With the
+gate switch alone held open (mr_gate_only_open) the lift stays at 6.2 to
+6.4 dB, and that fault is a listed miss, as the plan expects.
 
 6  Limits of this description
 =============================
 
 Every figure is of the schematic. The core has no layout, no neutralisation
-capacitors and no extracted netlist. The crossings of the operating range
-were not run. The masters are in the core as the bias bench holds them, and
-their sizes follow the currents of the budget until the sizing study.
+capacitors and no extracted netlist, and the crossings of the operating
+range were not run. The STG4 stack misses its budget at slow (s4 at 0.28 V
+against about 0.54 V), and the STG3 drain sits at 0.36 V in comm mode at
+slow, so part of the lift is the early comm-mode compression of STG3. The
+sizing study is where both are revisited. The supply currents miss the
+10 mA stretch rows by about half again, as the current budget of the plan
+foresaw.

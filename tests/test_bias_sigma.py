@@ -54,14 +54,17 @@ def test_ratio_sigmas_of_the_design_point():
     expected = {
         "err_i1_comm_pct":  0.580096,
         "err_i2_comm_pct":  0.124285,   # sqrt(1/6 + 1/4)
-        "err_i3_comm_pct":  0.124285,
+        "err_i3_comm_pct":  0.117908,   # 2 + 6 units
+        "err_i4_comm_pct":  0.136149,   # sqrt(1/4 + 1/4)
         "err_i1_radar_pct": 0.580096,
-        "err_i2_radar_pct": 0.166746,   # sqrt(1/2 + 1/4)
-        "err_i3_radar_pct": 0.124285,
-        "err_i4_radar_pct": 0.136149,   # sqrt(1/4 + 1/4)
+        "err_i2_radar_pct": 0.124285,
+        "err_i3_radar_pct": 0.166746,   # sqrt(1/2 + 1/4)
+        "err_i4_radar_pct": 0.136149,
+        "err_i5_radar_pct": 0.136149,
         "err_i1_mode_pct":  0.0,
-        "err_i2_mode_pct":  0.111164,   # sqrt(1/2 - 1/6)
-        "err_i3_mode_pct":  0.0,
+        "err_i2_mode_pct":  0.0,
+        "err_i3_mode_pct":  0.117908,   # sqrt(1/2 - 1/8)
+        "err_i4_mode_pct":  0.0,
     }
     assert sigmas == pytest.approx(expected, abs=2e-6)
 
@@ -71,12 +74,12 @@ def test_hand_model_covers_every_figure_of_the_bench():
     assert set(hand_model.ratio_sigmas(point, GM_ID)) == design_figures(point)
 
 
-def test_mode_ratio_of_i2_follows_the_unit_counts():
+def test_mode_ratio_of_i3_follows_the_unit_counts():
     point = design.load()
     unit = hand_model.unit_sigmas(point, GM_ID)["pmos"]
-    k2, k2c = point.pmos["i2"], point.pmos["i2"] + point.pmos["i2_comm"]
-    sigma = hand_model.ratio_sigmas(point, GM_ID)["err_i2_mode_pct"]
-    assert sigma ** 2 == pytest.approx(unit ** 2 * (1 / k2 - 1 / k2c), rel=1e-12)
+    k3r, k3c = point.pmos["i3"], point.pmos["i3"] + point.pmos["i3_comm"]
+    sigma = hand_model.ratio_sigmas(point, GM_ID)["err_i3_mode_pct"]
+    assert sigma ** 2 == pytest.approx(unit ** 2 * (1 / k3r - 1 / k3c), rel=1e-12)
 
 
 @pytest.mark.parametrize("gm_over_id", [

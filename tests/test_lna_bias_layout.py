@@ -81,6 +81,33 @@ def test_layout_devices_agree_with_the_schematic():
     assert len(dummies) == 2 * 2 * 2
 
 
+def test_single_devices_carry_the_schematic_names_and_nets():
+    from vouko.blocks import lna_bias_layout
+
+    schematic = {}
+    for line in lna_bias.netlist().splitlines():
+        if line.startswith("X") and "U_" not in line.split()[0]:
+            words = line.split()
+            model = next(word for word in words[1:] if word.startswith(("sg13", "rppd", "cap")))
+            schematic[words[0][1:]] = tuple(words[1:words.index(model)])
+    drawn = {device.name: tuple(device.terminals) for device in lna_bias_layout.build().devices
+             if device.name in schematic}
+    assert drawn == schematic
+
+
+def test_arrays_hold_every_unit_in_two_rows():
+    from vouko.blocks import lna_bias_layout
+
+    bias = design.load()
+    arrays = {array["name"]: array for array in lna_bias_layout.build().recipe["arrays"]}
+    for kind, counts in (("pmos", bias.pmos), ("nmos", bias.nmos)):
+        array = arrays[kind]
+        units = [unit for unit in array["units"] if unit["group"] is not None]
+        assert array["rows"] == 2 and len(units) == sum(counts.values())
+        assert Counter(unit["row"] for unit in units) == {0: len(units) // 2, 1: len(units) // 2}
+    assert sum(bias.pmos.values()) == 32
+
+
 def test_unroutable_net_is_named():
     canvas = Canvas("route_probe")
     channel = Channel(canvas, left=0)

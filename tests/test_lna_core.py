@@ -95,18 +95,50 @@ def test_every_capacitor_is_within_the_mim_area_rule():
             assert microns(values["w"]) * microns(values["l"]) <= MIM_AREA, name
 
 
-def test_mr_gate_is_switched_by_the_mode():
+def test_switch_network_follows_the_mode():
     found = devices(lna_core.netlist())
-    assert found["MGP"][0][:3] == ["grp", "mb", "vss"]
-    assert found["MTNP"][0][:3] == ["tp", "md", "i4"]
-    assert found["MTPP"][0][:3] == ["tp", "mb", "i4"]
-    assert found["RB4P"][0][:2] == ["grp", "tp"]
+    assert found["MT_N"][0][:3] == ["tr", "md", "vg4"]
+    assert found["MT_P"][0][:3] == ["tr", "mb", "vg4"]
+    assert found["MT_G"][0][:3] == ["tr", "mb", "vss"]
+    assert found["MS_N"][0][:3] == ["sr", "md", "i5"]
+    assert found["MS_P"][0][:3] == ["sr", "mb", "i5"]
+    assert found["MS_G"][0][:3] == ["sr", "mb", "vss"]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_stg4_halves_share_source_drain_and_load(side):
+    found = devices(lna_core.netlist())
+    s = side.upper()
+    assert found[f"M4C{s}"][0][:3] == [f"d4{side}", f"g4{side}", f"s4{side}"]
+    assert found[f"M4R{s}"][0][:3] == [f"d4{side}", f"gr{side}", f"s4{side}"]
+    assert found[f"MKC{s}"][0][:3] == [f"s4{side}", "i4", "vss"]
+    assert found[f"MKR{s}"][0][:3] == [f"s4{side}", "sr", "vss"]
+    assert found[f"CS{s}"][0] == [f"g4{side}", f"gr{side}"]
+    assert found[f"RBR{s}"][0][:2] == [f"gr{side}", "tr"]
+    assert found[f"MLS{s}"][0][:3] == [f"v4{side}", "mb", "vdd"]
+    assert found["RDEG"][0][:2] == ["s4p", "s4n"]
+
+
+def test_halves_and_sinks_are_equal():
+    core = design.load_core()
+    assert core.device["stg4_mc"] == core.device["stg4_mr"]
+    assert core.device["sink_mc"] == core.device["sink_mr"]
+    assert core.resistor["load4"] == core.resistor["load4_radar"]
+
+
+def test_replica_runs_at_the_density_of_mc():
+    core, bias = design.load_core(), design.load()
+    ratios = bias.ratios()["comm"]
+    replica = ratios["i4"] / core.device["replica"].w
+    mc = ratios["i4"] * core.ratio("sink_mc", bias) / core.device["stg4_mc"].w
+    assert replica == pytest.approx(mc, rel=0.02)
 
 
 @pytest.mark.parametrize("resistor, capacitor, device", [
     ("bias2", "couple2", "stg2"),
-    ("bias_mc", "couple_mc", "stg3_mc"),
-    ("bias_mr", "couple_mr", "stg3_mr"),
+    ("bias3", "couple3", "stg3"),
+    ("bias_mc", "couple4", "stg4_mc"),
+    ("bias_mr", "couple_mr", "stg4_mr"),
 ])
 def test_bias_time_constants_are_about_1_ns(resistor, capacitor, device):
     core = design.load_core()
@@ -122,16 +154,24 @@ def test_bias_time_constants_are_about_1_ns(resistor, capacitor, device):
 # Operating point at typ
 # ------------------------------------------------------------------------------
 
+CORE = "xdut.xcore"
 PROBES = {
-    "i_stg1":   "@n.xdut.xcore.xm1np.nsg13_lv_nmos[ids]",
-    "i_stg2":   "@n.xdut.xcore.xm2p.nsg13_lv_nmos[ids]",
-    "i_mc":     "@n.xdut.xcore.xm3cp.nsg13_lv_nmos[ids]",
-    "v_d2":     "v(xdut.xcore.d2p)",
-    "i_mr":     "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[ids]",
-    "vgs_mr":   "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[vgs]",
-    "vth_mr":   "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[vth]",
-    "cgg_mr":   "@n.xdut.xcore.xm3rp.nsg13_lv_nmos[cgg]",
-    "v_gate_mr": "v(xdut.xcore.grp)",
+    "i_stg1":  f"@n.{CORE}.xm1np.nsg13_lv_nmos[ids]",
+    "i_stg2":  f"@n.{CORE}.xm2p.nsg13_lv_nmos[ids]",
+    "i_stg3":  f"@n.{CORE}.xm3p.nsg13_lv_nmos[ids]",
+    "i_mc":    f"@n.{CORE}.xm4cp.nsg13_lv_nmos[ids]",
+    "i_mr":    f"@n.{CORE}.xm4rp.nsg13_lv_nmos[ids]",
+    "i_i4":    f"@n.{CORE}.xmm4.nsg13_lv_nmos[ids]",
+    "v_d4":    f"v({CORE}.d4p)",
+    "v_s4":    f"v({CORE}.s4p)",
+    "v_x4":    f"v({CORE}.x4)",
+    "v_gr":    f"v({CORE}.grp)",
+    "v_sr":    f"v({CORE}.sr)",
+    "v_g4":    f"v({CORE}.g4p)",
+    "v_v4":    f"v({CORE}.v4p)",
+    "v_vdd":   "v(vdd)",
+    "gds_tn":  f"@n.{CORE}.xmt_n.nsg13_lv_nmos[gds]",
+    "gds_tp":  f"@n.{CORE}.xmt_p.nsg13_lv_pmos[gds]",
 }
 
 
@@ -165,29 +205,61 @@ def test_stg2_runs_near_25_ua_per_um(point):
 
 
 @pytest.mark.sim
-@pytest.mark.xfail(strict=True, reason="listed miss: the bias outputs drop I2 to one third, but "
-                   "the STG2 drain sits 0.31 V higher in radar mode and DIBL of the 0.13 um device "
-                   "leaves STG2 at 0.44 of its comm current (doc/lift_study.rst)")
-def test_stg2_radar_current_is_about_one_third(point):
-    assert 0.25 <= point["i_stg2_radar"] / point["i_stg2_comm"] <= 0.42
+def test_stg2_keeps_its_bias(point):
+    assert point["i_stg2_radar"] == pytest.approx(point["i_stg2_comm"], rel=0.01)
 
 
 @pytest.mark.sim
-def test_mr_sits_near_threshold_in_radar_mode(point):
-    assert abs(point["vgs_mr_radar"] - point["vth_mr_radar"]) <= 0.1
-    assert point["i_mr_radar"] > 10e-6
+def test_stg3_drops_toward_class_b(point):
+    # the budget takes 0.9 of 2.0 mA; the STG3 drain rises in radar mode and
+    # its 0.13 um device then carries more than the third of its master
+    assert 0.3 <= point["i_stg3_radar"] / point["i_stg3_comm"] <= 0.5
 
 
 @pytest.mark.sim
-def test_mr_gate_is_at_vss_in_comm_mode(point):
-    assert abs(point["v_gate_mr_comm"]) < 1e-3
+def test_mr_is_off_in_comm_mode(point):
+    assert abs(point["v_gr_comm"]) < 1e-3
+    assert abs(point["v_sr_comm"]) < 1e-3
     assert point["i_mr_comm"] < 1e-6
 
 
 @pytest.mark.sim
-def test_cs_is_five_times_the_mr_gate_capacitance(point):
-    plate = design.load_core().capacitor["couple_mr"]
-    assert cmim_farad(plate.w, plate.l) >= 5 * point["cgg_mr_radar"]
+def test_mr_carries_the_current_of_mc_in_radar_mode(point):
+    assert point["i_mr_radar"] == pytest.approx(point["i_mc_radar"], rel=0.05)
+    assert point["v_gr_radar"] == pytest.approx(point["v_g4_radar"], abs=1e-3)
+
+
+@pytest.mark.sim
+def test_stg4_drain_holds_between_modes(point):
+    assert abs(point["v_d4_radar"] - point["v_d4_comm"]) <= 0.05
+
+
+@pytest.mark.sim
+def test_load_switch_is_below_5_percent_of_its_bar(point):
+    # one current runs through the switch and the bar
+    ratio = (point["v_vdd_radar"] - point["v_v4_radar"]) / (point["v_v4_radar"] - point["v_d4_radar"])
+    assert 0 < ratio < 0.05
+
+
+@pytest.mark.sim
+def test_mr_bias_switch_is_below_5_percent_of_its_resistors(point):
+    bar = design.load_core().resistor["bias_mr"]
+    # both sides' bias resistors meet on tr
+    switched = rppd_ohm(bar.w, bar.l) / 2
+    assert 1 / (point["gds_tn_radar"] + point["gds_tp_radar"]) < 0.05 * switched
+
+
+@pytest.mark.sim
+def test_replica_places_s4_on_its_master(point):
+    for mode in ("comm", "radar"):
+        assert point[f"v_s4_{mode}"] == pytest.approx(point[f"v_x4_{mode}"], abs=0.05)
+
+
+@pytest.mark.sim
+def test_sinks_set_the_current_of_mc(point):
+    core, bias = design.load_core(), design.load()
+    expected = point["i_i4_comm"] * core.ratio("sink_mc", bias)
+    assert point["i_mc_comm"] == pytest.approx(expected, rel=0.15)
 
 
 # ------------------------------------------------------------------------------
@@ -201,17 +273,18 @@ def design_text():
 def test_core_ratio_follows_the_masters():
     core, bias = design.load_core(), design.load()
     assert core.ratio("stg2", bias) == pytest.approx(core.device["stg2"].w / bias.master["i2"].w)
+    assert core.ratio("sink_mr", bias) == pytest.approx(core.device["sink_mr"].w / bias.master["i5"].w)
 
 
 @pytest.mark.parametrize("edit, words", [
     (lambda text: text.replace("[core.device]", "[core.gadget]"), "table device is missing"),
-    (lambda text: text.replace("input    = { w = 63.0, l = 63.0, count = 2 }",
-                               "input    = { w = 63.0, l = 63.0, count = 0 }"), "count must be"),
-    (lambda text: text.replace("input    = { w = 63.0, l = 63.0, count = 2 }",
-                               "input    = { w = 63.0, l = 63.0, depth = 2 }"), "unknown key depth"),
-    (lambda text: text.replace("load3    = { w = 4.0, l = 3.6 }", ""), "load3 missing"),
-    (lambda text: text.replace("[core.neutralisation]", "[core.neutralisation]\nstg4 = { w = 5.0, l = 5.0 }"),
-     "stage stg4"),
+    (lambda text: text.replace("input     = { w = 63.0, l = 63.0, count = 2 }",
+                               "input     = { w = 63.0, l = 63.0, count = 0 }"), "count must be"),
+    (lambda text: text.replace("input     = { w = 63.0, l = 63.0, count = 2 }",
+                               "input     = { w = 63.0, l = 63.0, depth = 2 }"), "unknown key depth"),
+    (lambda text: re.sub(r"^load3 .*$", "", text, flags=re.MULTILINE), "load3 missing"),
+    (lambda text: text.replace("[core.neutralisation]", "[core.neutralisation]\nstg5 = { w = 5.0, l = 5.0 }"),
+     "stage stg5"),
     (lambda text: text.split("# LNA core")[0], "no \\[core\\] table"),
 ])
 def test_garbled_core_tables_fail(tmp_path, edit, words):

@@ -68,6 +68,26 @@ def test_sp_figures_of_a_known_pair(tmp_path):
     assert figures["imbalance_deg"] == pytest.approx(0, abs=1e-9)
 
 
+@pytest.mark.parametrize("comm_gain, radar_gain", [(5.0, 3.0), (3.0, 5.0)])
+def test_gain_step_is_comm_less_radar(tmp_path, comm_gain, radar_gain):
+    write_sp(tmp_path, "comm", two_port_pair(s21=comm_gain))
+    write_sp(tmp_path, "radar", two_port_pair(s21=radar_gain))
+    figures = measure.sp_figures(tmp_path)
+    assert figures["gain_step_db"] == pytest.approx(20 * math.log10(comm_gain / radar_gain))
+
+
+def test_common_mode_k_follows_the_cross_path(tmp_path):
+    # a path from each input to the other side's output adds to Scc21 and subtracts from Sdd21
+    matrix = two_port_pair(s21=2.0)
+    matrix[2, 1] = matrix[3, 0] = 1.0
+    write_sp(tmp_path, "comm", matrix)
+    write_sp(tmp_path, "radar", two_port_pair())
+    figures = measure.sp_figures(tmp_path)
+    assert figures["k_comm_min"] == pytest.approx(k_closed(0.2, 1.0, 0.01, 0.3))
+    assert figures["k_cc_comm_min"] == pytest.approx(k_closed(0.2, 3.0, 0.01, 0.3))
+    assert figures["k_cc_radar_min"] == pytest.approx(k_closed(0.2, 5.0, 0.01, 0.3))
+
+
 @pytest.mark.parametrize("uneven", ["comm", "radar"])
 def test_imbalance_takes_the_worse_mode(tmp_path, uneven):
     for mode in ("comm", "radar"):

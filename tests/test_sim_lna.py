@@ -96,7 +96,7 @@ def test_stage_probes_follow_each_port_wave():
     for mode in lna.MODES:
         at = text.index(f"wrdata ip1db_{mode}.txt vout")
         assert text[at + 1] == "let stg1 = v(xdut.xcore.d1p) - v(xdut.xcore.d1n)"
-        assert text[at + 4] == f"wrdata ip1db_stages_{mode}.txt stg1 stg2 stg3"
+        assert text[at + 5] == f"wrdata ip1db_stages_{mode}.txt stg1 stg2 stg3 stg4"
 
 
 def test_stage_probes_need_the_port_wave_line():
@@ -276,5 +276,5 @@ def test_stage_probes_name_nodes_of_the_schematic(schematic, tmp_path):
     spice.run(lna.deck("ip1db", short, corner, schematic), tmp_path)
     for mode in lna.MODES:
         time, vectors = sparams.read_wrdata(tmp_path / f"ip1db_stages_{mode}.txt")
-        assert set(vectors) == {"stg1", "stg2", "stg3"}
+        assert set(vectors) == {"stg1", "stg2", "stg3", "stg4"}
         assert all(np.ptp(wave) > 0 for wave in vectors.values())

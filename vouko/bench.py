@@ -8,7 +8,9 @@ from pathlib import Path
 
 from vouko.measure import MeasureError
 from vouko.measure import bias as bias_measure
+from vouko.measure import headroom as headroom_measure
 from vouko.measure import lna as lna_measure
+from vouko.measure import loop as loop_measure
 from vouko.measure import mirror as mirror_measure
 
 
@@ -35,15 +37,27 @@ def mirror():
     print(f"ratio_err_pct = {mirror_measure.from_log(_run_log()):.4f}")
 
 
-def bias():
+def _design():
     from vouko import design
 
     try:
-        point = design.load()
+        return design.load()
     except design.DesignError as error:
         raise MeasureError(str(error)) from None
-    for name, value in bias_measure.from_log(_run_log(), point).items():
+
+
+def bias():
+    for name, value in bias_measure.from_log(_run_log(), _design()).items():
         print(f"{name} = {value:.5g}")
+
+
+def headroom():
+    for name, value in headroom_measure.from_log(_run_log(), _design()).items():
+        print(f"{name} = {value:.5g}")
+
+
+def loop():
+    _print(loop_measure.figures(_folder()))
 
 
 def sp():
@@ -58,7 +72,8 @@ def ip1db():
     _print(lna_measure.ip1db_figures(_folder(), _run_log()))
 
 
-POSTS = {"mirror": mirror, "bias": bias, "sp": sp, "noise": noise, "ip1db": ip1db}
+POSTS = {"mirror": mirror, "bias": bias, "headroom": headroom, "loop": loop, "sp": sp,
+         "noise": noise, "ip1db": ip1db}
 
 
 def main(argv=None):

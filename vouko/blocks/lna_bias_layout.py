@@ -30,9 +30,9 @@ PMOS_LINES = {
                ("MSP",   "start_pull",  "su",     "vss",  "vdd")),
     "mode_p": (("MI1P",  "inv_p",       "mb",     "mode", "vdd"),
                ("MI2P",  "inv_p",       "md",     "mb",   "vdd"),
-               ("MG2P",  "gate_i2_p",   "x2a",    "md",   "i2"),
-               ("MG2CP", "gate_i2c_p",  "x2s",    "md",   "i2"),
-               ("MG4P",  "gate_i4_p",   "x4",     "mb",   "y4")),
+               ("MG3P",  "gate_i3_p",   "x3a",    "md",   "i3"),
+               ("MG3CP", "gate_i3c_p",  "x3s",    "md",   "i3"),
+               ("MG5P",  "gate_i5_p",   "x5",     "mb",   "y5")),
 }
 
 NMOS_LINES = {
@@ -44,16 +44,16 @@ NMOS_LINES = {
                ("MLB",   "amp_load",    "g",      "a",    "vss")),
     "mode_n": (("MI1N",  "inv_n",       "mb",     "mode", "vss"),
                ("MI2N",  "inv_n",       "md",     "mb",   "vss"),
-               ("MG2N",  "gate_i2_n",   "x2a",    "mb",   "i2"),
-               ("MG2CN", "gate_i2c_n",  "x2s",    "mb",   "i2"),
-               ("MG4N",  "gate_i4_n",   "x4",     "md",   "y4")),
+               ("MG3N",  "gate_i3_n",   "x3a",    "mb",   "i3"),
+               ("MG3CN", "gate_i3c_n",  "x3s",    "mb",   "i3"),
+               ("MG5N",  "gate_i5_n",   "x5",     "md",   "y5")),
 }
 
 # instance, entry of [bias.resistor], plus, minus
 RESISTORS = (("RS",     "source", "s2",  "sref"),
              ("RREF",   "ref",    "d4",  "pb"),
-             ("RSHIFT", "shift",  "x2a", "i2"),
-             ("RI4",    "i4",     "y4",  "i4"))
+             ("RSHIFT", "shift",  "x3a", "i3"),
+             ("RI5",    "i5",     "y5",  "i5"))
 
 # instance, entry of [bias.capacitor], top plate, bottom plate
 CAPACITOR = ("CC", "comp", "g", "y")

@@ -42,7 +42,7 @@ def netlist(core=None, bias=None):
         "* STG4 gate bias, a replica of one half whose source sits on the s4 target",
         mos("MFEED", "vg4", "i1", "vdd", device["feed"]),
         mos("MXG", "vg4", "vg4", "xg", device["replica_gate"]),
-        rppd("RREP", "xg", "vss", resistor["replica"]),
+        rppd("RXG", "xg", "vss", resistor["replica"]),
         "* sink masters, each held at the source level of STG4 by a replica half",
         mos("MX4", "i4", "vg4", "x4", device["replica"]),
         mos("MM4", "x4", "i4", "vss", bias.master["i4"]),
@@ -59,13 +59,13 @@ def netlist(core=None, bias=None):
     # whole network leaves MR and its sinks off and neither gate floating.
     lines += [
         "* far end of the MR bias resistors: vg4 in radar mode, vss in comm mode",
-        mos("MTN", "tr", "md", "vg4", device["mr_pass_n"]),
-        mos("MTP", "tr", "mb", "vg4", device["mr_pass_p"]),
-        mos("MTG", "tr", "mb", "vss", device["mr_ground"]),
+        mos("MT_N", "tr", "md", "vg4", device["mr_pass_n"]),
+        mos("MT_P", "tr", "mb", "vg4", device["mr_pass_p"]),
+        mos("MT_G", "tr", "mb", "vss", device["mr_ground"]),
         "* MR sink gates: i5 master in radar mode, vss in comm mode",
-        mos("MSN", "sr", "md", "i5", device["sink_pass_n"]),
-        mos("MSP", "sr", "mb", "i5", device["sink_pass_p"]),
-        mos("MSG", "sr", "mb", "vss", device["sink_ground"]),
+        mos("MS_N", "sr", "md", "i5", device["sink_pass_n"]),
+        mos("MS_P", "sr", "mb", "i5", device["sink_pass_p"]),
+        mos("MS_G", "sr", "mb", "vss", device["sink_ground"]),
     ]
 
     # ------------------------------------------------------------------------------

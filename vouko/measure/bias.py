@@ -68,12 +68,33 @@ def start_pct(figures):
     return worst
 
 
+def off_pct(figures, ratios):
+    """Current of every output in the mode in which it is off, in percent of I_ref, by output."""
+    result = {}
+    for mode in MODES:
+        if not ratios.get(mode):
+            raise MeasureError(f"no design ratio given for {mode} mode")
+    for mode in MODES:
+        off = [output for other in MODES if other != mode for output in ratios[other]
+               if output not in ratios[mode]]
+        if not off:
+            continue
+        i_ref = _current(figures, f"i_ref_{mode}")
+        if i_ref <= 0:
+            raise MeasureError(f"i_ref_{mode} must be a positive current, got {i_ref:g} A")
+        for output in off:
+            result[output] = abs(_current(figures, f"i_{output}_{mode}")) / i_ref * 100
+    return result
+
+
 def from_log(text, bias):
     """Every figure of the bias bench from its log and the design point."""
     figures = parse(text)
-    errors = ratio_errors(figures, bias.ratios(), bias.mode_ratios())
+    ratios = bias.ratios()
+    errors = ratio_errors(figures, ratios, bias.mode_ratios())
     result = {f"err_{name}_pct": value for name, value in errors.items()}
     result["ratio_err_pct"] = ratio_err_pct(errors)
     result["start_pct"] = start_pct(figures)
-    result["i4_off_pct"] = abs(_current(figures, "i_i4_comm")) / _current(figures, "i_ref_comm") * 100
+    for output, value in off_pct(figures, ratios).items():
+        result[f"{output}_off_pct"] = value
     return result

@@ -69,6 +69,8 @@ def sp_figures(folder):
         imbalance["db"].append(values["imbalance_db"])
         imbalance["deg"].append(values["imbalance_deg"])
 
+    result["gain_step_db"] = result["gain_comm_db"] - result["gain_radar_db"]
+
     # the worse mode stands for the block
     result["imbalance_db"] = max(imbalance["db"])
     result["imbalance_deg"] = max(imbalance["deg"])

@@ -39,9 +39,10 @@ def ratio_sigmas(bias, gm_over_id, path=None):
     """Hand sigma in percent of every err_*_pct figure of the bias bench.
 
     Every unit is its own instance and draws its own mismatch, so a group of k
-    units averages the unit sigma down by sqrt(k). The I2 mode ratio compares
-    the i2 units with the i2 and i2_comm units together, which share the i2
-    units, so only the difference of the two averages is left.
+    units averages the unit sigma down by sqrt(k). The I3 mode ratio compares
+    the i3 units with the i3 and i3_comm units together, which share the i3
+    units, so only the difference of the two averages is left. The other mode
+    ratios compare a group with itself.
     """
     sigma = unit_sigmas(bias, gm_over_id, path)
     p, n = bias.pmos, bias.nmos
@@ -51,19 +52,19 @@ def ratio_sigmas(bias, gm_over_id, path=None):
 
     nmos_stage = sigma["nmos"] * math.sqrt(1 / n["i1"] + 1 / n["sink"])
     i1 = math.hypot(nmos_stage, pmos(p["sink"]))
-    i2_comm = p["i2"] + p["i2_comm"]
-    return {
-        "err_i1_comm_pct":  i1,
-        "err_i2_comm_pct":  pmos(i2_comm),
-        "err_i3_comm_pct":  pmos(p["i3"]),
-        "err_i1_radar_pct": i1,
-        "err_i2_radar_pct": pmos(p["i2"]),
-        "err_i3_radar_pct": pmos(p["i3"]),
-        "err_i4_radar_pct": pmos(p["i4"]),
-        "err_i1_mode_pct":  0.0,
-        "err_i2_mode_pct":  sigma["pmos"] * math.sqrt(1 / p["i2"] - 1 / i2_comm),
-        "err_i3_mode_pct":  0.0,
-    }
+    i3_comm = p["i3"] + p["i3_comm"]
+    units = {"comm":  {"i2": p["i2"], "i3": i3_comm, "i4": p["i4"]},
+             "radar": {"i2": p["i2"], "i3": p["i3"], "i4": p["i4"], "i5": p["i5"]}}
+
+    sigmas = {}
+    for mode, groups in units.items():
+        sigmas[f"err_i1_{mode}_pct"] = i1
+        for output, count in groups.items():
+            sigmas[f"err_{output}_{mode}_pct"] = pmos(count)
+    for output in ("i1", "i2", "i4"):
+        sigmas[f"err_{output}_mode_pct"] = 0.0
+    sigmas["err_i3_mode_pct"] = sigma["pmos"] * math.sqrt(1 / p["i3"] - 1 / i3_comm)
+    return sigmas
 
 
 # ------------------------------------------------------------------------------

@@ -35,6 +35,7 @@ NOMINAL    = (("cornerMOSlv.lib", "mos_tt"),
 
 SEED_SKIPPED = re.compile(r"cannot convert .*seed", re.IGNORECASE)
 FOLDER       = re.compile(r"^\d{4,}$")
+OUTPUTS      = tuple(port for port in PORTS if re.fullmatch(r"i\d", port))
 
 
 class InputError(ValueError):
@@ -73,7 +74,7 @@ def operating_point_deck(netlist, probes):
              "Vmode mode 0      0",
              "Vref  sref 0      0",
              "Vkick vdd  vstart 0"]
-    for output in ("i1", "i2", "i3", "i4"):
+    for output in OUTPUTS:
         lines.append(f"V{output}   {output}   0      {held}")
     nodes = ["0" if port == "vss" else port for port in PORTS]
     lines += [f"Xdut {' '.join(nodes)} lna_bias",

@@ -27,7 +27,8 @@ SCHEMATIC  = "lna.spice"
 # stage outputs inside lna_core, drain pairs of each side
 STAGES = (("STG1", "d1"),
           ("STG2", "d2"),
-          ("STG3", "d3"))
+          ("STG3", "d3"),
+          ("STG4", "d4"))
 
 # ip1db is by far the longest run, so it is queued first
 QUEUE = ("ip1db", "noise", "sp")
