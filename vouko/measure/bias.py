@@ -4,18 +4,9 @@
 
 import math
 
-from vouko.measure.figures import MeasureError, parse
+from vouko.measure.figures import MeasureError, figure, parse
 
 MODES = ("comm", "radar")
-
-
-def _current(figures, name):
-    if name not in figures:
-        raise MeasureError(f"{name} is missing from the bench log")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not a finite current")
-    return value
 
 
 def ratio_errors(figures, ratios, mode_ratios):
@@ -28,13 +19,13 @@ def ratio_errors(figures, ratios, mode_ratios):
     for mode in MODES:
         if not ratios.get(mode):
             raise MeasureError(f"no design ratio given for {mode} mode")
-        i_ref = _current(figures, f"i_ref_{mode}")
+        i_ref = figure(figures, f"i_ref_{mode}")
         if i_ref <= 0:
             raise MeasureError(f"i_ref_{mode} must be a positive current, got {i_ref:g} A")
         for output, ratio in ratios[mode].items():
             if not math.isfinite(ratio) or ratio <= 0:
                 raise MeasureError(f"design ratio of {output} in {mode} mode must be positive, got {ratio}")
-            current = _current(figures, f"i_{output}_{mode}")
+            current = figure(figures, f"i_{output}_{mode}")
             if current <= 0:
                 raise MeasureError(f"i_{output}_{mode} flows the wrong way or not at all ({current:g} A)")
             errors[f"{output}_{mode}"] = ((current / i_ref) / ratio - 1) * 100
@@ -42,8 +33,8 @@ def ratio_errors(figures, ratios, mode_ratios):
     for output, ratio in mode_ratios.items():
         if not math.isfinite(ratio) or ratio <= 0:
             raise MeasureError(f"mode ratio of {output} must be positive, got {ratio}")
-        comm = _current(figures, f"i_{output}_comm")
-        radar = _current(figures, f"i_{output}_radar")
+        comm = figure(figures, f"i_{output}_comm")
+        radar = figure(figures, f"i_{output}_radar")
         if comm <= 0 or radar <= 0:
             raise MeasureError(f"{output} must conduct in both modes for its mode ratio")
         errors[f"{output}_mode"] = ((radar / comm) / ratio - 1) * 100
@@ -61,10 +52,10 @@ def start_pct(figures):
     """Largest start-up branch current of the two modes, in percent of I_ref."""
     worst = 0.0
     for mode in MODES:
-        i_ref = _current(figures, f"i_ref_{mode}")
+        i_ref = figure(figures, f"i_ref_{mode}")
         if i_ref <= 0:
             raise MeasureError(f"i_ref_{mode} must be a positive current, got {i_ref:g} A")
-        worst = max(worst, abs(_current(figures, f"i_start_{mode}")) / i_ref * 100)
+        worst = max(worst, abs(figure(figures, f"i_start_{mode}")) / i_ref * 100)
     return worst
 
 
@@ -79,11 +70,11 @@ def off_pct(figures, ratios):
                if output not in ratios[mode]]
         if not off:
             continue
-        i_ref = _current(figures, f"i_ref_{mode}")
+        i_ref = figure(figures, f"i_ref_{mode}")
         if i_ref <= 0:
             raise MeasureError(f"i_ref_{mode} must be a positive current, got {i_ref:g} A")
         for output in off:
-            result[output] = abs(_current(figures, f"i_{output}_{mode}")) / i_ref * 100
+            result[output] = abs(figure(figures, f"i_{output}_{mode}")) / i_ref * 100
     return result
 
 

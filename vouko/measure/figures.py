@@ -40,6 +40,13 @@ def parse(text):
     return figures
 
 
+def figure(figures, name):
+    """One figure of a parsed log, or a MeasureError naming it."""
+    if name not in figures:
+        raise MeasureError(f"{name} is missing from the bench log")
+    return number(figures[name], name)
+
+
 def number(value, name):
     """value as a finite float, or a MeasureError naming it."""
     try:

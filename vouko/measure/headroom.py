@@ -2,28 +2,14 @@
 # headroom.py  drain headroom of the bias mirror units from pin figures
 # ------------------------------------------------------------------------------
 
-import math
-
-from vouko.measure.figures import MeasureError, parse
+from vouko.measure.figures import MeasureError, figure, parse, positive
 
 MODES  = ("comm", "radar")
 MARGIN = 0.1
 
 
-def _figure(figures, name):
-    if name not in figures:
-        raise MeasureError(f"{name} is missing from the bench log")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    return value
-
-
 def _positive(figures, name):
-    value = _figure(figures, name)
-    if value <= 0:
-        raise MeasureError(f"{name} must be positive, got {value:g}")
-    return value
+    return positive(figure(figures, name), name)
 
 
 def unit_conductance(current, stepped, step, units):
@@ -48,18 +34,18 @@ def drain_voltages(figures, counts, mode):
     i2 = _positive(figures, f"i_i2_{mode}")
     slope = unit_conductance(i2, _positive(figures, f"i_i2_step_{mode}"), step, counts["i2"])
     per_unit = i2 / counts["i2"]
-    level = vdd - _figure(figures, f"v_i2_{mode}")
+    level = vdd - figure(figures, f"v_i2_{mode}")
 
     def inferred(current, units):
         return level + (current / units - per_unit) / slope
 
     drains = {
         "ref":  inferred(_positive(figures, f"i_ref_{mode}"), counts["ref"]),
-        "loop": vdd - _figure(figures, f"v_nb_{mode}"),
-        "sink": vdd - _figure(figures, f"v_i1_{mode}"),
+        "loop": vdd - figure(figures, f"v_nb_{mode}"),
+        "sink": vdd - figure(figures, f"v_i1_{mode}"),
         "i2":   level,
         "i3":   inferred(_positive(figures, f"i_i3_{mode}"), counts[f"i3_{mode}"]),
-        "i4":   vdd - _figure(figures, f"v_i4_{mode}"),
+        "i4":   vdd - figure(figures, f"v_i4_{mode}"),
     }
     if mode == "radar":
         drains["i5"] = inferred(_positive(figures, "i_i5_radar"), counts["i5"])
@@ -76,7 +62,7 @@ def rooms(figures, counts):
             result[f"p{group}_{mode}"] = drain - vdsat_p - MARGIN
 
         # the nmos sink units drain into y, which the drain amplifier holds at i1
-        drain = _figure(figures, f"v_i1_{mode}")
+        drain = figure(figures, f"v_i1_{mode}")
         result[f"ni1_{mode}"] = drain - vdsat_n - MARGIN
         result[f"nsink_{mode}"] = drain - vdsat_n - MARGIN
     return result

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vouko.measure import compression, fom, noise, sparams
-from vouko.measure.figures import MeasureError, parse
+from vouko.measure.figures import MeasureError, figure, parse
 
 MODES       = ("comm", "radar")
 CENTRE      = 2.4e9
@@ -22,12 +22,6 @@ def _file(folder, name):
     if not path.is_file():
         raise MeasureError(f"the bench wrote no {name} in {folder}")
     return path
-
-
-def _figure(figures, name):
-    if name not in figures:
-        raise MeasureError(f"{name} is missing from the bench log")
-    return figures[name]
 
 
 def _db(value):
@@ -102,7 +96,7 @@ def noise_mode(noise_file, gain_file, wide_file):
 
 def noise_figures(folder, log):
     figures = parse(log)
-    vdd = _figure(figures, "vdd_v")
+    vdd = figure(figures, "vdd_v")
     result = {}
     for mode in MODES:
         values = noise_mode(_file(folder, f"noise_{mode}.txt"), _file(folder, f"noise_gain_{mode}.txt"),
@@ -110,7 +104,7 @@ def noise_figures(folder, log):
         result[f"nf_{mode}_db"] = values["nf"]
         result[f"gain_{mode}_db"] = values["gain"]
         result[f"bw_{mode}_ghz"] = values["bw"]
-        result[f"idd_{mode}_ma"] = _figure(figures, f"idd_{mode}_ma")
+        result[f"idd_{mode}_ma"] = figure(figures, f"idd_{mode}_ma")
         result[f"fom1_{mode}_db"] = fom.fom1_db(values["gain"], values["bw"],
                                                 result[f"idd_{mode}_ma"] * vdd, values["nf"])
     result["power_delta_pct"] = noise.power_delta_pct(result["idd_comm_ma"] * vdd,
@@ -124,11 +118,11 @@ def noise_figures(folder, log):
 
 def schedule(figures):
     """Frequency, first level, step, level count and hold periods printed by the bench."""
-    freq = _figure(figures, "ip1db_freq_hz")
-    start = _figure(figures, "ip1db_start_dbm")
-    step = _figure(figures, "ip1db_step_db")
-    count = _figure(figures, "ip1db_levels")
-    hold = _figure(figures, "ip1db_hold")
+    freq = figure(figures, "ip1db_freq_hz")
+    start = figure(figures, "ip1db_start_dbm")
+    step = figure(figures, "ip1db_step_db")
+    count = figure(figures, "ip1db_levels")
+    hold = figure(figures, "ip1db_hold")
     for name, value in (("ip1db_levels", count), ("ip1db_hold", hold)):
         if value != int(value) or value < 1:
             raise MeasureError(f"{name} must be a whole number, got {value:g}")
