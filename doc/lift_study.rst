@@ -182,8 +182,10 @@ The sink form lifts 1.3 dB more at slow (7.1 against 5.8 dB) with 1.2 dB
 less gain step, and it keeps 1.1 dB more comm gain at slow. The shared
 resistor does not double the current. With the replica's second half on, s4
 rises from 0.27 to 0.37 V at slow, and the supply current of radar mode stays
-below that of comm mode, because the larger VGS of the replica at twice its
-current eats part of the rise. The sink form is therefore kept. It is the
+below that of comm mode at typ and slow (0.6 mA above it at fast). The
+replica node vg4 rises to 1.00 V in radar mode at slow, which leaves the
+pmos units of I4 and I5 in lna_bias 0.14 V, below their VDSsat of 0.34 V, so
+they cannot deliver the doubled replica current. The sink form is therefore kept. It is the
 form of design/lna.toml and of the signed-off schematic.
 
 6  Neighbours of the design point

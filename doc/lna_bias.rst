@@ -11,7 +11,7 @@ lna_bias: bias generator
 
 lna_bias sets every stage current of the four-stage LNA core in both modes.
 A constant-gm reference with an rppd source resistor sets I_ref near 50 µA.
-A pmos mirror of 30 units of 10/4 µm on one gate line (pb) copies I_ref to
+A pmos mirror of 32 units of 10/4 µm on one gate line (pb) copies I_ref to
 the loop of the reference, to the reference branch of an nmos mirror and to
 the outputs I2 to I5, which source current into the nmos masters of the
 core. The nmos mirror of 4/4 µm units sinks I1 from the pmos master of STG1.
@@ -80,16 +80,16 @@ master (``signoff sim signoff/lna.toml bias --corner typ --samples 0``).
      - 74.6 µA
      - nmos master of STG2
    * - I3
-     - 2 pmos in both modes, 4 more in comm
-     - 1.5
+     - 2 pmos in both modes, 6 more in comm
+     - 2
      - 0.5
-     - 74.6 / 24.9 µA
+     - 99.5 / 24.9 µA
      - nmos master of STG3
    * - I4
      - 4 pmos
      - 1
      - 1
-     - 49.8 µA
+     - 49.9 µA
      - sink master of the MC sinks
    * - I5
      - 4 pmos, radar only
@@ -102,7 +102,7 @@ The masters of I4 and I5 are not diodes. Each is an nmos of 3/0.26 µm whose
 gate is the pin and whose drain is the source of a replica half of STG4
 (2/0.13 µm). The gate of the replica half is vg4, made in the core by a
 pmos feed on the i1 master into a diode and an rppd. The pins i4 and i5
-therefore sit near 0.52 V at typ, against 0.62 V for i2 and i3 in comm mode.
+therefore sit near 0.51 V at typ, against 0.61 V for i2 and i3 in comm mode.
 
 2  Circuit
 ==========
@@ -114,9 +114,9 @@ M1 (8/1 µm, two fingers) is diode-connected on nb, and M2 has four times its
 W/L with RS in its source. The pmos units of the ref group carry the M2
 branch, which returns through sref, so I_ref is measured at that pin. RREF
 lies between the drain of the ref units (d4) and pb. It places d4 about
-0.55 V below VDD at typ, near the 0.58 V that the units of I2 and I3 see, to
-keep the channel-length error of the pmos ratios small. The units of I4 see
-0.69 V (Section 7).
+0.55 V below VDD at typ, near the 0.59 V that the units of I2 and I3 see in
+comm mode, to keep the channel-length error of the pmos ratios small. The
+units of I4 see 0.69 V (Section 7).
 
 2.2  Nmos mirror and drain amplifier
 ------------------------------------
@@ -134,45 +134,60 @@ The loop has two paths, both through g. The sink units and y feed MAA and
 close the loop with negative feedback. The i1 units and the STG1 master
 feed MAB and close an inner path with positive feedback, which the first
 path outweighs by the ratio of the impedance at y to that of the master.
-With the tail MAT at 4/1 µm the loop had a phase margin of 32° at typ
-(schematic), so the tail is 1/2 µm. It carries about 2.5 µA, which lowers
-the crossing from 12 MHz to 5 MHz and raises the margin to 60° or more at
-every corner.
+With the tail MAT at 4/1 µm the loop had a phase margin of 32° at typ on the
+schematic, and a tail of 1/2 µm, which carries about 2.5 µA, lowered the
+crossing from 12 MHz to 5 MHz. That comparison was made on the earlier
+design point, with I3 of 2 and 4 units, and was not repeated. On the
+extracted netlist of the present design the loop crosses at 5.1 MHz at typ,
+4.1 MHz at slow and 6.6 MHz at fast, with a margin of 60° or more at every
+corner.
 
 The margin is measured by benches/bias_loop.sp with Tian's method. The loop
 lies inside the block and cannot be cut there, so the bench rebuilds it
 from kit devices at the sizes of design/lna.toml, biased from the I_ref of
 the instance, with the master of STG1, the STG4 feed and both STG1 pmos gates
 through RB1 on i1. It is cut between the amplifier output and the gate line,
-where both paths pass. The copy holds no wiring of the layout. A run outside
-CI that added the extracted wiring capacitance of g, y, a, t and i1 to the
-copy as fixed capacitors gave 54.6° at typ, 56.6° at slow and 51.7° at fast.
-The mode enters only through I_ref, because every switched output is a pmos
-output on pb, outside this loop, and both modes read the same margin within
-0.01°.
+where both paths pass. The mode enters only through I_ref, because every
+switched output is a pmos output on pb, outside this loop, and both modes
+read the same margin within 0.01°.
+
+The operating point of the copy did not converge at the fast corner from a
+cold start, so the bench holds a .nodeset of 0.55 V on y and c1, near the
+level of i1. At fast, and in some runs at typ, ngspice still reaches the
+operating point only through its transient fallback, which signoff prints
+as a note. The phase margins agree between runs.
+
+The copy holds no wiring of the layout. A run outside CI that added the
+extracted wiring capacitance of g, y, a, t and i1 to the copy as fixed
+capacitors gave 54.6° at typ, 56.6° at slow and 51.7° at fast. That run was
+made on the earlier design point, with I3 of 2 and 4 units, and was not
+repeated.
 
 2.3  Mode switching
 -------------------
 
 Two inverters give mb (high in communication mode) and md. The units of I3
 that conduct in both modes (node x3a) reach i3 through MG3N and MG3P in
-communication mode and through RSHIFT alone in radar mode. In radar mode the
-STG3 master carries a third of its current and sits about 0.09 V lower, and
-the drop across RSHIFT makes up for it. Under the constant-gm reference, the
-master's overdrive and the drop across RSHIFT both scale as 1/(μ·R) in square
-law, so the match holds over the corners. The units that conduct only in
-communication mode (x3s) reach i3 through MG3CN and MG3CP. Both gate pairs
-give every unit the same on-resistance (8/16 µm for two units, 16/32 µm for
-four), so x3a and x3s sit at one level in communication mode.
+communication mode and through RSHIFT (0.5/9.5 µm) alone in radar mode. In
+radar mode the STG3 master (4/0.13 µm) carries a quarter of its current and
+sits about 0.11 V lower, at 0.498 V against 0.610 V in comm mode (typ,
+schematic), and the drop across RSHIFT makes up for it. Under the
+constant-gm reference, the master's overdrive and the drop across RSHIFT
+both scale as 1/(μ·R) in square law, so the match holds over the corners.
+The six units that conduct only in communication mode (x3s) reach i3
+through MG3CN and MG3CP. Both gate pairs give every unit the same
+on-resistance (8/16 µm for two units, 24/48 µm for six), so x3a and x3s sit
+at one level in communication mode.
 
 The units of I5 reach i5 through MG5N, MG5P and RI5 in radar mode. The pin
 sits at the level of i4, about 0.1 V below d4, and RI5 (0.5/1 µm) with the
-gate pair lifts x5 toward d4. A longer RI5 lowers the
-fast-corner error of I5 but takes the headroom of its units at the slow
-corner, where the 4 µm bar left them 42 mV short of VDSsat + 0.1 V on the
-schematic. An open output gate lets its units' drain rise to VDD, where they
-carry no current. Every unit gate sits on pb or g, and every switch gate on
-mb or md, so no gate floats in either mode.
+gate pair lifts x5 toward d4. A longer RI5 lowers the fast-corner error of
+I5 but takes the headroom of its units at the slow corner. A 4 µm bar left
+them 42 mV short of VDSsat + 0.1 V on the schematic of the earlier design
+point (I3 of 2 and 4 units), which was not repeated. An open output gate
+lets its units' drain rise to VDD, where they carry no current. Every unit
+gate sits on pb or g, and every switch gate on mb or md, so no gate floats
+in either mode.
 
 2.4  Start-up
 -------------
@@ -190,22 +205,24 @@ and the reference branch passes its operating point, so the branch sets the
 reference for a while instead of starting it. The row startup_overshoot
 therefore bounds the peak of I_ref after release to 5 % above its operating
 point, the band in which the start-up rows take I_ref as reached. MSK of
-1/1 µm overshot by 17 % at the fast corner on the schematic and is now
-1/2 µm. The outputs did not overshoot in either case (below 0.1 %).
+1/1 µm overshot by 17 % at the fast corner on the schematic, and the outputs
+did not overshoot with either size (below 0.1 %). These figures were taken
+on the earlier design point, with I3 of 2 and 4 units, and were not
+repeated. MSK is now 1/2 µm.
 
 3  Sign-off figures
 ===================
 
 lna_bias is signed off in signoff/lna.toml on its netlist extracted with
-wire resistance (parasitics "rc"). drc and lvs pass, and LVS matches 65
-devices and 10 ports (``signoff run signoff/lna.toml --only drc,lvs``). The
-figures below are taken on the netlist of ``signoff extract signoff/lna.toml
-lna_bias``. The cell measures 123.6 × 66.0 µm (8160 µm²).
+wire resistance (parasitics "rc"). In the CI run of commit 504eebf, drc and
+lvs pass and LVS matches 67 devices and 10 ports. The figures below are
+taken on the netlist of ``signoff extract signoff/lna.toml lna_bias``.
 
 The figures of the extracted netlist without mismatch are given in the
-following table (``signoff sim signoff/lna.toml bias headroom kick loop
-startup --corner typ,slow,fast --samples 0``). The headroom and the drain
-step are inferred at the pins, as Section 4 describes.
+following table. They come from ``signoff sim signoff/lna.toml bias headroom
+kick loop startup --samples 0``, run once for each of ``--corner typ``,
+``--corner slow`` and ``--corner fast``. The headroom and the drain step are
+inferred at the pins, as Section 4 describes.
 
 .. list-table::
    :header-rows: 1
@@ -221,30 +238,35 @@ step are inferred at the pins, as Section 4 describes.
      - 51.6
      - 46.0
      -
-   * - supply current of the block, either mode (µA)
+   * - supply current of the block, communication mode (µA)
+     - 352
+     - 364
+     - 328
+     -
+   * - supply current of the block, radar mode (µA)
      - 327
      - 338
      - 304
      -
    * - largest ratio error without mismatch (%)
-     - 0.37
-     - 0.45
-     - 0.76
+     - 0.38
+     - 0.42
+     - 0.78
      - 0.5, stretch
    * - largest error of a mode ratio (%)
-     - 0.0033
-     - 0.035
-     - 0.0037
+     - 0.040
+     - 0.030
+     - 0.036
      -
    * - least unit headroom above VDSsat + 0.1 V (mV)
-     - 140
-     - 32
-     - 91
+     - 138
+     - 39
+     - 89
      - ≥ 0
    * - drain step of the I3 units between modes (mV)
-     - 1.2
-     - 8.6
-     - 0.6
+     - 2.3
+     - 2.0
+     - 0.02
      - ≤ 20
    * - phase margin of the drain amplifier loop (°)
      - 62.3
@@ -262,33 +284,46 @@ step are inferred at the pins, as Section 4 describes.
      - 0.0005
      - ≤ 1
    * - I_ref after 1 µs and 10 ms ramps (% from operating point)
-     - 1.2e-5
-     - 6.9e-6
-     - 4.3e-5
+     - 3.3e-5
+     - 3.1e-6
+     - 4.2e-5
      - ≤ 5
    * - I_ref 20 µs after release from zero current (% from operating point)
-     - 0.003
-     - 0.008
-     - 0.083
+     - 0.036
+     - 0.007
+     - 0.015
      - ≤ 5
    * - peak of I_ref above its operating point after release (%)
-     - 0.028
-     - 0.012
+     - 0.041
+     - 0.007
      - 2.1
      - ≤ 5
 
-Row 6 (bias_ratio) reads 1.43 % at mean + 3σ of 30 mismatch samples at typ
-on the extracted netlist (``signoff sim signoff/lna.toml bias --corner typ
---samples 30``, 42 s), against 4 %. The hand σ of every ratio from the kit's
-Pelgrom terms agrees with the σ of 200 schematic samples within a factor of
-1.11 (tests/test_bias_sigma.py, run with ``-m sim``). I1 sets the spread, with
-a σ of about 0.6 %, because its ratio passes through two reference units of
-each mirror.
+The supply current differs between the modes by half of I_ref, because I3
+drops by six units in radar mode while I5 adds four.
 
-The faults of the bias generator are listed in the following table. Each
-was applied to a copy of the project, built with ``make lna``, extracted and
-run with ``signoff sim`` on the bench of its row, and ``signoff run
-signoff/lna.toml --only faults`` caught all seven with the same figures.
+Row 6 (bias_ratio) reads 1.33 % at mean + 3σ of 30 mismatch samples at typ
+on the extracted netlist in the CI run of commit 504eebf, against 4 %.
+``make mc-full`` takes 500 samples of the same netlist at typ and reads
+1.43 % (doc/bias_mc.rst). I1 sets the spread, with a σ of about 0.6 %,
+because its ratio passes through two reference units of each mirror.
+tests/test_bias_sigma.py compares the hand σ of every ratio from the kit's
+Pelgrom terms with the σ of 200 schematic samples and allows a factor of
+1.3, and it passed in that CI run. On the earlier design point, with I3 of 2
+and 4 units, the two agreed within a factor of 1.11, a figure that was not
+read again.
+
+One mismatch sample of ``make mc-full`` (seed 1016035223, typ) found no
+radar operating point from a cold start. The bias bench and the headroom
+bench therefore hold a .nodeset on the replica nodes of the I4 and I5
+masters (h4, h5, vg4, x4 and x5).
+
+The faults of the bias generator are listed in the following table with
+the figures of the CI run of commit 504eebf. For each fault, ``signoff run
+signoff/lna.toml`` patches a copy of the project, rebuilds it and runs the
+row or the command that is to catch it. The sign-off of signoff/lna.toml took
+27 min 24 s in that run, of which 547 s went to the spec rows and 1095 s to
+the faults.
 
 .. list-table::
    :header-rows: 1
@@ -298,20 +333,24 @@ signoff/lna.toml --only faults`` caught all seven with the same figures.
      - patch
      - caught by
    * - mirror_unit_shrunk
-     - one k3r unit of I3 (node x3a) 20 % narrower, schematic and layout
-     - spec:bias_ratio at 10.2 %
+     - one unit of I3 that conducts in both modes (node x3a) 20 % narrower,
+       schematic and layout
+     - spec:bias_ratio at 10.12 %
    * - i5_unit_narrow
      - one unit of I5 20 % narrower, schematic and layout
-     - spec:bias_ratio at 5.0 %
+     - spec:bias_ratio at 5.02 %
    * - rshift_short
      - RSHIFT shorted, x3a joined to i3 in schematic and layout
-     - spec:i3_drain_step at 105 mV (slow), 79 mV or more at every corner
+     - spec:i3_drain_step at 120.7 mV (slow), 96.9 mV or more at every
+       corner
    * - start_kick_open
      - the gate of MSK tied to vss, schematic and layout
-     - spec:startup_kick at 99.996 % (fast) and 99.97 % (typ)
+     - spec:startup_kick at 99.996 % (fast) and 99.97 % (typ), two corners
+       of three
    * - start_kick_wide
      - MSK ten times wider in the design point
-     - spec:startup_overshoot at 243 % (fast), 97 % or more at every corner
+     - spec:startup_overshoot at 241 % (fast), 96.7 % or more at every
+       corner
    * - mirror_dummy_deleted
      - the first row of every array loses its left dummy
      - make check-layout, "has no end dummy"
@@ -336,37 +375,46 @@ units into nb, which a replica of M1 at the loop current gives. VDSsat of
 each unit type comes from a replica unit at the unit current.
 
 The inference is linear and reads low where a group sits far from the i2
-units, because the conductance rises toward saturation. Against the inner
-nodes of the schematic it read the ref units 47 mV low at the fast corner
-and the I3 units 5 to 9 mV low at the slow corner. In communication mode
-it gives the mean of the x3a and x3s units, which the equal gate
-on-resistance keeps within 4 mV of each other. The drain step is the change
-of the inferred drain of the I3 units between modes, so it equals the
-systematic error of the I3 mode ratio over the unit conductance. It read
-1.6 mV at typ against 0.7 mV at the inner node (schematic). A unit of the
-wrong width reads as a drain shift of the same current, so faults of unit
-size also move these figures.
+units, because the conductance rises toward saturation. In communication
+mode it gives the mean of the x3a and x3s units, which the equal gate
+on-resistance keeps at one level. The drain step is the change of the
+inferred drain of the I3 units between modes, so it equals the systematic
+error of the I3 mode ratio over the unit conductance. A unit of the wrong
+width reads as a drain shift of the same current, so faults of unit size
+also move these figures.
+
+The inference was compared with the inner nodes of the schematic only on
+the earlier design point, with I3 of 2 and 4 units, and the comparison was
+not repeated. There it read the ref units 47 mV low at the fast corner and
+the I3 units 5 to 9 mV low at the slow corner, the x3a and x3s units sat
+within 4 mV of each other in communication mode, and the drain step read
+1.6 mV at typ against 0.7 mV at the inner node.
 
 5  Start-up
 ===========
 
 The start-up is run in two benches. benches/bias_startup.sp ramps VDD from
 0 V in 1 µs and in 10 ms with every node at 0 V. Both ramps reach I_ref at
-every gating corner, but they also do so with MSK cut off, because the gate
-capacitance of the pmos mirror holds pb below VDD during any ramp, and the
-mirror then starts the loop by itself. benches/bias_kick.sp therefore starts
-from an operating point solved with pb held at VDD and nb at 0 V, and
-releases them at t = 0. With MSK working, I_ref is within 0.1 % of its
-operating point 20 µs later. With its gate on vss (start_kick_open), the loop
-stays below 0.04 % of I_ref at the typ and fast corners. At the slow corner
-it leaves the zero-current state within 20 µs even without the branch, so
-that fault is caught at two corners of three. The same bench gives the
-overshoot of Section 2.4. Neither ramp overshot by more than 0.02 % with MSK
-of 1/1 µm or of 10/1 µm (schematic), so only the release from zero current
-bounds the size of MSK.
+every gating corner. On the earlier design point, with I3 of 2 and 4 units,
+they did so with MSK cut off as well, because the gate capacitance of the
+pmos mirror holds pb below VDD during any ramp, and the mirror then starts
+the loop by itself. benches/bias_kick.sp therefore starts from an operating
+point solved with pb held at VDD and nb at 0 V, and releases them at t = 0.
+With MSK working, I_ref is within 0.1 % of its operating point 20 µs later.
+With its gate on vss (start_kick_open), the loop stays below 0.04 % of I_ref
+at the typ and fast corners. At the slow corner it leaves the zero-current
+state within 20 µs even without the branch, so that fault is caught at two
+corners of three. The same bench gives the overshoot of Section 2.4.
 
-Two cases outside the gating corners were run once on the extracted netlist
-with ``signoff sim``, as listed in the following table.
+On the extracted netlist with MSK of 1/2 µm, neither ramp overshoots by
+more than 0.012 % at any gating corner. On the schematic of the earlier
+design point, neither ramp overshot by more than 0.02 % with MSK of 1/1 µm
+or of 10/1 µm, and that comparison was not repeated. Only the release from
+zero current therefore bounds the size of MSK.
+
+Two cases outside the gating corners were run once with ``signoff sim`` on
+the extracted netlist of the earlier design point, with I3 of 2 and 4
+units, and were not repeated. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -392,29 +440,33 @@ study.
 6  Layout
 =========
 
-The pmos array (two rows of 15 units, each with a dummy at both ends) sits
-in the upper row with the amplifier, start-up pmos and CC. The nmos array
-(two rows of five units and two dummies), the reference and amplifier nmos,
-the resistors and the mode switches sit in the lower row. One routing channel
-runs between them, with Metal2 trunks and Metal3 branches from the project's
-channel router (vouko/route.py). Each array and each group of single devices
-lies in its own closed ptap or ntap ring. ``make check-layout`` confirms
-common centroid by output, a dummy at both ends of every row and closed
-rings on the three arrays (with bias_mirror) and eight rings.
+The pmos array (32 units in two rows of 16, each row with a dummy at both
+ends) is placed in the upper row with the amplifier, start-up pmos and CC.
+The nmos array (two rows of five units and two dummies), the reference and
+amplifier nmos, the resistors and the mode switches are placed in the lower
+row. One routing channel runs between them, with Metal2 trunks and Metal3
+branches from the project's channel router (vouko/route.py). Each array and
+each group of single devices lies in its own closed ptap or ntap ring.
+``make check-layout`` confirms common centroid by output, a dummy at both
+ends of every row and closed rings on the three arrays (with bias_mirror)
+and eight rings. The cell measures 128.7 × 66.0 µm (8494.9 µm²).
 
 7  Limits and open points
 =========================
 
-The nmos units run at gm/ID of 6.9 at typ and 5.6 at the slow corner
-(schematic), not near 5 as finding 8 asks. The STG1 master leaves 0.44 V at i1 at the slow
-corner, and a 2/4 µm unit at gm/ID 5 needs 0.49 V for VDSsat + 0.1 V. The
-4/4 µm unit keeps 41 mV of headroom there (extracted) and a σ of about
-0.7 %.
+The nmos units ran at gm/ID of 6.9 at typ and 5.6 at the slow corner on the
+schematic of the earlier design point (I3 of 2 and 4 units), not near 5 as
+finding 8 asks. Those figures were not read again. The STG1 master leaves
+0.44 V at i1 at the slow corner, and a 2/4 µm unit at gm/ID 5 needs 0.49 V
+for VDSsat + 0.1 V. The 4/4 µm unit keeps 41 mV of headroom there
+(extracted) and a σ of about 0.7 %. The I3 units in communication mode set
+the least headroom at the slow corner, at 39 mV.
 
 The pmos units see VDD minus the master voltage, while the ref units see a
 voltage that does not follow VDD. Their ratio errors without mismatch
-therefore move from -0.45 % at the slow corner to +0.76 % at the fast
-corner, above the 0.5 % of the stretch row bias_systematic. I4 sets the
+therefore move from -0.42 % at the slow corner to +0.78 % at the fast
+corner, and the stretch row bias_systematic (0.38 % at typ, 0.42 % at slow,
+0.78 % at fast) is missed at the fast corner against 0.5 %. I4 sets the
 fast-corner figure, because its pin sits at the level of the STG4 sink
 master, 0.1 V below the other outputs, and it has no resistor of its own.
 
@@ -422,7 +474,6 @@ The loop bench measures a copy of the drain amplifier without the wiring of
 the layout (Section 2.2). The masters in the benches follow the sizes of
 design/lna.toml and move with the core sizing, which a test checks.
 
-The cell takes 8160 µm², against 7200 µm² for the bias generator with its
-rings in the area budget of architecture, Section 4.4. ``make mc-full`` was
-not run on this design, so doc/bias_mc.rst still holds the figures of the
-former outputs. Antenna rules are not run by signoff.
+The cell takes 8494.9 µm², against 7200 µm² for the bias generator with its
+rings in the area budget of architecture, Section 4.4. Antenna rules are
+not run by signoff.

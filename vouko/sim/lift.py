@@ -110,7 +110,7 @@ def resistor_form(core_text, core, bias, form=ResistorForm(), second_half=True):
         if tokens and tokens[0] in dropped:
             found.add(tokens[0])
             continue
-        if tokens and tokens[0] == f".ends":
+        if tokens and tokens[0] == ".ends":
             lines += [
                 "* resistor form: replica with a switched second half on i4 and i5",
                 lna_bias.mos("MXD", "vg4", "vg4", "xg", replica),

@@ -16,7 +16,7 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
-On 8 cores it takes about 10 minutes. In the CI run of commit c6738bf it took 589 s, of which pytest took 1 min 50 s, signoff/prims.toml 22 s and signoff/lna.toml 7 min 30 s.
+On 8 cores it takes about 30 minutes. In the CI run of commit 504eebf it took 1812 s, of which pytest took 2 min 20 s, signoff/prims.toml 23 s and signoff/lna.toml 27 min 24 s (9 min for the rows and 18 min for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners).
 
 The other targets are listed in the following table.
 
@@ -146,4 +146,4 @@ The options are listed in the following table.
 
 It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
 
-Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study with the MR switch working and held open (doc/lift_study.rst).
+Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study in four states of the switch network of the STG4 second half, prints the STG4 stack, and compares the sink form of STG4 with a shared source resistor (doc/lift_study.rst).
