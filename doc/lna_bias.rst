@@ -471,7 +471,11 @@ fast-corner figure, because its pin sits at the level of the STG4 sink
 master, 0.1 V below the other outputs, and it has no resistor of its own.
 
 The loop bench measures a copy of the drain amplifier without the wiring of
-the layout (Section 2.2). The masters in the benches follow the sizes of
+the layout (Section 2.2). benches/bias_kick.sp starts from the zero-current
+state by an .ic on the inner nets pb and nb of the instance, because no pin
+reaches them. A layout fault that removes either net would void that run
+instead of failing startup_kick, so the kick bench does not meet the rule of
+pin-only probes that the headroom bench follows. The masters in the benches follow the sizes of
 design/lna.toml and move with the core sizing, which a test checks.
 
 The cell takes 8494.9 µm², against 7200 µm² for the bias generator with its
