@@ -14,7 +14,7 @@ SHELL   := /bin/bash
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup prims lna test pytest signoff check-layout mc-full clean
+.PHONY: all setup prims lna gmid test pytest signoff check-layout mc-full clean
 
 all: setup prims lna
 
@@ -52,6 +52,13 @@ lna: setup
 	$(VOUKO) block lna_bias -o $(LNA)/lna_bias.gds
 	$(VOUKO) schematic lna_core -o $(LNA)/lna_core.spice
 	$(VOUKO) schematic lna -o $(LNA)/lna.spice
+
+# ------------------------------------------------------------------------------
+# gm/ID tables of the lv MOS devices
+# ------------------------------------------------------------------------------
+
+gmid: setup
+	$(VPY) -m vouko.model.gmid_sweep
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
