@@ -153,6 +153,18 @@ def build_parser():
                      help="benches to run, of sp, noise and ip1db (default: %(default)s)")
     lna.add_argument("--schematic", action="store_true",
                      help="simulate the schematic in place of the extracted netlist")
+
+    model = commands.add_parser("model", help="hand models of a block")
+    models = model.add_subparsers(dest="model", required=True, parser_class=Parser)
+    hand = leaf(models, "lna", help="hand figures of every stage and mode beside the schematic")
+    hand.add_argument("--corner", default="typ,slow,fast",
+                      help="corners of signoff/lna.limits.toml (default: %(default)s)")
+    hand.add_argument("--jobs", help="ngspice runs at once (default: the core count)")
+    hand.add_argument("--hand-only", action="store_true",
+                      help="print the hand figures alone and run no simulation")
+    hand.add_argument("--point", help="also write the hand-model design point, in the format of "
+                                      "design/lna.toml, sized at the first corner")
+    hand.add_argument("--bounds", help="also write the optimiser range of every size around that point")
     return parser
 
 
@@ -409,6 +421,54 @@ def sim_lna(args, argv):
     return 0
 
 
+def model_lna(args):
+    from vouko import design
+    from vouko.design import DesignError
+    from vouko.model import gmid
+    from vouko.model import lna as model
+    from vouko.model import point as hand_point
+    from vouko.sim import corners as corner_file
+    from vouko.sim import hand, lna, monte_carlo
+
+    # options
+    kit(args)
+    jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
+    outputs = [output_file(path, (".toml",)) for path in (args.point, args.bounds) if path]
+    try:
+        corners = corner_file.pick(lna.pick("corner", args.corner, list(corner_file.load())))
+    except (corner_file.CornerError, lna.InputError) as error:
+        raise UsageError(str(error)) from None
+    pdk.models_dir()
+
+    # hand figures, and the hand point sized at the first corner
+    texts = []
+    try:
+        chains = [model.chain(corner) for corner in corners]
+        if outputs:
+            core = hand_point.size(corners[0])
+            if args.point:
+                texts.append((args.point, hand_point.point_text(core)))
+            if args.bounds:
+                found = hand_point.bounds(core, design.load())
+                texts.append((args.bounds, hand_point.bounds_text(found, corners[0])))
+    except (model.ModelError, gmid.GmidError, DesignError) as error:
+        raise UsageError(str(error)) from None
+
+    # schematic
+    simulated = None
+    if not args.hand_only:
+        netlist = lna.write_schematic(hand.ROOT)
+        simulated = hand.simulate(corners, netlist, jobs=jobs)
+    hand.report(chains, simulated)
+    for path, text in texts:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(text)
+        print(f"wrote {path}")
+    if simulated and any(result.errors for result in simulated.values()):
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = build_parser()
@@ -426,6 +486,8 @@ def main(argv=None):
             return sim_bias(args, argv)
         if args.command == "sim" and args.bench == "lna":
             return sim_lna(args, argv)
+        if args.command == "model" and args.model == "lna":
+            return model_lna(args)
     except UsageError as error:
         print(f"vouko: error: {error}", file=sys.stderr)
         return 2
