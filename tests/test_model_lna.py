@@ -341,6 +341,11 @@ def test_first_stage_takes_the_own_gain_apart(early, late):
         stages[name] = {"pin": pin, "gain": total.copy()}
     # STG4's cumulative gain falls with STG3 too; only its own gain may count
     assert hand.first_stage(stages) == early.lower()
+    points = hand.own_points(stages)
+    assert set(points) == {"stg3", "stg4"}
+    # 1 dB at 0.5 dB a level lies two levels past the onset
+    assert points[early.lower()] == pytest.approx(-28.0, abs=0.2)
+    assert points[late.lower()] == pytest.approx(-18.0, abs=0.2)
 
 
 def test_first_stage_without_compression_is_none():

@@ -715,6 +715,7 @@ class Chain:
     half_off: object
     points:   dict
     sigmas:   dict
+    limits:   dict = field(default_factory=dict)
 
     @property
     def lift_db(self):
@@ -734,6 +735,7 @@ def chain(corner, core=None, bias=None):
     bias = design_file.load() if bias is None else bias
     modes = {mode: small_signal(core, bias, corner, mode) for mode in MODES}
     half_off = small_signal(core, bias, corner, "radar", second_half=False)
-    points = {mode: ip1db(result, corner) for mode, result in modes.items()}
-    points["radar_half_off"] = ip1db(half_off, corner)
-    return Chain(corner, modes, half_off, points, ratio_sigmas(bias, corner))
+    found = {mode: limits(result, corner) for mode, result in modes.items()}
+    found["radar_half_off"] = limits(half_off, corner)
+    points = {name: first(items) for name, items in found.items()}
+    return Chain(corner, modes, half_off, points, ratio_sigmas(bias, corner), found)

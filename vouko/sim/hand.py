@@ -85,8 +85,9 @@ class Simulated:
     errors:  list = field(default_factory=list)
 
 
-def first_stage(stages):
-    """The stage whose own gain, node over the node before it, falls 1 dB first.
+def own_points(stages):
+    """Input level at which each stage's own gain, node over the node before
+    it, has fallen 1 dB; a stage that holds over the sweep is left out.
 
     The gain from the input to a node falls with every stage before it, so the
     own gain of each stage is taken apart first."""
@@ -95,9 +96,15 @@ def first_stage(stages):
         own = np.asarray(stage["gain"]) - (0 if before is None else np.asarray(before))
         point = lna_sim.stage_point(stage["pin"], own + np.asarray(stage["pin"]))
         if point is not None:
-            points[name] = point
+            points[name.lower()] = float(point)
         before = stage["gain"]
-    return min(points, key=points.get).lower() if points else "none"
+    return points
+
+
+def first_stage(stages):
+    """The stage whose own gain falls 1 dB first, or none."""
+    points = own_points(stages)
+    return min(points, key=points.get) if points else "none"
 
 
 def band_s11_db(folder, mode):
@@ -131,6 +138,8 @@ def simulate(corners, netlist, jobs=None, root=ROOT, benches=lna_sim.BENCHES, st
             if item.bench == "ip1db":
                 for mode, stages in item.stages.items():
                     target.figures[f"ip1db.first_{mode}"] = first_stage(stages)
+                    for name, level in own_points(stages).items():
+                        target.figures[f"ip1db.own_{name}_{mode}_dbm"] = level
         else:
             target.errors.append(f"{item.bench}: {item.error}")
 
@@ -193,6 +202,10 @@ def rows(chain, mode, simulated):
     for stage in model.STAGES:
         table.append(Row(f"{stage} noise share, F - 1", "", hand.noise_share[stage]))
     limit = chain.points[mode]
+    for stage in ("stg3", "stg4"):
+        own = model.first([item for item in chain.limits[mode] if item.stage == stage])
+        table.append(Row(f"{stage} own 1 dB point, at the input", "dBm", own.dbm,
+                         found(f"ip1db.own_{stage}_{mode}_dbm")))
     table += [
         Row("IP1dB", "dBm", limit.dbm, found(f"ip1db.ip1db_{mode}_dbm")),
         Row("first to compress", "", f"{limit.stage} {limit.cause}",
@@ -208,6 +221,8 @@ def chain_rows(chain, simulated):
     table = [
         Row("IP1dB lift, second half on", "dB", chain.lift_db, found("ip1db.lift_db")),
         Row("IP1dB lift, second half off", "dB", chain.lift_half_off_db),
+        Row("stg4 gain, radar, second half off", "dB", chain.half_off.stage_gain["stg4"]),
+        Row("gain |Sdd21|, radar, second half off", "dB", chain.half_off.gain_db),
         Row("radar gain step", "dB", chain.gain_step_db,
             (found("sp.gain_comm_db") - found("sp.gain_radar_db"))
             if found("sp.gain_comm_db") is not None and found("sp.gain_radar_db") is not None else None),
