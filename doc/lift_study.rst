@@ -69,48 +69,57 @@ Idd         quiescent supply current of the lna (mA)
 3  Lift at the design point
 ===========================
 
-The design point of design/lna.toml gives the figures in the following table
-(sink form of STG4, full bench, schematic).
+The design point of design/lna.toml, with the neutralisation capacitors of
+STG1 to STG3, gives the figures in the following table (sink form of STG4,
+full bench, schematic).
 
 ======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
 corner  state      lift   step   dG3    dIP4   IP1 c   IP1 r   G c    G r    order c  order r  Idd c  Idd r
 ======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
-typ     half       6.7    3.2    4.1    \-     -29.6   -22.9   16.9   13.7   3>4>2>1  3>2>1    14.8   16.7
-typ     open       4.1    4.9    4.1    -1.3   -29.6   -25.5   16.9   12.0   3>4>2>1  4>3>2>1  14.8   13.1
-typ     gate_open  6.2    2.9    4.1    \-     -29.6   -23.4   16.9   14.1   3>4>2>1  3>2>1    14.8   16.3
-typ     sink_off   4.7    5.0    4.1    -0.7   -29.6   -24.9   16.9   11.9   3>4>2>1  4>3>2>1  14.8   13.3
-slow    half       7.1    2.5    3.7    \-     -30.2   -23.1   16.2   13.7   3>2>4>1  3>2>1    14.5   16.5
-slow    open       4.8    4.4    3.7    -1.6   -30.2   -25.4   16.2   11.8   3>2>4>1  4>3>2>1  14.5   12.9
-slow    gate_open  6.4    2.1    3.7    \-     -30.2   -23.8   16.2   14.1   3>2>4>1  3>2>1    14.5   16.0
-slow    sink_off   5.4    4.4    3.7    -0.9   -30.2   -24.8   16.2   11.8   3>2>4>1  3>4>2>1  14.5   13.1
-fast    half       6.8    3.8    4.4    \-     -29.1   -22.3   16.9   13.1   4>3>2>1  3>2>1    14.5   16.2
-fast    open       3.6    5.4    4.4    -0.8   -29.1   -25.5   16.9   11.5   4>3>2>1  4>3>2>1  14.5   12.8
-fast    gate_open  6.2    3.4    4.4    2.8    -29.1   -22.8   16.9   13.5   4>3>2>1  4>3>2>1  14.5   15.8
-fast    sink_off   4.3    5.6    4.4    -0.2   -29.1   -24.8   16.9   11.3   4>3>2>1  4>3>2>1  14.5   13.0
+typ     half       7.6    4.1    4.7    \-     -31.8   -24.2   18.8   14.7   3>4>2>1  3>2>1    14.8   16.7
+typ     open       5.1    5.8    4.6    -1.3   -31.8   -26.7   18.8   13.0   3>4>2>1  4>3>2>1  14.8   13.1
+typ     gate_open  7.2    3.8    4.6    \-     -31.8   -24.6   18.8   15.1   3>4>2>1  3>2>1    14.8   16.3
+typ     sink_off   5.8    6.0    4.7    -0.7   -31.8   -26.0   18.8   12.9   3>4>2>1  4>3>2>1  14.8   13.3
+slow    half       7.9    3.4    4.3    \-     -32.6   -24.7   18.1   14.7   3>2>1>4  3>2>1    14.5   16.5
+slow    open       5.9    5.3    4.2    -1.4   -32.6   -26.7   18.1   12.8   3>2>1>4  4>3>2>1  14.5   12.9
+slow    gate_open  7.3    3.0    4.2    \-     -32.6   -25.3   18.1   15.1   3>2>1>4  3>2>1    14.5   16.0
+slow    sink_off   6.4    5.3    4.2    -0.6   -32.6   -26.2   18.1   12.8   3>2>1>4  3>2>4>1  14.5   13.1
+fast    half       7.7    4.6    5.0    \-     -31.0   -23.2   18.7   14.1   4>3>2>1  3>2>1    14.5   16.2
+fast    open       4.6    6.3    5.0    -0.8   -31.0   -26.4   18.7   12.4   4>3>2>1  4>3>2>1  14.5   12.9
+fast    gate_open  7.2    4.3    5.0    2.9    -31.0   -23.8   18.7   14.4   4>3>2>1  3>4>2>1  14.5   15.8
+fast    sink_off   5.2    6.5    5.0    -0.2   -31.0   -25.7   18.7   12.2   4>3>2>1  4>3>2>1  14.5   13.0
 ======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
 
-With the second half working the lift is 6.7 dB at typ, 7.1 dB at slow and
-6.8 dB at fast, and the gain step is 2.5 to 3.8 dB. STG3 is the first stage
+With the second half working the lift is 7.6 dB at typ, 7.9 dB at slow and
+7.7 dB at fast, and the gain step is 3.4 to 4.6 dB. STG3 is the first stage
 to compress in radar mode at every corner, and STG4 does not reach 1 dB of
 its own compression up to -5 dBm there, which is why dIP4 is not defined in
 that state. The doubled current of STG4 carries the lift by keeping the
 output stage out of compression, not by moving a compression point that the
 sweep can see. With the whole network held open, STG4 compresses first in
-radar mode, and the lift falls to 4.1 dB at typ, 4.8 dB at slow and 3.6 dB
-at fast, so output_switch_open fails row 3 at every corner. The gain step
-rises to 4.4 to 5.4 dB in that state, because STG4 loses half its gm and
-keeps the halved load.
+radar mode, and the lift falls to 5.1 dB at typ, 5.9 dB at slow and 4.6 dB
+at fast, so output_switch_open fails row 3 at every corner, at slow by only
+0.1 dB. The gain step rises to 5.3 to 6.3 dB in that state, because STG4
+loses half its gm and keeps the halved load.
 
 With the gate switch alone held open, the MR sinks draw their current through
 MC, which then runs at twice its density. The stage keeps most of its radar
-compression point and the lift stays at 6.2 to 6.4 dB, so mr_gate_only_open
+compression point and the lift stays at 7.2 to 7.3 dB, so mr_gate_only_open
 passes row 3, as the plan expects, and stays a listed miss. With the sink
 switch alone held open, MR shares the current of the MC sinks and the lift is
-4.3 to 5.4 dB.
+5.2 to 6.4 dB.
 
-STG2 compresses 5.1 dB (slow), 5.7 dB (typ) and 6.3 dB (fast) after the lna
+Cn of STG3 raises the comm gain of STG2 and STG3 and with it the gain step,
+by 0.8 to 0.9 dB against the design without Cn, and it lowers the comm
+IP1dB by about 2 dB. The lift therefore rose by 0.8 to 1.1 dB in every
+state, and the margin by which row 3 catches output_switch_open at slow
+shrank from 1.2 to 0.1 dB. That margin must be watched by the sizing study,
+because a point that lifts 6 dB or more with the second half off turns the
+fault into a listed miss.
+
+STG2 compresses 4.4 dB (slow), 5.0 dB (typ) and 5.6 dB (fast) after the lna
 in radar mode with the second half working, against the 3 dB that the plan
-asks. In comm mode the lna compresses at -29.6 dBm (typ), and STG3 is the
+asks. In comm mode the lna compresses at -31.8 dBm (typ), and STG3 is the
 first stage to reach its own 1 dB point at typ and slow, STG4 at fast. The
 STG3 drain sits at 0.45 V in comm mode at typ and 0.36 V at slow (1.29 mA
 through load3 at typ), so STG3 is held to a small swing there, and much of
@@ -130,19 +139,19 @@ sinks is 0.226 V at the operating point (slow, radar).
 =========  =====  =====  ======  ======  ======  ======  =======
 state      mode   level  s4 op   s4 min  d4 op   d4 min  d4 - s4
 =========  =====  =====  ======  ======  ======  ======  =======
-half       comm   -23    0.276   0.172   0.913   0.844   0.363
-half       radar  -23    0.276   0.121   0.909   0.849   0.413
-open       comm   -25    0.276   0.181   0.913   0.851   0.396
-open       radar  -25    0.281   0.175   1.024   0.980   0.572
-gate_open  radar  -24    0.205   0.087   0.926   0.873   0.524
-sink_off   radar  -25    0.342   0.224   1.019   0.974   0.506
+half       comm   -25    0.276   0.175   0.913   0.849   0.388
+half       radar  -25    0.276   0.132   0.909   0.854   0.435
+open       comm   -27    0.276   0.183   0.913   0.856   0.417
+open       radar  -27    0.281   0.181   1.024   0.984   0.590
+gate_open  radar  -25    0.205   0.087   0.926   0.873   0.527
+sink_off   radar  -26    0.342   0.225   1.019   0.975   0.509
 =========  =====  =====  ======  ======  ======  ======  =======
 
 Voltages are in volts and levels in dBm. The plan budgets s4 at VDSsat of a
 sink plus the swing plus 0.1 V, which is about 0.54 V at slow, and the drain
 0.5 V above s4. The design point misses both. s4 sits at 0.28 V and swings
-down to 0.12 V at the radar 1 dB level, so the sinks leave saturation on the
-negative peaks, and the drain stays 0.36 to 0.42 V above s4. The stack cannot
+down to 0.13 V at the radar 1 dB level, so the sinks leave saturation on the
+negative peaks, and the drain stays 0.39 to 0.44 V above s4. The stack cannot
 reach the budget with this device at slow. MC needs about 0.69 V of VGS
 there, so an s4 of 0.54 V puts its gate at 1.23 V, above the 1.14 V supply,
 and the replica feed (MFEED) already runs with 0.17 V across it. The lift at
@@ -152,6 +161,11 @@ mode even with the sinks in triode on the peaks.
 
 5  Sink form against a shared source resistor
 =============================================
+
+This comparison and the neighbours of Section 6 were run on the design
+point before the neutralisation capacitors were placed, so their absolute
+figures are about 1 dB below those of Section 3. The choices that they
+support compare forms and variants run alike.
 
 The alternative of the plan returns each s4 to vss through one rppd bar
 shared by MC and MR, in place of the sinks. Its gate bias comes from a diode
@@ -219,17 +233,18 @@ of Section 4 cannot spare. These choices are left to the sizing study.
 7  Runs
 =======
 
-The figures of Sections 3 to 5 were made by the following command, which
-writes its run folders under build/lift. The 18 runs took 22 min with seven
-runs at a time, each ngspice run on one thread.
+The figures of Sections 3 and 4 were made by the following command on the
+design point with Cn, which writes its run folders under build/lift. The 12
+runs took 20 min with four runs at a time, each ngspice run on one thread.
 
 .. code-block:: sh
 
    python3 -m vouko.sim.lift --corners typ,slow,fast \
-       --states half,open,gate_open,sink_off --forms sink,resistor --jobs 7
+       --states half,open,gate_open,sink_off --forms sink --jobs 4
 
-The variants of Section 6 were run by the following command, four runs at a
-time in 7 min.
+The figures of Section 5 were made before Cn by the same command with
+``--forms sink,resistor --jobs 7`` (18 runs in 22 min), and the variants of
+Section 6 by the following command, four runs at a time in 7 min.
 
 .. code-block:: sh
 

@@ -132,11 +132,13 @@ tests/test_lna_core.py runs.
    * - gate replica MFEED, MXG
      - 5/0.13 µm PMOS, 4/0.13 µm, 2
      - copy of the i1 master
-     - 0.10
-     - 0.10
+     - 0.08
+     - 0.08
 
 The sinks carry 1.77 mA, 11 % above 32 times I4, because they sit at a VDS
-of 0.30 V where their masters sit at 0.27 V (typ). vg4 is 0.96 V, s4 0.30 V
+of 0.30 V where their masters sit at 0.27 V (typ). MFEED carries 0.081 mA
+against the 0.10 mA of its master, because vg4 leaves it only 0.24 V of VSD
+(operating point of the hand-model run, doc/hand_model.rst). vg4 is 0.96 V, s4 0.30 V
 and the STG4 drain 0.997 V in comm mode and 0.993 V in radar mode, a step of
 3.5 mV. The supply current of lna is 14.7 mA in comm mode and 16.6 mA in
 radar mode at typ.
@@ -213,6 +215,10 @@ the bars at typ, capacitances those of the plates.
    * - output capacitor
      - cmim 51 × 51 µm
      - 3.9 pF
+   * - Cn of STG1, STG2, STG3
+     - cmim 3.76, 3.115 and 3.83 µm square, two per stage
+     - 21.8, 15.1 and 22.6 fF, each from a drain to the opposite gate
+       (Section 4.1)
 
 3  Checks of the schematic
 ==========================
@@ -256,9 +262,11 @@ table with the value of the schematic (tests/test_lna_core.py unless named).
 ===========================
 
 The rows of the specification on the schematic are given in the following
-table, from ``signoff run signoff/lna.toml`` (the rows of lna are held on the
-schematic while lna has no layout). Every binding row and both own rows are
-met at every corner.
+table, from ``vouko sim lna --schematic --corners typ,slow,fast`` on the
+design point with Cn (run of 21 December 2026, 6 min 46 s with four runs at a
+time). Sign-off holds the rows of lna on the schematic while lna has no
+layout, and its CI run prints the same figures. Every binding row and both
+own rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -271,9 +279,9 @@ met at every corner.
      - fast
    * - gain, comm (dB)
      - ≥ 15
-     - 17.08
-     - 16.33
-     - 17.07
+     - 19.06
+     - 18.37
+     - 18.90
    * - NF, comm (dB)
      - ≤ 5
      - 3.68
@@ -281,44 +289,29 @@ met at every corner.
      - 3.04
    * - IP1dB lift (dB)
      - ≥ 6
-     - 6.68
-     - 7.05
-     - 6.81
-   * - \|Sdd11\| 1 to 3 GHz, comm (dB)
+     - 7.62
+     - 7.93
+     - 7.75
+   * - \|Sdd11\| 1 to 3 GHz, comm and radar (dB)
      - ≤ -10
-     - -11.26
+     - -11.77
      - -10.32
-     - -11.92
-   * - \|Sdd11\| 1 to 3 GHz, radar (dB)
-     - ≤ -10
-     - -11.35
-     - -10.37
-     - -12.03
-   * - smallest K, comm
+     - -12.87
+   * - smallest K, comm / radar
      - ≥ 1
-     - 993
-     - 1000
-     - 1072
-   * - smallest K, radar
-     - ≥ 1
-     - 1152
-     - 1099
-     - 1313
+     - 3.0e7 / 3.4e6
+     - 6.7e4 / 5.7e4
+     - 7.9e4 / 8.9e5
    * - radar gain step (dB), own row
      - ≤ 6
-     - 3.31
-     - 2.60
-     - 3.89
-   * - smallest K of Scc, comm, own row
+     - 4.31
+     - 3.66
+     - 4.81
+   * - smallest K of Scc, comm / radar, own row
      - ≥ 1
-     - 1492
-     - 1470
-     - 1632
-   * - smallest K of Scc, radar, own row
-     - ≥ 1
-     - 1560
-     - 1472
-     - 1784
+     - 1068 / 1013
+     - 1015 / 916
+     - 1191 / 1190
    * - supply current comm / radar (mA)
      - ≤ 10 (stretch)
      - 14.7 / 16.6
@@ -333,17 +326,64 @@ met at every corner.
      - ≥ 1 (stretch)
      - 1.06 / 1.03
      - 1.08 / 1.04
-     - 1.05 / 1.02
+     - 1.05 / 1.03
    * - FOM1, comm (dB)
      - ≥ 7.5 (stretch)
-     - -4.62
-     - -7.57
-     - -1.93
+     - -2.04
+     - -4.79
+     - 0.30
 
-The gain and phase imbalance over 30 mismatch samples at typ reach 0.27 dB
-and 1.2° at mean + 3σ, against stretch targets of 0.5 dB and 5°. No stage
-carries Cn yet. The neutralisation study chooses it, and the figures without
-it already hold row 5 and the common-mode K.
+The gain and phase imbalance over 30 mismatch samples were last run before
+Cn was placed (0.27 dB and 1.2° at mean + 3σ at typ); sign-off repeats them
+on every run.
+
+4.1  Neutralisation
+-------------------
+
+The cross-coupled Cn of each stage was chosen from the sweep of
+doc/neutralisation.rst (typ, schematic, Cn/Cgd from 0 to 2 for each stage
+alone and for all together). The choice is listed in the following table,
+with Cgd of one side in comm mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 14 42
+
+   * - stage
+     - Cgd (fF)
+     - Cn (fF)
+     - Cn/Cgd
+     - reason
+   * - STG1
+     - 87.2
+     - 21.8
+     - 0.25
+     - more Cn raises the gain but costs the 3 GHz match, -10.4 dB at 0.5
+       and -7.3 dB at 1 at typ, and K and μ fall below 1 from 1.25
+   * - STG2
+     - 15.1
+     - 15.1
+     - 1
+     - cancels the reverse path; +0.2 dB of gain, K largest
+   * - STG3
+     - 22.6
+     - 22.6
+     - 1
+     - +1.4 dB in comm mode, mostly by removing the Miller load of STG2;
+       above 1 K falls and its frequency moves towards the band
+   * - STG4
+     - 26.5
+     - none
+     - 0
+     - Cn only lowers the gain (-0.5 dB at 1), as its degeneration already
+       lowers the reverse gain
+
+With this choice the smallest K of the whole amplifier is 3.0e7 at typ
+(above 5e4 at every corner), the common-mode K at least 916 and the gain
+step at most 4.81 dB. The match at slow stays at -10.32 dB, the value
+without Cn, so its thin margin is not caused by the neutralisation. The
+sweep is to be repeated on the extracted netlist, where wiring adds to Cgd
+and Cn alike.
 
 5  Compression and the lift
 ===========================
@@ -352,18 +392,18 @@ The lift study (doc/lift_study.rst) runs the ip1db bench with inner probes
 in four states of the switch network. With the second half working, STG3 is
 the first stage to compress in radar mode at every corner and STG4 does not
 reach its own 1 dB point there. In comm mode STG3 compresses first at typ and
-slow, and STG4 at fast. STG2 compresses 5.1 to 6.3 dB after the lna in radar
+slow, and STG4 at fast. STG2 compresses 4.4 to 5.6 dB after the lna in radar
 mode. With the switch network held open (the fault output_switch_open) the
-lift falls to 3.6 to 4.8 dB, so row 3 catches it at every corner. With the
-gate switch alone held open (mr_gate_only_open) the lift stays at 6.2 to
-6.4 dB, and that fault is a listed miss, as the plan expects.
+lift falls to 4.6 to 5.9 dB, so row 3 catches it at every corner, at slow by
+0.1 dB only. With the gate switch alone held open (mr_gate_only_open) the
+lift stays at 7.2 to 7.3 dB, and that fault is a listed miss, as the plan
+expects.
 
 6  Limits of this description
 =============================
 
-Every figure is of the schematic. The core has no layout, no neutralisation
-capacitors and no extracted netlist, and the crossings of the operating
-range were not run. The STG4 stack misses its budget at slow (s4 at 0.28 V
+Every figure is of the schematic. The core has no layout and no extracted
+netlist, and the crossings of the operating range were not run. The STG4 stack misses its budget at slow (s4 at 0.28 V
 against about 0.54 V), and the STG3 drain sits at 0.36 V in comm mode at
 slow, so part of the lift is the early comm-mode compression of STG3. The
 sizing study is where both are revisited. The supply currents miss the

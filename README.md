@@ -26,6 +26,7 @@ The other targets are listed in the following table.
 | lna | the blocks of the front end into build/lna/: lna_bias (layout and schematic), lna_core and lna (schematics) |
 | check-layout | the layout checker on bias_mirror and lna_bias |
 | mc-full | 500 mismatch samples of the bias bench on the extracted lna_bias, and the report doc/bias_mc.rst |
+| gmid | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in vouko/model/tables/, from ngspice sweeps with the kit's models |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which holds every row, cell and fault of the specification not met or not built yet.
 
@@ -147,3 +148,16 @@ The options are listed in the following table.
 It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
 
 Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study in four states of the switch network of the STG4 second half, prints the STG4 stack, and compares the sink form of STG4 with a shared source resistor (doc/lift_study.rst).
+
+## 8 Hand model of the LNA
+
+The hand model reads the gm/ID tables of vouko/model/tables/ (`make gmid`, sg13_lv_nmos and sg13_lv_pmos at L of 0.13, 0.26, 0.5, 1 and 2 µm, tt at 27 °C, ss at 85 °C and ff at -40 °C, |VDS| at VDD/2). `vouko.model.gmid.lookup(device, l, corner, gm_id=...)` or `id_w=...` interpolates them, and a point outside a table, an unknown device, corner or kit, or a missing or garbled table raises `GmidError`.
+
+```
+vouko model lna --corner typ,slow,fast
+```
+
+The command prints, per corner and mode, the hand figures of every stage (currents, drain voltages, stage gains, input resistance, noise figure and the noise share of each stage, IP1dB and the stage that compresses first, supply current) beside the same figures on the schematic, then the lift with the second half of STG4 on and off, the radar gain step and the σ of every bias ratio. `--hand-only` runs no simulation. `--point FILE` writes a design point in the format of design/lna.toml, sized by hand at the first corner, and `--bounds FILE` the range of every size for the optimiser around it. The schematic runs go to build/model/lna/; a run that fails makes the command fail. doc/hand_model.rst compares the two columns.
+
+The neutralisation study sweeps Cn/Cgd of each gain stage and of the whole amplifier on the schematic (`python3 -m vouko.sim.neutral --report doc/neutralisation.rst`) and writes its plots to build/neutral/.
+
