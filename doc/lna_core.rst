@@ -333,9 +333,9 @@ own rows are met at every corner.
      - -4.79
      - 0.30
 
-The gain and phase imbalance over 30 mismatch samples were last run before
-Cn was placed (0.27 dB and 1.2° at mean + 3σ at typ); sign-off repeats them
-on every run.
+The gain and phase imbalance over 30 mismatch samples at typ reach 0.23 dB
+and 0.77° at mean + 3σ in the sign-off run of this design point, against
+stretch targets of 0.5 dB and 5°.
 
 4.1  Neutralisation
 -------------------

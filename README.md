@@ -16,7 +16,7 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
-On 8 cores it takes about 30 minutes. In the CI run of commit 504eebf it took 1812 s, of which pytest took 2 min 20 s, signoff/prims.toml 23 s and signoff/lna.toml 27 min 24 s (9 min for the rows and 18 min for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners).
+On 8 cores it takes about 32 minutes. In the CI run of commit 6a600b6 it took 1879 s, of which pytest took 3 min 21 s, signoff/prims.toml 28 s and signoff/lna.toml 27 min 24 s (8 min for the rows and 19 min for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners).
 
 The other targets are listed in the following table.
 
