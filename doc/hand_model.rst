@@ -136,8 +136,8 @@ fT of the table against a direct ac run     10 %     0.04 %    met
 rppd bars against an op run, three corners  1.5 %    1.2 %     met
 ==========================================  =======  ========  ===========
 
-The own 1 dB point of each stage, referred to the input, is given by hand
-as -30.4 dBm for STG3 and -29.6 dBm for STG4 in comm mode, and -17.7 and
+The hand model puts the own 1 dB point of each stage, referred to the input,
+at -30.4 dBm for STG3 and -29.6 dBm for STG4 in comm mode, and -17.7 and
 -21.6 dBm in radar mode. The lift study on the same design point
 (doc/lift_study.rst, Section 3) finds -30.3 and -23.8 dBm in comm mode, and
 -21.8 dBm for STG3 in radar mode, where STG4 holds within 1 dB over the whole
@@ -147,8 +147,8 @@ The model sees the radar gain 2.2 dB low, so it puts the radar gain step
 at 5.5 dB against 4.3 dB. Of that, 1 dB comes from STG4, whose gain the
 model lets fall by 0.7 dB in radar mode while the schematic raises it by
 0.3 dB, and 0.5 dB from STG1. The lift with the second half working is
-8.8 dB by hand and 7.6 dB on the schematic, and with the second half off
-5.6 dB by hand. In radar mode the schematic's STG3 reaches its own 1 dB
+8.8 dB in the model and 7.6 dB on the schematic, and with the second half
+off 5.6 dB in the model. In radar mode the schematic's STG3 reaches its own 1 dB
 point first, which the model does not describe, because it takes no
 current limit in the common-source stages.
 
@@ -188,8 +188,8 @@ At fast the hand currents are 9 to 12 % low, and the gain reads 2.3 dB low.
 5  Design point and bounds
 ==========================
 
-``vouko model lna --point FILE --bounds FILE`` sizes the core by hand at the
-first corner and writes the point in the format of design/lna.toml and the
+``vouko model lna --point FILE --bounds FILE`` sizes the core with the hand
+model at the first corner and writes the point in the format of design/lna.toml and the
 optimiser range around it. The targets and the rules are listed in the
 following table (vouko.model.point.Targets). The bias generator and its
 masters are kept, so every stage current is set by the stage width.

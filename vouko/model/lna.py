@@ -158,7 +158,7 @@ class Device:
 
     @property
     def cdb(self):
-        return getattr(self.point, "cdb_w", 0.0) * self.w * 1e-15
+        return self.point.cdb_w * self.w * 1e-15
 
     @property
     def vgs(self):
@@ -193,7 +193,7 @@ def overlap(mos, corner):
 
 def junction(mos, corner):
     """Drain junction capacitance of a device that is off."""
-    return getattr(_idle(mos, corner), "cdb_w", 0.0) * mos.w * 1e-15
+    return _idle(mos, corner).cdb_w * mos.w * 1e-15
 
 
 def vgs_at(kind, l, process, current, w, lift=0.0):
@@ -202,9 +202,9 @@ def vgs_at(kind, l, process, current, w, lift=0.0):
     return point.vgs + point.gmb_gm * lift
 
 
-def follower(kind, mos, process, current, gate, below=0.0):
+def follower(kind, mos, process, current, gate):
     """Source voltage of a device whose gate and source sit above the bulk."""
-    source = below
+    source = 0.0
     for _ in range(30):
         source = gate - vgs_at(kind, mos.l, process, current, mos.w, source)
     return source
@@ -247,15 +247,15 @@ def _channel_scale(point, vds, vds_table):
     return 1 + point.gds_id * (vds - vds_table)
 
 
-def mirrored(kind, stage, master, ratio, current, vds, corner, vds_of_master=None):
+def mirrored(kind, master, ratio, current, vds, corner):
     """Current of a stage device that shares the VGS of a diode master.
 
-    The table holds VDS at VDD/2, so both devices are moved from there along
-    their gds/ID to their own drain voltages."""
+    The table holds VDS at VDD/2, so the master (at VDS = VGS) and the stage
+    device are both moved from there along gds/ID to their own drain voltages."""
     table_vds = corner.vdd / 2
     point = gmid.lookup(kind, master.l, corner.process, id_w=current / master.w * 1e6)
-    own = point.vgs if vds_of_master is None else vds_of_master
-    scale = _channel_scale(point, max(vds, point.vdsat), table_vds) / _channel_scale(point, own, table_vds)
+    scale = (_channel_scale(point, max(vds, point.vdsat), table_vds)
+             / _channel_scale(point, point.vgs, table_vds))
 
     # below VDSsat the stage device leaves saturation
     share = min(max(vds, 0.0) / point.vdsat, 1.0)
@@ -287,8 +287,7 @@ def operating_point(core, bias, corner, mode):
     current = outputs["i1"] * stg1_p.w / master["i1"].w
     for _ in range(20):
         drain = vgs_at(NMOS, stg1_n.l, corner.process, current, stg1_n.w)
-        current = mirrored(PMOS, stg1_p, master["i1"], stg1_p.w / master["i1"].w, outputs["i1"],
-                           vdd - drain, corner)
+        current = mirrored(PMOS, master["i1"], stg1_p.w / master["i1"].w, outputs["i1"], vdd - drain, corner)
     currents["stg1"] = current
     voltages["d1"] = vgs_at(NMOS, stg1_n.l, corner.process, current, stg1_n.w)
 
@@ -299,7 +298,7 @@ def operating_point(core, bias, corner, mode):
         current = outputs[output] * ratio
         for _ in range(20):
             drain = vdd - current * rppd_ohm(resistor[load], corner)
-            current = mirrored(NMOS, mos, master[output], ratio, outputs[output], drain, corner)
+            current = mirrored(NMOS, master[output], ratio, outputs[output], drain, corner)
         currents[stage] = current
         voltages["d" + stage[-1]] = vdd - current * rppd_ohm(resistor[load], corner)
 
@@ -311,6 +310,7 @@ def operating_point(core, bias, corner, mode):
     if mode == "radar":
         load = 1 / (1 / load + 1 / rppd_ohm(resistor["load4_radar"], corner))
     stage4 = currents["stg4_mc"] + currents["stg4_mr"]
+
     # gate line of STG4: the feed copies the i1 master at a small VSD
     ratio = device_table["feed"].w / master["i1"].w
 
@@ -320,8 +320,7 @@ def operating_point(core, bias, corner, mode):
                              device_table["replica_gate"].w, lift)
 
     def surplus(feed):
-        return mirrored(PMOS, device_table["feed"], master["i1"], ratio, outputs["i1"],
-                        vdd - gate_line(feed), corner) - feed
+        return mirrored(PMOS, master["i1"], ratio, outputs["i1"], vdd - gate_line(feed), corner) - feed
 
     low, high = outputs["i1"] * ratio * 0.05, outputs["i1"] * ratio * 1.5
     for _ in range(50):

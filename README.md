@@ -157,7 +157,7 @@ The hand model reads the gm/ID tables of vouko/model/tables/ (`make gmid`, sg13_
 vouko model lna --corner typ,slow,fast
 ```
 
-The command prints, per corner and mode, the hand figures of every stage (currents, drain voltages, stage gains, input resistance, noise figure and the noise share of each stage, IP1dB and the stage that compresses first, supply current) beside the same figures on the schematic, then the lift with the second half of STG4 on and off, the radar gain step and the σ of every bias ratio. `--hand-only` runs no simulation. `--point FILE` writes a design point in the format of design/lna.toml, sized by hand at the first corner, and `--bounds FILE` the range of every size for the optimiser around it. The schematic runs go to build/model/lna/; a run that fails makes the command fail. doc/hand_model.rst compares the two columns.
+The command prints, per corner and mode, the hand figures of every stage (currents, drain voltages, stage gains, input resistance, noise figure and the noise share of each stage, IP1dB and the stage that compresses first, supply current) beside the same figures on the schematic, then the lift with the second half of STG4 on and off, the radar gain step and the σ of every bias ratio. `--hand-only` runs no simulation. `--point FILE` writes a design point in the format of design/lna.toml, sized by the hand model at the first corner, and `--bounds FILE` the range of every size for the optimiser around it. The schematic runs go to build/model/lna/; a run that fails makes the command fail. doc/hand_model.rst compares the two columns.
 
 The neutralisation study sweeps Cn/Cgd of each gain stage and of the whole amplifier on the schematic (`python3 -m vouko.sim.neutral --report doc/neutralisation.rst`) and writes its plots to build/neutral/.
 
