@@ -23,6 +23,12 @@
 * unit at the unit current: I_ref over the ref units for pmos, I1 over the i1
 * units for nmos.
 
+* Every node carries 1 Tohm to ground (rshunt). The extraction ties the
+* floating poly heads of the rppd bars to ground by 1e15 ohm only, and with
+* that alone the operating point failed on some extractions of the same
+* layout; the shunt draws under 2 pA a node.
+.option rshunt=1e12
+
 .param r1 = 2  r2 = 1.5  r3c = 2    r3r = 0.5  r4 = 1  r5 = 1
 .param k_ref = 4  k_loop = 4  k_i1 = 8  pin_step = 0.05
 .csparam pin_step = {pin_step}

@@ -24,6 +24,12 @@
 * forms the loop gain from v(gl) and i(vinj) of both runs and reads the phase
 * margin at the 0 dB crossing.
 
+* Every node carries 1 Tohm to ground (rshunt). The extraction ties the
+* floating poly heads of the rppd bars to ground by 1e15 ohm only, and with
+* that alone the operating point failed on some extractions of the same
+* layout; the shunt draws under 2 pA a node.
+.option rshunt=1e12
+
 .param r1 = 2  r2 = 1.5  r3c = 2    r3r = 0.5  r4 = 1  r5 = 1
 .param k_ref = 4
 

@@ -318,6 +318,21 @@ radar operating point from a cold start. The bias bench and the headroom
 bench therefore hold a .nodeset on the replica nodes of the I4 and I5
 masters (h4, h5, vg4, x4 and x5).
 
+The extraction of lna_bias is not the same netlist on every run: the names
+of the wiring pieces and the split of the wiring resistance differ, while
+the devices match. The extraction also leaves the poly heads of the four
+rppd bars as floating nets, tied to ground by 1e15 ohm only. On two of 16
+extractions of the same layout the loop bench found no operating point at
+slow (gmin and source stepping and the transient fallback all failed), and
+a CI run failed on that. The bias, headroom and loop benches therefore set
+``.option rshunt=1e12``, 1 Tohm from every node to ground. With it the loop
+bench found its operating point on all 16 extractions at every corner, and
+the bias bench converges without gmin stepping. The shunt moves the ratio
+error at typ from 0.38385 to 0.38393 % (one extraction), the start-up
+current from 1.5e-6 to 6.3e-6 % and the headroom at slow from 38.853 to
+38.847 mV. These runs were made outside CI with the decks that signoff wrote
+and 16 extractions from ``signoff extract signoff/lna.toml lna_bias``.
+
 The faults of the bias generator are listed in the following table with
 the figures of the CI run of commit 504eebf. For each fault, ``signoff run
 signoff/lna.toml`` patches a copy of the project, rebuilds it and runs the
