@@ -326,8 +326,11 @@ extractions of the same layout the loop bench found no operating point at
 slow (gmin and source stepping and the transient fallback all failed), and
 a CI run failed on that. The bias, headroom and loop benches therefore set
 ``.option rshunt=1e12``, 1 Tohm from every node to ground. With it the loop
-bench found its operating point on all 16 extractions at every corner, and
-the bias bench converges without gmin stepping. The shunt moves the ratio
+bench found its operating point on all 16 extractions at every corner, most
+of its operating points still through source stepping, the headroom bench
+on all 16 at every corner, and the bias bench in all 30 mismatch samples on
+four of the extractions by gmin stepping alone (largest ratio error of a
+sample 1.40 %). The shunt moves the ratio
 error at typ from 0.38385 to 0.38393 % (one extraction), the start-up
 current from 1.5e-6 to 6.3e-6 % and the headroom at slow from 38.853 to
 38.847 mV. These runs were made outside CI with the decks that signoff wrote
