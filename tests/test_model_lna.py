@@ -362,3 +362,27 @@ def test_point_and_bounds_are_written(tmp_path, capsys):
     import tomllib
     assert design.core(tomllib.loads(point_file.read_text())["core"]).device["stg4_mr"] == sized().device["stg4_mc"]
     assert "core.device.stg3.w" in tomllib.loads(bounds_file.read_text())["bounds"]
+
+
+def test_unreachable_match_takes_the_best_rf():
+    # no bar meets -40 dB, so the sizing falls back on the best match it found
+    strict = point.size(corner("typ"), point.Targets(match_db=-40.0))
+    worst = max(model.small_signal(strict, design.load(), corner("typ"), "comm", frequency=frequency).s11_db
+                for frequency in point.MATCH_BAND)
+    assert worst > -40.0
+    assert strict.resistor["feedback"].l <= sized().resistor["feedback"].l
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt rppd 1 2 bn\n.param w=0.5e-6 rzspec=35e-6\n.ends rppd\n", "has no tc1"),
+    ("* no resistor here\n", "holds no rppd subcircuit"),
+])
+def test_garbled_rppd_card_fails(monkeypatch, text, words):
+    kit_file = model._kit_file
+    model._rppd_card.cache_clear()
+    monkeypatch.setattr(model, "_kit_file", lambda name: text if name == "resistors_mod.lib" else kit_file(name))
+    try:
+        with pytest.raises(model.ModelError, match=words):
+            model.rppd_ohm(design.Bar(2.0, 3.3), corner("typ"))
+    finally:
+        model._rppd_card.cache_clear()
