@@ -30,6 +30,12 @@
 * layout; the shunt draws under 2 pA a node.
 .option rshunt=1e12
 
+* The reference also holds a state without current. The operating point
+* starts at its working state, pb about 0.7 V below vdd and nb near 0.43 V;
+* from a cold start one mismatch sample settled through the transient
+* fallback with the start-up kick still on.
+.nodeset v(xdut.pb) = {vdd - 0.7}  v(xdut.nb) = 0.43
+
 .param r1 = 2  r2 = 1.5  r3c = 2    r3r = 0.5  r4 = 1  r5 = 1
 .param k_ref = 4
 

@@ -336,6 +336,18 @@ current from 1.5e-6 to 6.3e-6 % and the headroom at slow from 38.853 to
 38.847 mV. These runs were made outside CI with the decks that signoff wrote
 and 16 extractions from ``signoff extract signoff/lna.toml lna_bias``.
 
+A later CI extraction still failed row 6 with the shunt: mismatch sample 27
+found no operating point by gmin or source stepping, and ngspice's transient
+fallback ended with the start-up kick on and a ratio error of 1605 %. The
+three benches therefore also start the operating point at the working state
+of the reference (.nodeset of pb at vdd - 0.7 V and nb at 0.43 V). With it,
+on that extraction, all 30 samples and the three corners of the bias bench
+reached their operating point without source stepping or the fallback
+(largest sample error 1.40 %), and the loop bench found its operating point
+at every corner and, at slow, on the four extractions where it had failed
+before (still through source stepping and the fallback in some of its
+operating points).
+
 The faults of the bias generator are listed in the following table with
 the figures of the CI run of commit 504eebf. For each fault, ``signoff run
 signoff/lna.toml`` patches a copy of the project, rebuilds it and runs the
