@@ -14,7 +14,7 @@ SHELL   := /bin/bash
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup prims lna gmid test pytest signoff check-layout mc-full clean
+.PHONY: all setup prims lna gmid opt opt-seeding opt-report test pytest signoff check-layout mc-full clean
 
 all: setup prims lna
 
@@ -59,6 +59,22 @@ lna: setup
 
 gmid: setup
 	$(VPY) -m vouko.model.gmid_sweep
+
+# ------------------------------------------------------------------------------
+# Sizing study of the LNA, outside CI
+# ------------------------------------------------------------------------------
+
+# The seeding studies run before --apply, because the bounds of a study
+# follow the design file and a changed file cannot resume it.
+opt: setup
+	time $(VOUKO) opt lna --trials 150 --seed 11
+
+opt-seeding: setup
+	for seed in 23 37; do $(VOUKO) opt lna --trials 1 --seed $$seed --jobs 1; done
+	for seed in 11 23 37; do $(VOUKO) opt lna --trials 12 --seed $$seed --no-hand; done
+
+opt-report: setup
+	$(VOUKO) opt lna --trials 150 --seed 11 --report doc/lna_sizing.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -11,11 +11,13 @@ CORNER = '[[corner]]\nname = "slow"\nprocess = "ss"\nvdd = 1.14\ntemp = 85\nres 
 
 def test_gating_corners_of_the_limits_file():
     slow = corners.pick(["slow"])[0]
-    assert (slow.process, slow.vdd, slow.temp, slow.res, slow.cap) == ("ss", 1.14, 85, "wcs", "wcs")
+    assert (slow.process, slow.vdd, slow.temp, slow.res, slow.cap, slow.hbt) == \
+        ("ss", 1.14, 85, "wcs", "wcs", "wcs")
     header = slow.header(mismatch=True)
     assert header[0].endswith("cornerMOSlv.lib mos_ss_mismatch")
     assert header[1].endswith("cornerRES.lib res_wcs_mismatch")
-    assert header[3:] == [".temp 85", ".param vdd=1.14"]
+    assert header[3].endswith("cornerHBT.lib hbt_wcs_mismatch")
+    assert header[4:] == [".temp 85", ".param vdd=1.14"]
 
 
 def test_unknown_corner_fails():
@@ -27,6 +29,7 @@ def test_unknown_corner_fails():
     (CORNER.replace('"ss"', '"xx"'), "process 'xx'"),
     (CORNER.replace("vdd = 1.14", 'vdd = "1.14"'), "vdd must be a number"),
     (CORNER.replace('res = "wcs"', 'res = "high"'), "res 'high'"),
+    (CORNER + 'hbt = "slow"\n', "hbt 'slow'"),
     ('[[spec]]\nname = "a"\n', "holds no \\[\\[corner\\]\\]"),
 ])
 def test_bad_corner_entries_fail(tmp_path, text, words):

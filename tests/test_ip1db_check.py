@@ -42,8 +42,8 @@ def test_deck_order():
     corner = ip1db_check.corners.Corner("typ", "tt", 1.2, 27)
     lines = ip1db_check.deck(TEXT, corner).splitlines()
     assert lines[0] == "* title"
-    assert lines[6] == f".include {ip1db_check.NETLIST}"
-    assert lines[7:] == TEXT.splitlines()[1:]
+    assert lines[7] == f".include {ip1db_check.NETLIST}"
+    assert lines[8:] == TEXT.splitlines()[1:]
 
 
 def test_missing_line():

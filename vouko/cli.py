@@ -154,6 +154,21 @@ def build_parser():
     lna.add_argument("--schematic", action="store_true",
                      help="simulate the schematic in place of the extracted netlist")
 
+    opt = commands.add_parser("opt", help="size a block with an Optuna study")
+    studies = opt.add_subparsers(dest="study", required=True, parser_class=Parser)
+    sizing = leaf(studies, "lna", help="size the LNA core over the typical and slow corners")
+    sizing.add_argument("--trials", default="150", help="finished trials the study must hold (default: %(default)s)")
+    sizing.add_argument("--seed", default="11", help="seed of the TPE sampler (default: %(default)s)")
+    sizing.add_argument("--jobs", help="trials at once, each running one ngspice at a time "
+                                       "(default: the core count)")
+    sizing.add_argument("--no-hand", action="store_true",
+                        help="leave out the hand-model point, which is otherwise the first trial")
+    sizing.add_argument("--fresh", action="store_true",
+                        help="start over; otherwise a stored study of the same seed resumes")
+    sizing.add_argument("--report", help="also write the sizing report (.rst) and the Pareto plot")
+    sizing.add_argument("--apply", action="store_true",
+                        help="write the chosen point into design/lna.toml")
+
     model = commands.add_parser("model", help="hand models of a block")
     models = model.add_subparsers(dest="model", required=True, parser_class=Parser)
     hand = leaf(models, "lna", help="hand figures of every stage and mode beside the schematic")
@@ -469,6 +484,80 @@ def model_lna(args):
     return 0
 
 
+def opt_lna(args, argv):
+    from vouko import design
+    from vouko.design import DesignError
+    from vouko.model import gmid
+    from vouko.model import lna as model
+    from vouko.model import point as hand_point
+    from vouko.opt import lna as opt
+    from vouko.opt import report
+    from vouko.sim import corners as corner_file
+    from vouko.sim import monte_carlo
+
+    # options
+    kit(args)
+    trials = whole("trial count", args.trials, 1)
+    seed = whole("seed", args.seed, 0)
+    jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
+    target = output_file(args.report, (".rst",), "report") if args.report else None
+    pdk.models_dir()
+
+    # study
+    try:
+        study = opt.optimise(trials, seed, jobs, hand=not args.no_hand, fresh=args.fresh)
+        rows = opt.limits()
+    except (opt.OptError, DesignError, model.ModelError, gmid.GmidError, corner_file.CornerError) as error:
+        raise UsageError(str(error)) from None
+    trials_done = opt.finished(study)
+    chosen = opt.choose(trials_done, rows)
+    feasible = sum(opt.feasible(trial) for trial in trials_done)
+    print(f"study {opt.storage_path(seed, not args.no_hand)}: {len(trials_done)} trials, {feasible} feasible")
+    for trial in sorted(trials_done, key=lambda item: item.number):
+        if "figures" not in trial.user_attrs:
+            print(f"trial {trial.number:4d}  failed: {trial.user_attrs.get('error', 'no error kept')}")
+            continue
+        typ, slow = trial.user_attrs["figures"]["typ"], trial.user_attrs["figures"]["slow"]
+        print(f"trial {trial.number:4d}  {'feasible  ' if opt.feasible(trial) else 'infeasible'}"
+              f"  Idd {trial.values[0]:6.2f} mA  FOM1 {trial.values[1]:6.2f} dB"
+              f"  gain {typ['sp.gain_comm_db']:5.2f}/{slow['sp.gain_comm_db']:5.2f} dB"
+              f"  NF {typ['noise.nf_comm_db']:4.2f}/{slow['noise.nf_comm_db']:4.2f} dB"
+              f"  lift {typ['ip1db.lift_db']:4.2f}/{slow['ip1db.lift_db']:4.2f} dB"
+              f"  lift off {slow['ip1db.lift_open_db']:5.2f} dB")
+    if chosen is None:
+        print("vouko: no trial is feasible", file=sys.stderr)
+    else:
+        print(f"chosen trial {chosen.number}: Idd {chosen.values[0]:.2f} mA, FOM1 {chosen.values[1]:.2f} dB")
+
+    # report and design file
+    if target is not None:
+        command = "vouko opt lna " + shlex.join(argv[2:])
+        centre = hand_point.size(corner_file.pick(["typ"])[0])
+        seeding = {}
+        for each in report.SEEDS:
+            entries = []
+            for hand in (True, False):
+                path = opt.storage_path(each, hand)
+                entries.append(report.first_feasible(opt.open_study(path, each)) if path.is_file() else None)
+            seeding[each] = entries
+        body, _ = report.text(study, rows, command, seeding, opt.start_values(centre, design.load()))
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(body + "\n")
+        print(f"wrote {target}")
+        print(f"plot  {report.plot(study, chosen)}")
+    if args.apply:
+        if chosen is None:
+            print("vouko: no point was written, because no trial is feasible", file=sys.stderr)
+            return 1
+        core, bias = opt.apply(hand_point.size(corner_file.pick(["typ"])[0]), design.load(), chosen.params)
+        banner = (f"# Core sizes and bias counts written by vouko opt lna --apply: study seed {seed}, "
+                  f"trial {chosen.number}.")
+        text = hand_point.point_text(core, bias=bias, banner=banner)
+        design.DEFAULT.write_text(text)
+        print(f"wrote {design.DEFAULT}")
+    return 0 if chosen is not None else 1
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = build_parser()
@@ -486,6 +575,8 @@ def main(argv=None):
             return sim_bias(args, argv)
         if args.command == "sim" and args.bench == "lna":
             return sim_lna(args, argv)
+        if args.command == "opt" and args.study == "lna":
+            return opt_lna(args, argv)
         if args.command == "model" and args.model == "lna":
             return model_lna(args)
     except UsageError as error:

@@ -171,8 +171,17 @@ def _current(line, table):
     return design_file._bar(value, name)
 
 
-def point_text(core, source=design_file.DEFAULT, note=""):
-    """design/lna.toml with the core devices and resistors of core in place."""
+def _count_line(line, counts):
+    entry = re.match(r"(\s*)(\w+)(\s*=\s*)(\d+)(\s*)$", line)
+    if entry and entry.group(2) in counts and counts[entry.group(2)] != int(entry.group(4)):
+        return f"{entry.group(1)}{entry.group(2)}{entry.group(3)}{counts[entry.group(2)]}{entry.group(5)}"
+    return line
+
+
+def point_text(core, source=design_file.DEFAULT, note="", bias=None, banner=None):
+    """design/lna.toml with the core devices and resistors of core in place.
+
+    With bias given, the pmos unit counts and the bias devices follow it too."""
     source = Path(source)
     if not source.is_file():
         raise model.ModelError(f"design file {source} is missing")
@@ -181,16 +190,26 @@ def point_text(core, source=design_file.DEFAULT, note=""):
         header = re.fullmatch(r"\s*\[([\w.]+)\]\s*", line)
         if header:
             table = header.group(1)
+        if bias is not None and table == "bias.pmos":
+            line = _count_line(line, bias.pmos)
         entry = re.match(r"(\s*)(\w+)(\s*=\s*)\{.*\}\s*$", line)
-        if entry and table in ("core.device", "core.resistor"):
-            values = core.device if table == "core.device" else core.resistor
+        sources = {"core.device": core.device, "core.resistor": core.resistor}
+        if bias is not None:
+            sources["bias.device"] = bias.device
+        if entry and table in sources:
+            values = sources[table]
             name = entry.group(2)
-            if name in values and values[name] != _current(line, table):
+            kind = "core.device" if table == "bias.device" else table
+            if name in values and values[name] != _current(line, kind):
                 line = f"{entry.group(1)}{name}{entry.group(3)}{_entry(values[name])}"
         lines.append(line)
-    banner = [f"# Written by vouko model lna --point from {source.name}: the hand-model point.{note}"]
-    text = "\n".join(banner + lines) + "\n"
-    design_file.core(tomllib.loads(text)["core"], "hand-model point")
+    if banner is None:
+        banner = f"# Written by vouko model lna --point from {source.name}: the hand-model point.{note}"
+    kept = [line for line in lines if not line.startswith("# Written by vouko ")]
+    text = "\n".join([banner] + kept) + "\n"
+    data = tomllib.loads(text)
+    design_file.core(data["core"], "design point")
+    design_file.bias(data["bias"], "design point")
     return text
 
 

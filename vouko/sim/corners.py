@@ -25,6 +25,7 @@ class Corner:
     temp:    float
     res:     str = "typ"
     cap:     str = "typ"
+    hbt:     str = "typ"
 
     def header(self, mismatch=False, kit=pdk.KIT):
         """Model sections, temperature and supply of this corner, as deck lines."""
@@ -33,6 +34,7 @@ class Corner:
         return [f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}{suffix}",
                 f".lib {models / 'cornerRES.lib'} res_{self.res}{suffix}",
                 f".lib {models / 'cornerCAP.lib'} cap_{self.cap}{suffix}",
+                f".lib {models / 'cornerHBT.lib'} hbt_{self.hbt}{suffix}",
                 f".temp {self.temp:g}",
                 f".param vdd={self.vdd:g}"]
 
@@ -67,7 +69,7 @@ def load(path=LIMITS):
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise CornerError(f"corner {name}: {key} must be a number, got {value!r}")
         spreads = {}
-        for key in ("res", "cap"):
+        for key in ("res", "cap", "hbt"):
             value = entry.get(key, "typ")
             if value not in SPREADS:
                 raise CornerError(f"corner {name}: {key} {value!r} is not one of {', '.join(SPREADS)}")

@@ -1,0 +1,277 @@
+# ------------------------------------------------------------------------------
+# test_opt_lna.py  sizing study of the LNA, with a stand-in for the benches
+# ------------------------------------------------------------------------------
+
+import dataclasses
+
+import optuna
+import pytest
+from optuna.distributions import FloatDistribution
+from optuna.trial import TrialState, create_trial
+
+from vouko import cli, design
+from vouko.measure.figures import MeasureError
+from vouko.model import point
+from vouko.opt import lna as opt
+from vouko.opt import report
+
+# figures of a point that meets every bound at both corners
+GOOD = {"sp.gain_comm_db": 18.0, "noise.nf_comm_db": 4.0, "ip1db.lift_db": 7.5,
+        "sp.s11_comm_db": -11.0, "sp.s11_radar_db": -11.0, "sp.k_comm_min": 50.0,
+        "sp.k_radar_min": 50.0, "sp.gain_step_db": 4.0, "sp.k_cc_comm_min": 20.0,
+        "sp.k_cc_radar_min": 20.0, "noise.idd_comm_ma": 12.0, "noise.idd_radar_ma": 13.0,
+        "noise.fom1_comm_db": -3.0, "ip1db.lift_open_db": 5.0}
+
+
+def figures(**changes):
+    return {"typ": dict(GOOD), "slow": {**GOOD, **changes}}
+
+
+def stand_in(calls):
+    """Figures that follow the parameters, so trials differ."""
+    def evaluate(core, bias, folder):
+        calls.append(folder)
+        found = figures()
+        for corner in found.values():
+            corner["noise.idd_radar_ma"] = core.device["stg2"].w / 3
+            corner["noise.fom1_comm_db"] = -core.resistor["load2"].l
+        return found
+    return evaluate
+
+
+# ------------------------------------------------------------------------------
+# Bounds and the margins of the schematic figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figure, value", [
+    ("sp.gain_comm_db", 16.49),      # 15 dB with 1.5 dB for extraction
+    ("noise.nf_comm_db", 4.71),      # 5 dB with 0.3 dB
+    ("ip1db.lift_db", 6.49),         # 6 dB with 0.5 dB
+    ("sp.s11_comm_db", -9.99),
+    ("sp.s11_radar_db", -9.99),
+    ("sp.k_comm_min", 0.99),
+    ("sp.k_radar_min", 0.99),
+    ("sp.gain_step_db", 6.01),
+    ("sp.k_cc_comm_min", 0.99),
+    ("sp.k_cc_radar_min", 0.99),
+])
+def test_a_figure_just_past_its_bound_is_a_violation(figure, value):
+    rows = opt.limits()
+    assert all(item <= 0 for item in opt.violations(figures(), rows))
+    values = opt.violations(figures(**{figure: value}), rows)
+    index = len(opt.CONSTRAINED) + opt.CONSTRAINED.index(figure)
+    assert values[index] == pytest.approx(0.01, abs=1e-9)
+    assert sum(item > 0 for item in values) == 1
+
+
+def test_a_figure_on_its_bound_is_met():
+    rows = opt.limits()
+    values = opt.violations(figures(**{"sp.gain_comm_db": 16.5, "noise.nf_comm_db": 4.7,
+                                       "ip1db.lift_db": 6.5}), rows)
+    assert max(values) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda found: found["slow"].pop("ip1db.lift_db"),
+    lambda found: found["typ"].update({"sp.gain_comm_db": float("nan")}),
+    lambda found: found.pop("slow"),
+])
+def test_a_missing_or_garbled_figure_fails(broken):
+    found = figures()
+    broken(found)
+    with pytest.raises(opt.OptError):
+        opt.violations(found, opt.limits())
+
+
+def test_a_missing_limit_row_fails(monkeypatch):
+    monkeypatch.setattr(opt, "CONSTRAINED", opt.CONSTRAINED + ("sp.nokit_db",))
+    with pytest.raises(opt.OptError, match="sp.nokit_db"):
+        opt.limits()
+
+
+def test_objectives_take_the_larger_mode_current():
+    for comm, radar in ((12.0, 13.0), (13.0, 12.0)):
+        found = figures()
+        found["typ"].update({"noise.idd_comm_ma": comm, "noise.idd_radar_ma": radar})
+        assert opt.objectives(found) == (13.0, -3.0)
+
+
+# ------------------------------------------------------------------------------
+# Choice of the point
+# ------------------------------------------------------------------------------
+
+def trial(number, current, fom1, nf=4.0, violated=False):
+    made = create_trial(state=TrialState.COMPLETE, values=[current, fom1],
+                        params={"x": 1.0}, distributions={"x": FloatDistribution(0.5, 2.0)},
+                        user_attrs={"figures": figures(**{"noise.nf_comm_db": nf}),
+                                    "violations": [0.5 if violated else -1.0]})
+    made.number = number
+    return made
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choice_takes_the_least_current(order):
+    trials = [trial(0, 11.0, -2.0), trial(1, 10.0, -5.0)]
+    assert opt.choose([trials[index] for index in order], opt.limits()).number == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choice_takes_the_higher_fom1_at_equal_current(order):
+    trials = [trial(0, 10.02, -4.0), trial(1, 10.04, -2.0)]
+    assert opt.choose([trials[index] for index in order], opt.limits()).number == 1
+
+
+def test_choice_skips_infeasible_trials_and_prefers_the_nf_margin():
+    rows = opt.limits()
+    assert opt.choose([trial(0, 5.0, 0.0, violated=True)], rows) is None
+    trials = [trial(0, 10.0, -2.0, nf=4.3), trial(1, 12.0, -3.0, nf=4.2)]
+    assert opt.choose(trials, rows).number == 1
+    assert opt.choose([trials[0]], rows).number == 0
+
+
+def test_pareto_front_keeps_the_undominated_trials():
+    trials = [trial(0, 10.0, -3.0), trial(1, 11.0, -1.0), trial(2, 12.0, -2.0), trial(3, 9.0, -9.0, violated=True)]
+
+    class Stored:
+        def get_trials(self, deepcopy=False):
+            return trials
+
+    assert [item.number for item in report.front(Stored())] == [0, 1]
+
+
+# ------------------------------------------------------------------------------
+# Design point of a trial
+# ------------------------------------------------------------------------------
+
+def test_apply_keeps_the_halves_equal_and_the_gates_per_unit():
+    core, bias = design.load_core(), design.load()
+    params = {"core.device.stg4_mc.w": 40.0, "core.device.sink_mc.w": 70.0,
+              "core.resistor.load4.l": 2.5, "bias.pmos.i4": 6, "bias.pmos.i3_comm": 9, "bias.pmos.i3": 3}
+    new_core, new_bias = opt.apply(core, bias, params)
+    assert new_core.device["stg4_mr"] == new_core.device["stg4_mc"]
+    assert new_core.device["sink_mr"].w == new_core.device["sink_mc"].w == 70.0
+    assert new_core.resistor["load4_radar"] == new_core.resistor["load4"]
+    assert new_bias.pmos["i5"] == new_bias.pmos["i4"] == 6
+    assert new_bias.device["gate_i3c_n"].w / 9 == bias.device["gate_i3c_n"].w / bias.pmos["i3_comm"]
+    assert new_bias.device["gate_i3_p"].ng == bias.device["gate_i3_p"].ng * 3 // bias.pmos["i3"]
+
+
+@pytest.mark.parametrize("params, words", [
+    ({"core.device.nokit.w": 1.0}, "unknown study parameter"),
+    ({"bias.pmos.i2": 2.5}, "whole count"),
+    ({"bias.pmos.i2": 0}, "whole count"),
+])
+def test_apply_refuses_a_bad_parameter(params, words):
+    with pytest.raises(opt.OptError, match=words):
+        opt.apply(design.load_core(), design.load(), params)
+
+
+def test_the_point_file_takes_counts_and_gates(tmp_path):
+    core, bias = design.load_core(), design.load()
+    new_core, new_bias = opt.apply(core, bias, {"bias.pmos.i3_comm": 9, "core.device.stg2.w": 30.0})
+    text = point.point_text(new_core, bias=new_bias, banner="# Written by vouko opt lna --apply: test.")
+    path = tmp_path / "lna.toml"
+    path.write_text(text)
+    assert design.load(path).pmos["i3_comm"] == 9
+    assert design.load(path).device["gate_i3c_p"] == new_bias.device["gate_i3c_p"]
+    assert design.load_core(path).device["stg2"].w == 30.0
+    assert text.count("# Written by vouko") == 1
+
+
+# ------------------------------------------------------------------------------
+# Benches of the study
+# ------------------------------------------------------------------------------
+
+def test_study_bench_steps_2_db_and_the_radar_bench_holds_one_tran():
+    text = opt.study_bench()
+    assert "start = -44  step = 2  levels = 20" in text and "0 20p" in text and "0 10p" not in text
+    radar = opt.radar_bench(text)
+    assert [line.strip().split()[0] for line in radar.splitlines() if line.strip().startswith("tran ")] == ["tran"]
+    assert "ip1db_comm.txt" not in radar and "alter vsel dc = 1" in radar
+
+
+def test_a_changed_bench_fails():
+    text = opt.BENCH.read_text().replace("levels = 36", "levels = 30")
+    with pytest.raises(opt.OptError, match="no longer holds"):
+        opt.study_bench(text)
+    with pytest.raises(opt.OptError, match="alter vsel"):
+        opt.radar_bench(opt.study_bench().replace("alter vsel dc = 1", ""))
+
+
+# ------------------------------------------------------------------------------
+# Study storage, counts and resume
+# ------------------------------------------------------------------------------
+
+def test_a_stopped_study_resumes_with_its_finished_trials(tmp_path):
+    calls = []
+    evaluate = stand_in(calls)
+
+    def stops_at_third(core, bias, folder):
+        if len(calls) == 2:
+            raise KeyboardInterrupt
+        return evaluate(core, bias, folder)
+
+    with pytest.raises(KeyboardInterrupt):
+        opt.optimise(5, 3, root=tmp_path, evaluate_point=stops_at_third, stream=open("/dev/null", "w"))
+    study = opt.open_study(opt.storage_path(3, root=tmp_path), 3)
+    kept = [(item.number, item.params) for item in opt.finished(study)]
+    assert len(kept) == 2 and len(calls) == 2
+
+    study = opt.optimise(5, 3, root=tmp_path, evaluate_point=evaluate, stream=open("/dev/null", "w"))
+    done = opt.finished(study)
+    assert len(done) == 5 and len(calls) == 5
+    assert [(item.number, item.params) for item in done[:2]] == kept
+    interrupted = [item for item in study.get_trials() if item.user_attrs.get("interrupted")]
+    assert len(interrupted) == 1
+    assert sum(bool(item.user_attrs.get("hand")) for item in done) == 1
+
+    # the same count again runs nothing more
+    opt.optimise(5, 3, root=tmp_path, evaluate_point=evaluate, stream=open("/dev/null", "w"))
+    assert len(calls) == 5
+
+
+def test_the_hand_point_is_the_first_trial_unless_left_out(tmp_path):
+    core, bias = design.load_core(), design.load()
+    centre = point.size(opt.corner_file.pick(["typ"])[0], core=core, bias=bias)
+    study = opt.optimise(2, 5, root=tmp_path, evaluate_point=stand_in([]), stream=open("/dev/null", "w"))
+    first = min(opt.finished(study), key=lambda item: item.number)
+    assert first.user_attrs.get("hand") and first.params == pytest.approx(opt.start_values(centre, bias))
+    study = opt.optimise(2, 5, hand=False, root=tmp_path, evaluate_point=stand_in([]),
+                         stream=open("/dev/null", "w"))
+    assert not any(item.user_attrs.get("hand") for item in opt.finished(study))
+
+
+def test_a_failed_trial_is_kept_with_its_error(tmp_path):
+    def fails(core, bias, folder):
+        raise MeasureError("the bench wrote no sp_comm_band.txt")
+
+    study = opt.optimise(2, 1, root=tmp_path, evaluate_point=fails, stream=open("/dev/null", "w"))
+    done = opt.finished(study)
+    assert [item.state for item in done] == [TrialState.FAIL] * 2
+    assert "sp_comm_band.txt" in done[0].user_attrs["error"]
+    assert opt.choose(done, opt.limits()) is None
+
+
+@pytest.mark.parametrize("trials, seed, jobs", [(0, 1, 1), (-3, 1, 1), (2, "x", 1), (2, 1, 0), (True, 1, 1)])
+def test_bad_study_options_fail(tmp_path, trials, seed, jobs):
+    with pytest.raises(opt.OptError):
+        opt.optimise(trials, seed, jobs, root=tmp_path, evaluate_point=stand_in([]))
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("argv, words", [
+    (["opt", "lna", "--trials", "0"], "trial count"),
+    (["opt", "lna", "--trials", "-4"], "trial count"),
+    (["opt", "lna", "--seed", "eleven"], "seed"),
+    (["opt", "lna", "--seed", "1.5"], "seed"),
+    (["opt", "nokit"], "invalid choice"),
+    (["opt", "lna", "--pdk", "nokit"], "nokit"),
+    (["opt", "lna", "--report", "doc/lna_sizing.txt"], ".rst"),
+])
+def test_bad_options_give_one_line_and_exit_2(capsys, argv, words):
+    assert cli.main(argv) == 2
+    error = capsys.readouterr().err
+    assert words in error and len(error.strip().splitlines()) == 1

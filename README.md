@@ -27,6 +27,9 @@ The other targets are listed in the following table.
 | check-layout | the layout checker on bias_mirror and lna_bias |
 | mc-full | 500 mismatch samples of the bias bench on the extracted lna_bias, and the report doc/bias_mc.rst |
 | gmid | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in vouko/model/tables/, from ngspice sweeps with the kit's models |
+| opt | the sizing study of the LNA, 150 trials with seed 11 (Section 9) |
+| opt-seeding | the studies of the seeding comparison, seeds 23 and 37 with the hand-model point and 11, 23 and 37 without |
+| opt-report | the sizing report doc/lna_sizing.rst and build/opt/pareto.png from the stored studies |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which holds every row, cell and fault of the specification not met or not built yet.
 
@@ -39,7 +42,7 @@ The tools in the following table must be on the PATH, with the kit under `$PDK_R
 | signoff | DRC, LVS, extraction and the specification benches; the project's sign-off |
 | ngspice | benches and the project's own simulations |
 | magic, netgen, klayout | called by signoff |
-| python3 (3.11 or later) | the package, from PyPI: klayout, matplotlib, numpy, spicelib, and pytest and scikit-rf for the tests |
+| python3 (3.11 or later) | the package, from PyPI: klayout, matplotlib, numpy, optuna, spicelib, and pytest and scikit-rf for the tests |
 
 Every package that the project names is served by PyPI under its own name.
 
@@ -160,4 +163,30 @@ vouko model lna --corner typ,slow,fast
 The command prints, per corner and mode, the hand figures of every stage (currents, drain voltages, stage gains, input resistance, noise figure and the noise share of each stage, IP1dB and the stage that compresses first, supply current) beside the same figures on the schematic, then the lift with the second half of STG4 on and off, the radar gain step and the σ of every bias ratio. `--hand-only` runs no simulation. `--point FILE` writes a design point in the format of design/lna.toml, sized by the hand model at the first corner, and `--bounds FILE` the range of every size for the optimiser around it. The schematic runs go to build/model/lna/; a run that fails makes the command fail. doc/hand_model.rst compares the two columns.
 
 The neutralisation study sweeps Cn/Cgd of each gain stage and of the whole amplifier on the schematic (`python3 -m vouko.sim.neutral --report doc/neutralisation.rst`) and writes its plots to build/neutral/.
+
+## 9 Sizing of the LNA
+
+The sizing study is an Optuna study with a TPE sampler over the sizes of the LNA core and the unit counts of the bias outputs i2, i3 and i4. Every range spans a factor of 2 each way around the hand-model point of Section 8, which is the first trial.
+
+```
+vouko opt lna --trials 150 --seed 11
+```
+
+Every trial runs the sp, noise and ip1db benches on the schematic at typ and at the whole slow corner, and the ip1db bench in radar mode with the switch network of the STG4 second half held open at slow. The ngspice runs of one trial run in turn in build/opt/lna-seed11/trialNNNN/, and --jobs trials run at once, the core count by default. The ip1db bench of the study steps 2 dB from -44 dBm with a step ceiling of 20 ps, which takes about a third of the time of the full bench.
+
+A trial is feasible when, at both corners, the comm gain reaches 16.5 dB and the comm NF stays at 4.7 dB or less (the limits with 1.5 dB and 0.3 dB held for extraction), the lift reaches 6.5 dB, and the match, K, radar gain step and common-mode K rows are met. The objectives are the larger supply current of the two modes and FOM1, both at typ. The lift with the second half off is printed for every trial and is no constraint.
+
+The options are listed in the following table.
+
+| option | meaning |
+|---|---|
+| --trials | finished trials that the study must hold, 150 by default |
+| --seed | seed of the sampler, 11 by default |
+| --jobs | trials at once, the core count by default |
+| --no-hand | leave out the hand-model point |
+| --fresh | start the stored study over |
+| --report | write the report (.rst) and build/opt/pareto.png |
+| --apply | write the chosen point into design/lna.toml, with the seed and trial number |
+
+The study is stored in build/opt/lna-seed11.db (lna-seed11-nohand.db with --no-hand). A run that is stopped resumes with every finished trial kept. A trial that was running when it stopped is kept as interrupted and does not count, and the sampler draws a new one in its place (the hand-model point is enqueued again if it was that trial). With more than one job the sampler sees the trials in the order in which they finish, so two runs with the same seed give the same trials only with --jobs 1. A trial whose benches fail is kept as failed with its error and counts towards --trials. The command prints every trial with its gain, NF and lift at both corners and the lift with the second half off, and the chosen point, which is the feasible trial of least current, then of highest FOM1, with trials that hold row 2 at slow with 0.5 dB of margin after the allowance taken first. A trial count below 1, a seed that is no whole number or an unknown study is one line and exit 2.
 
