@@ -275,3 +275,42 @@ def test_bad_options_give_one_line_and_exit_2(capsys, argv, words):
     assert cli.main(argv) == 2
     error = capsys.readouterr().err
     assert words in error and len(error.strip().splitlines()) == 1
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def test_report_of_a_stand_in_study(tmp_path):
+    calls = []
+    evaluate = stand_in(calls)
+
+    def fails_once(core, bias, folder):
+        if len(calls) == 1:
+            calls.append(folder)
+            raise MeasureError("the bench wrote no noise_comm.txt")
+        return evaluate(core, bias, folder)
+
+    study = opt.optimise(4, 2, root=tmp_path, evaluate_point=fails_once, stream=open("/dev/null", "w"))
+    rows = opt.limits()
+    hand = opt.start_values(point.size(opt.corner_file.pick(["typ"])[0]), design.load())
+    seeding = {2: [report.first_feasible(study), None]}
+    text, chosen = report.text(study, rows, "vouko opt lna --trials 4 --seed 2", seeding, hand)
+    assert chosen is not None and f"Trial {chosen.number} was chosen" in text
+    assert "failed with ``MeasureError: the bench wrote no noise_comm.txt``" in text
+    assert "1 of 4" in text and "not run" in text
+    assert "The current-reuse input stage is kept." in text
+    assert report.plot(study, chosen, tmp_path / "pareto.png").is_file()
+
+
+def test_first_feasible_counts_from_one():
+    trials = [trial(0, 10.0, -2.0, violated=True), trial(1, 11.0, -3.0), trial(2, 9.0, -1.0)]
+
+    class Stored:
+        def get_trials(self, deepcopy=False):
+            return trials
+
+    assert report.first_feasible(Stored()) == (2, 3)
+    trials[1] = trial(1, 11.0, -3.0, violated=True)
+    trials[2] = trial(2, 9.0, -1.0, violated=True)
+    assert report.first_feasible(Stored()) == (None, 3)
