@@ -71,7 +71,7 @@ opt: setup
 
 opt-seeding: setup
 	for seed in 23 37; do $(VOUKO) opt lna --trials 1 --seed $$seed --jobs 1; done
-	for seed in 11 23 37; do $(VOUKO) opt lna --trials 12 --seed $$seed --no-hand; done
+	for seed in 11 23 37; do $(VOUKO) opt lna --trials 10 --seed $$seed --no-hand; done
 
 opt-report: setup
 	$(VOUKO) opt lna --trials 150 --seed 11 --report doc/lna_sizing.rst

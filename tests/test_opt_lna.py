@@ -152,6 +152,12 @@ def test_apply_keeps_the_halves_equal_and_the_gates_per_unit():
     assert new_core.device["sink_mr"].w == new_core.device["sink_mc"].w == 70.0
     assert new_core.resistor["load4_radar"] == new_core.resistor["load4"]
     assert new_bias.pmos["i5"] == new_bias.pmos["i4"] == 6
+    replica = new_core.device["replica"].w
+    assert replica == pytest.approx(40.0 * bias.master["i4"].w / 70.0, abs=0.01)
+    switch = new_core.device["load_switch"]
+    share = switch.ng * 2.5 / (core.device["load_switch"].ng * core.resistor["load4"].l)
+    assert share == pytest.approx(1, rel=0.02)
+    assert switch.w / switch.ng == core.device["load_switch"].w / core.device["load_switch"].ng
     assert new_bias.device["gate_i3c_n"].w / 9 == bias.device["gate_i3c_n"].w / bias.pmos["i3_comm"]
     assert new_bias.device["gate_i3_p"].ng == bias.device["gate_i3_p"].ng * 3 // bias.pmos["i3"]
 

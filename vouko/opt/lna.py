@@ -87,8 +87,9 @@ def _scaled_gate(mos, count, base):
 def apply(core, bias, params):
     """Core and bias with the study parameters in place.
 
-    The MR half, its sink and load4_radar follow MC, i5 follows i4, and the
-    gates of the switched i3 units keep their size per unit."""
+    The MR half, its sink and load4_radar follow MC, i5 follows i4, the STG4
+    replica keeps the density of MC, and the gates of the switched i3 units
+    keep their size per unit."""
     device, resistor = dict(core.device), dict(core.resistor)
     pmos, bias_device = dict(bias.pmos), dict(bias.device)
     known = space(core, bias)
@@ -108,6 +109,16 @@ def apply(core, bias, params):
     device["sink_mr"] = dataclasses.replace(device["sink_mc"], type=device["sink_mr"].type)
     resistor["load4_radar"] = resistor["load4"]
     pmos["i5"] = pmos["i4"]
+
+    # The replica sets the STG4 gate so that s4 sits on the sink master. It
+    # carries I4 alone, so its width is MC's over the sink ratio.
+    replica = device["stg4_mc"].w * bias.master["i4"].w / device["sink_mc"].w
+    device["replica"] = dataclasses.replace(device["replica"], w=hand_point._round(replica), ng=1)
+
+    # The load switch keeps its share of the second load bar, in whole fingers.
+    switch, base = core.device["load_switch"], core.resistor["load4_radar"].l
+    fingers = max(1, round(switch.ng * base / resistor["load4_radar"].l))
+    device["load_switch"] = dataclasses.replace(switch, w=round(switch.w / switch.ng * fingers, 4), ng=fingers)
     for group, gates in SWITCH_GATES.items():
         for gate in gates:
             bias_device[gate] = _scaled_gate(bias.device[gate], pmos[group], bias.pmos[group])
