@@ -320,3 +320,23 @@ def test_first_feasible_counts_from_one():
     trials[1] = trial(1, 11.0, -3.0, violated=True)
     trials[2] = trial(2, 9.0, -1.0, violated=True)
     assert report.first_feasible(Stored()) == (None, 3)
+
+
+def test_a_running_study_is_not_opened_twice(tmp_path):
+    path = opt.storage_path(4, root=tmp_path)
+    with opt.held(path):
+        with pytest.raises(opt.OptError, match="running in another process"):
+            opt.optimise(1, 4, root=tmp_path, evaluate_point=stand_in([]))
+
+
+def test_a_moved_design_file_is_refused_but_a_finished_study_still_reads(tmp_path):
+    study = opt.optimise(1, 6, root=tmp_path, evaluate_point=stand_in([]), stream=open("/dev/null", "w"))
+    chosen = opt.finished(study)[0]
+    core, bias = opt.point_of(study, chosen)
+    moved = dataclasses.replace(design.load(), pmos={**design.load().pmos, "i2": 9})
+    with pytest.raises(opt.OptError, match="no longer gives the bounds"):
+        opt.point_of(study, chosen, bias=moved)
+    again = opt.optimise(1, 6, root=tmp_path, evaluate_point=stand_in([]), bias=moved)
+    assert len(opt.finished(again)) == 1
+    with pytest.raises(opt.OptError, match="no longer gives the bounds"):
+        opt.optimise(2, 6, root=tmp_path, evaluate_point=stand_in([]), bias=moved)

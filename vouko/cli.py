@@ -530,9 +530,9 @@ def opt_lna(args, argv):
         print(f"chosen trial {chosen.number}: Idd {chosen.values[0]:.2f} mA, FOM1 {chosen.values[1]:.2f} dB")
 
     # report and design file
+    hand_trial = next((trial for trial in trials_done if trial.user_attrs.get("hand")), None)
     if target is not None:
         command = "vouko opt lna " + shlex.join(argv[2:])
-        centre = hand_point.size(corner_file.pick(["typ"])[0])
         seeding = {}
         for each in report.SEEDS:
             entries = []
@@ -540,7 +540,7 @@ def opt_lna(args, argv):
                 path = opt.storage_path(each, hand)
                 entries.append(report.first_feasible(opt.open_study(path, each)) if path.is_file() else None)
             seeding[each] = entries
-        body, _ = report.text(study, rows, command, seeding, opt.start_values(centre, design.load()))
+        body, _ = report.text(study, rows, command, seeding, {} if hand_trial is None else hand_trial.params)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(body + "\n")
         print(f"wrote {target}")
@@ -549,7 +549,10 @@ def opt_lna(args, argv):
         if chosen is None:
             print("vouko: no point was written, because no trial is feasible", file=sys.stderr)
             return 1
-        core, bias = opt.apply(hand_point.size(corner_file.pick(["typ"])[0]), design.load(), chosen.params)
+        try:
+            core, bias = opt.point_of(study, chosen)
+        except opt.OptError as error:
+            raise UsageError(str(error)) from None
         banner = (f"# Core sizes and bias counts written by vouko opt lna --apply: study seed {seed}, "
                   f"trial {chosen.number}.")
         text = hand_point.point_text(core, bias=bias, banner=banner)

@@ -2,7 +2,9 @@
 # lna.py  Optuna sizing of the LNA at the typical and slow corners
 # ------------------------------------------------------------------------------
 
+import contextlib
 import dataclasses
+import fcntl
 import math
 import shutil
 import sys
@@ -327,11 +329,31 @@ class StudyProgress(monte_carlo.Progress):
         self.stream.flush()
 
 
+@contextlib.contextmanager
+def held(path):
+    """The study's lock, so that a second process never takes its running trials for stale ones."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise OptError(f"study {path} is running in another process") from None
+        yield
+
+
 def optimise(trials, seed, jobs=1, hand=True, root=ROOT, fresh=False, evaluate_point=None,
              stream=None, core=None, bias=None):
     """Run the study until it holds trials finished trials; returns the study.
 
     A stopped study resumes from its storage with every finished trial kept."""
+    path = storage_path(seed, hand, root) if isinstance(seed, int) and not isinstance(seed, bool) else None
+    if path is None:
+        raise OptError(f"seed must be a whole number of 0 or more, got {seed!r}")
+    with held(path):
+        return _optimise(trials, seed, jobs, hand, root, fresh, evaluate_point, stream, core, bias)
+
+
+def _optimise(trials, seed, jobs, hand, root, fresh, evaluate_point, stream, core, bias):
     for name, value, least in (("trial count", trials, 1), ("seed", seed, 0), ("job count", jobs, 1)):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise OptError(f"{name} must be a whole number of {least} or more, got {value!r}")
@@ -344,9 +366,6 @@ def optimise(trials, seed, jobs=1, hand=True, root=ROOT, fresh=False, evaluate_p
         def evaluate_point(trial_core, trial_bias, folder):
             return evaluate(trial_core, trial_bias, folder, corners, texts)
 
-    # The hand point is sized at typ and is the centre of every range.
-    centre = hand_point.size(corners[0], core=core, bias=bias)
-    found = space(centre, bias)
     path = storage_path(seed, hand, root)
     runs = path.with_suffix("")
     if fresh:
@@ -356,15 +375,16 @@ def optimise(trials, seed, jobs=1, hand=True, root=ROOT, fresh=False, evaluate_p
 
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     study = open_study(path, seed, jobs)
-    stored = study.user_attrs.get("bounds")
-    if stored is not None and {name: list(value) for name, value in found.items()} != stored:
-        raise OptError(f"study {path} was started with other bounds; run with --fresh to start over")
+    release_stale(study)
+    done = finished(study)
+    remaining = trials - len(done)
+    if remaining <= 0:
+        return study
+
+    centre, found = centre_of(study, core, bias)
     study.set_user_attr("bounds", {name: list(value) for name, value in found.items()})
     study.set_user_attr("seed", seed)
     study.set_user_attr("hand", hand)
-    release_stale(study)
-
-    done = finished(study)
     waiting = study.get_trials(deepcopy=False, states=(TrialState.WAITING,))
     if hand and not waiting and not any(trial.user_attrs.get("hand") for trial in done):
         study.enqueue_trial(start_values(centre, bias), user_attrs={"hand": True})
@@ -400,17 +420,36 @@ def optimise(trials, seed, jobs=1, hand=True, root=ROOT, fresh=False, evaluate_p
             least = min(item.values[0] for item in best)
             progress.note = f"  {len(best)} feasible  least {least:.2f} mA"
 
-    remaining = trials - len(done)
-    if remaining > 0:
-        started = time.monotonic()
-        progress.show()
-        try:
-            study.optimize(objective, n_trials=remaining, n_jobs=jobs, catch=(TrialFailure,),
-                           callbacks=[tally])
-        finally:
-            progress.close()
-            elapsed = study.user_attrs.get("elapsed_s", 0.0) + time.monotonic() - started
-            study.set_user_attr("elapsed_s", elapsed)
-            study.set_user_attr("jobs", jobs)
-        release_stale(study)
+    started = time.monotonic()
+    progress.show()
+    try:
+        study.optimize(objective, n_trials=remaining, n_jobs=jobs, catch=(TrialFailure,), callbacks=[tally])
+    finally:
+        progress.close()
+        elapsed = study.user_attrs.get("elapsed_s", 0.0) + time.monotonic() - started
+        study.set_user_attr("elapsed_s", elapsed)
+        study.set_user_attr("jobs", jobs)
+    release_stale(study)
     return study
+
+
+def centre_of(study, core=None, bias=None):
+    """The hand point of the design file, sized at typ, and the bounds around it.
+
+    A study keeps the bounds that it started with. A design file that gives
+    other bounds (one that a study was applied to, say) is refused."""
+    core = design_file.load_core() if core is None else core
+    bias = design_file.load() if bias is None else bias
+    centre = hand_point.size(corner_file.pick(["typ"])[0], core=core, bias=bias)
+    found = space(centre, bias)
+    stored = study.user_attrs.get("bounds")
+    if stored is not None and {name: list(value) for name, value in found.items()} != stored:
+        raise OptError(f"the design file no longer gives the bounds that study {study.study_name} of "
+                       f"seed {study.user_attrs.get('seed')} started with; start over with --fresh")
+    return centre, found
+
+
+def point_of(study, trial, core=None, bias=None):
+    """Core and bias of a finished trial."""
+    centre, _ = centre_of(study, core, bias)
+    return apply(centre, design_file.load() if bias is None else bias, trial.params)
