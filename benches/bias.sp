@@ -21,7 +21,7 @@
 * fallback with the start-up kick still on.
 .nodeset v(xdut.pb) = {vdd - 0.7}  v(xdut.nb) = 0.43
 
-.param r1 = 2  r2 = 1.5  r3c = 2    r3r = 0.5  r4 = 1  r5 = 1
+.param r1 = 2  r2 = 0.75  r3c = 2.75 r3r = 0.75  r4 = 0.75  r5 = 0.75
 
 Vdd   vdd    0      {vdd}
 Vsel  sel    0      0
@@ -46,10 +46,10 @@ XRrep xg 0 0 rppd w=0.5u l=7.7u b=0 m=1
 
 * sink masters under their replica halves
 Bm4   0  h4 I = i(vref) * r4
-XNx4  h4 vg4 x4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNx4  h4 vg4 x4 0 sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1
 XNm4  x4 h4 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
 Bm5   0  h5 I = i(vref) * r5 * v(sel)
-XNx5  h5 vg4 x5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNx5  h5 vg4 x5 0 sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1
 XNm5  x5 h5 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
 
 * outputs held at the master voltages

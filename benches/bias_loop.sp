@@ -36,8 +36,8 @@
 * fallback with the start-up kick still on.
 .nodeset v(xdut.pb) = {vdd - 0.7}  v(xdut.nb) = 0.43
 
-.param r1 = 2  r2 = 1.5  r3c = 2    r3r = 0.5  r4 = 1  r5 = 1
-.param k_ref = 4
+.param r1 = 2  r2 = 0.75  r3c = 2.75 r3r = 0.75  r4 = 0.75  r5 = 0.75
+.param k_ref = 8
 
 Vdd   vdd    0      {vdd}
 Vsel  sel    0      0
@@ -60,10 +60,10 @@ XRrep xg 0 0 rppd w=0.5u l=7.7u b=0 m=1
 
 * sink masters under their replica halves
 Bm4   0  h4 I = i(vref) * r4
-XNx4  h4 vg4 x4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNx4  h4 vg4 x4 0 sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1
 XNm4  x4 h4 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
 Bm5   0  h5 I = i(vref) * r5 * v(sel)
-XNx5  h5 vg4 x5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNx5  h5 vg4 x5 0 sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1
 XNm5  x5 h5 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
 
 * outputs held at the master voltages
@@ -81,7 +81,7 @@ V5    i5 e5 0
 * copy of the loop: gate line pb from a ref unit at the unit current
 Bpb   pb 0  I = i(vref) / k_ref
 XUpb  pb pb vdd vdd sg13_lv_pmos w=10u l=4u ng=1 m=1
-XUps  y pb vdd vdd sg13_lv_pmos w=10u l=4u ng=1 m=2
+XUps  y pb vdd vdd sg13_lv_pmos w=10u l=4u ng=1 m=4
 XUns  y gr 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=2
 XUn1  c1 gr 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=8
 XCC   gr y cap_cmim w=20u l=20u m=1
@@ -97,7 +97,7 @@ XCfd  cg c1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
 XCxg  cg cg cx 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 XCrp  cx 0 0 rppd w=0.5u l=7.7u b=0 m=1
 XCb1  c1 gp 0 rppd w=0.5u l=9.3u b=0 m=2
-XCs1  d1 gp vdd vdd sg13_lv_pmos w=145u l=0.13u ng=29 m=2
+XCs1  d1 gp vdd vdd sg13_lv_pmos w=171.28u l=0.13u ng=35 m=2
 XCcp  gp 0 cap_cmim w=26u l=26u m=2
 Vd1   d1 0 {vdd / 2}
 

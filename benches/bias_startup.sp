@@ -19,9 +19,9 @@ XNm3  i3 i3 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XPfd  vg4 i1 supply supply sg13_lv_pmos w=5u l=0.13u ng=1 m=1
 XNxg  vg4 vg4 xg 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 XRrep xg 0 0 rppd w=0.5u l=7.7u b=0 m=1
-XNx4  i4 vg4 x4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNx4  i4 vg4 x4 0 sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1
 XNm4  x4 i4 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
-XNx5  i5 vg4 x5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNx5  i5 vg4 x5 0 sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1
 XNm5  x5 i5 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=1
 .ends loaded
 

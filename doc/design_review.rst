@@ -51,7 +51,13 @@ mr_gate_only_open is a listed miss. Two studies ran outside CI, the lift
 study (doc/lift_study.rst) and the comparison of the stepped ip1db bench
 with one run per level (doc/ip1db_stepped.rst).
 
-Findings 1 to 5, 7 to 14 and 20 to 24 and cases 1 and 2 of the second review
+The sizing study ``vouko opt lna`` ran 150 trials on the schematic at typ
+and at the whole slow corner (doc/lna_sizing.rst). design/lna.toml holds its
+trial 109, the feasible trial of least current among those that hold row 2
+at slow with 0.5 dB of margin after the extraction allowance, so the
+current-reuse input stage is kept and no fourth gain stage is needed.
+
+Findings 1 to 5, 7 to 15 and 20 to 24 and cases 1 to 3 of the second review
 are covered by these parts, some of them in part, as the table says. The parts that carry
 the remaining tests are listed in the following table.
 
@@ -65,9 +71,6 @@ the remaining tests are listed in the following table.
      - issue "gm/ID tables, stage hand model and the neutralisation study"
    * - neutralisation study on the schematic
      - issue "gm/ID tables, stage hand model and the neutralisation study"
-   * - vouko opt lna and the input-stage decision
-     - issue "Optuna sizing of the LNA at the whole slow corner, and the
-       stage decision"
    * - layout of lna_core and lna, extracted sign-off
      - step 4 of architecture, Section 16
    * - crossings study
@@ -98,10 +101,12 @@ that will show the fix holds.
      - high
      - STG2 is biased near 25 µA/µm, 40 µm per side (11.3 dB simulated).
        Architecture, Section 4.1 and the gain budget of Section 4.4.
-     - test_stg2_runs_near_25_ua_per_um (27.5 µA/µm at typ,
-       tests/test_lna_core.py). Row 1 on the schematic at every corner,
-       16.6 dB at slow (signoff/lna.toml). The hand model against the
-       simulated STG2 gain is not built yet, nor is the extracted lna.
+     - test_stg2_runs_near_25_ua_per_um (tests/test_lna_core.py) is kept as
+       an expected failure, because the sizing study moved STG2 to
+       17 µA/µm, 56.6 µm per side, which is further from the dense point
+       of this finding. Row 1 on the schematic at every corner, 20.77 dB at
+       slow (signoff/lna.toml). The hand STG2 gain reads 1.0 dB low at that
+       point (doc/hand_model.rst). The extracted lna is not built yet.
    * - 2
      - The wider STG2 takes up the noise margin.
      - The input noise resistance of STG2 is about 120 Ω. Behind 13 dB of
@@ -112,9 +117,9 @@ that will show the fix holds.
        slow corner with 0.5 dB of margin is a constraint of the optimiser.
        Noise budget of architecture, Section 4.4.
      - Row 2 on the schematic of the four-stage core at every corner,
-       4.36 dB at slow, with STG1 at 3.0 mA per side (signoff/lna.toml,
-       doc/lna_core.rst). The constraint log of vouko opt lna is not built
-       yet.
+       4.08 dB at slow, with STG1 at 3.7 mA per side (signoff/lna.toml,
+       doc/lna_core.rst). The constraint log of vouko opt lna at the slow
+       corner (doc/lna_sizing.rst, Section 7).
    * - 3
      - Doubling STG3 does not earn the lift, and stg3_switch_open then cannot
        fail row 3.
@@ -296,8 +301,9 @@ that will show the fix holds.
        search), and a noise-cancelling input for row 2. Each of these goes
        through the same kind of review as the plan before it is built.
        Architecture, Section 4.4.
-     - Constraint log of vouko opt lna at the slow corner (not built yet).
-       Rows 1 and 2 on the extracted lna (not built yet).
+     - Constraint log of vouko opt lna at the slow corner and the
+       input-stage decision (doc/lna_sizing.rst, Sections 5 and 7). Rows 1
+       and 2 on the extracted lna (not built yet).
 
 4  Second review
 ================
@@ -362,7 +368,8 @@ and 2 are built, and those of cases 3 and 4 are not.
      - The sizing study with the full slow corner moves to the end of
        step 2. The number of stages and the form of the input stage are
        decided there, before the core is laid out.
-     - vouko opt lna, not built yet.
+     - vouko opt lna with the whole slow corner (doc/lna_sizing.rst). The
+       four-stage core and the current-reuse input stage are kept.
    * - 4
      - crossings and row 3 (architecture, Section 14.2)
      - The IP1dB lift is never simulated at the crossings, because each

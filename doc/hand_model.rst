@@ -90,8 +90,9 @@ parameters.
 3  Hand against the schematic at typ
 =====================================
 
-The figures of the design point of design/lna.toml (with Cn) at typ are
-given in the following table, hand model beside the schematic. They are
+The figures of the design point that design/lna.toml held before the sizing
+study (with Cn) at typ are given in the following table, hand model beside
+the schematic. They are
 from the run ``vouko model lna --jobs 4`` of 21 December 2026 (7 min 8 s
 for three corners; sp, noise and ip1db benches and the stage deck).
 
@@ -239,3 +240,12 @@ stay within 7 % at typ and slow because the mirrors' drain voltages are
 carried. Only the typical corner is held to the cross-checks. The hand
 figures of the bias ratio σ were not compared here with Monte Carlo; that
 comparison of the bias generator is in doc/bias_mc.rst.
+
+At trial 109 of the sizing study, which design/lna.toml now holds, the hand
+gain of STG2 reads 1.0 dB below the schematic in both modes (9.21 against
+10.25 dB in comm mode, 9.34 against 10.36 dB in radar mode), STG3 0.4 dB
+below, and the comm chain gain 2.7 dB below (18.47 against 21.17 dB), while
+the input resistance stays within 3.2 % (stage deck at typ, run by
+tests/test_model_lna.py). STG2 runs there at 17 µA/µm, where the model has
+not been checked before. The STG2 and chain gain cases of that test are kept
+as expected failures until the model is mended.

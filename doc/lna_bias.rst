@@ -11,7 +11,7 @@ lna_bias: bias generator
 
 lna_bias sets every stage current of the four-stage LNA core in both modes.
 A constant-gm reference with an rppd source resistor sets I_ref near 50 µA.
-A pmos mirror of 32 units of 10/4 µm on one gate line (pb) copies I_ref to
+A pmos mirror of 60 units of 10/4 µm on one gate line (pb) copies I_ref to
 the loop of the reference, to the reference branch of an nmos mirror and to
 the outputs I2 to I5, which source current into the nmos masters of the
 core. The nmos mirror of 4/4 µm units sinks I1 from the pmos master of STG1.
@@ -62,40 +62,40 @@ master (``signoff sim signoff/lna.toml bias --corner typ --samples 0``).
      - current, typ
      - feeds
    * - I_ref
-     - 4 pmos
+     - 8 pmos
      - 1
      - 1
-     - 49.7 µA
+     - 52.1 µA
      - reference branch
    * - I1
-     - 8 nmos against 2, fed by 2 pmos
+     - 8 nmos against 2, fed by 4 pmos
      - 2
      - 2
-     - 99.4 µA
+     - 104.7 µA
      - pmos master of STG1
    * - I2
      - 6 pmos
-     - 1.5
-     - 1.5
-     - 74.6 µA
+     - 0.75
+     - 0.75
+     - 39.3 µA
      - nmos master of STG2
    * - I3
-     - 2 pmos in both modes, 6 more in comm
-     - 2
-     - 0.5
-     - 99.5 / 24.9 µA
+     - 6 pmos in both modes, 16 more in comm
+     - 2.75
+     - 0.75
+     - 144.0 / 39.2 µA
      - nmos master of STG3
    * - I4
-     - 4 pmos
-     - 1
-     - 1
-     - 49.9 µA
+     - 6 pmos
+     - 0.75
+     - 0.75
+     - 39.4 µA
      - sink master of the MC sinks
    * - I5
-     - 4 pmos, radar only
+     - 6 pmos, radar only
      - off
-     - 1
-     - 49.8 µA
+     - 0.75
+     - 39.3 µA
      - sink master of the MR sinks
 
 The masters of I4 and I5 are not diodes. Each is an nmos of 3/0.26 µm whose
@@ -113,10 +113,13 @@ therefore sit near 0.51 V at typ, against 0.61 V for i2 and i3 in comm mode.
 M1 (8/1 µm, two fingers) is diode-connected on nb, and M2 has four times its
 W/L with RS in its source. The pmos units of the ref group carry the M2
 branch, which returns through sref, so I_ref is measured at that pin. RREF
-lies between the drain of the ref units (d4) and pb. It places d4 about
-0.55 V below VDD at typ, near the 0.59 V that the units of I2 and I3 see in
-comm mode, to keep the channel-length error of the pmos ratios small. The
-units of I4 see 0.69 V (Section 7).
+(0.5/2.4 µm) lies between the drain of the ref units (d4) and pb. It places
+d4 near the level that the units of I2 and I3 see in comm mode, to keep the
+channel-length error of the pmos ratios small. Since the sizing study each
+pmos unit carries I_ref/8, half the former unit current, so pb sits closer to
+VDD and RREF was shortened from 5.5 µm to keep d4 on that level. At 5.5 µm
+the ref units were left 23 mV short of VDSsat + 0.1 V at fast and the largest
+ratio error without mismatch rose to 0.80 % at typ (extracted netlist).
 
 2.2  Nmos mirror and drain amplifier
 ------------------------------------
@@ -168,16 +171,17 @@ repeated.
 
 Two inverters give mb (high in communication mode) and md. The units of I3
 that conduct in both modes (node x3a) reach i3 through MG3N and MG3P in
-communication mode and through RSHIFT (0.5/9.5 µm) alone in radar mode. In
-radar mode the STG3 master (4/0.13 µm) carries a quarter of its current and
-sits about 0.11 V lower, at 0.498 V against 0.610 V in comm mode (typ,
-schematic), and the drop across RSHIFT makes up for it. Under the
+communication mode and through RSHIFT (0.5/5.8 µm) alone in radar mode. In
+radar mode the STG3 master (4/0.13 µm) carries 6/22 of its current and
+sits lower (0.498 V against 0.610 V in comm mode at typ on the schematic of
+the point before the sizing study, with a quarter), and the drop across
+RSHIFT makes up for it. Under the
 constant-gm reference, the master's overdrive and the drop across RSHIFT
 both scale as 1/(μ·R) in square law, so the match holds over the corners.
-The six units that conduct only in communication mode (x3s) reach i3
+The sixteen units that conduct only in communication mode (x3s) reach i3
 through MG3CN and MG3CP. Both gate pairs give every unit the same
-on-resistance (8/16 µm for two units, 24/48 µm for six), so x3a and x3s sit
-at one level in communication mode.
+on-resistance (24/48 µm for six units, 64/128 µm for sixteen), so x3a and
+x3s sit at one level in communication mode.
 
 The units of I5 reach i5 through MG5N, MG5P and RI5 in radar mode. The pin
 sits at the level of i4, about 0.1 V below d4, and RI5 (0.5/1 µm) with the
@@ -300,7 +304,7 @@ inferred at the pins, as Section 4 describes.
      - ≤ 5
 
 The supply current differs between the modes by half of I_ref, because I3
-drops by six units in radar mode while I5 adds four.
+drops by sixteen units in radar mode while I5 adds six.
 
 Row 6 (bias_ratio) reads 1.33 % at mean + 3σ of 30 mismatch samples at typ
 on the extracted netlist in the CI run of commit 504eebf, against 4 %.

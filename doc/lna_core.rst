@@ -17,8 +17,8 @@ gate. The PMOS gate takes the same input through 1 pF and its DC from the
 PMOS master of I1, so the PMOS sets the stage current and adds its gm to that
 of the NMOS. STG2 is an NMOS common-source stage with an rppd load, coupled
 from STG1 and biased from the NMOS master of I2 in both modes. STG3 is the
-same, biased from the master of I3, whose current lna_bias drops from 8 to 2
-units in radar mode, so the stage moves toward class-B.
+same, biased from the master of I3, whose current lna_bias drops from 22 to
+6 units in radar mode, so the stage moves toward class-B.
 
 STG4 is the output stage. On each side two equal NMOS halves, MC and MR,
 share the source node s4, the drain d4 and the rppd load. Each half has its
@@ -47,6 +47,9 @@ follows the finger count ratio. lna is the top cell. It holds lna_core and
 lna_bias, returns the reference resistor of lna_bias to vss and feeds its
 start-up branch from vdd. The netlist is written from design/lna.toml by
 vouko/blocks/lna_core.py and vouko/blocks/lna.py. There is no layout yet.
+The sizes of the stages, the bars that set their gain and the unit counts of
+the bias outputs are those of trial 109 of the sizing study
+(doc/lna_sizing.rst).
 
 The ports of lna_core are listed in the following table. lna has the first
 seven.
@@ -90,64 +93,65 @@ tests/test_lna_core.py runs.
      - comm (mA)
      - radar (mA)
    * - STG1 NMOS
-     - 72/0.13 µm, 8
-     - none, Rf 594 Ω
-     - 3.00
-     - 3.00
+     - 94.17/0.13 µm, 19
+     - none, Rf 512 Ω
+     - 3.72
+     - 3.72
    * - STG1 PMOS
-     - 145/0.13 µm, 29
+     - 171.28/0.13 µm, 35
      - i1, 5/0.13 µm
-     - 3.00
-     - 3.00
+     - 3.72
+     - 3.72
    * - STG2
-     - 36/0.13 µm, 12
+     - 56.58/0.13 µm, 12
      - i2, 3/0.13 µm
-     - 1.03
-     - 1.03
+     - 0.97
+     - 0.97
    * - STG3
-     - 52/0.13 µm, 13
+     - 48.07/0.13 µm, 10
      - i3, 4/0.13 µm
-     - 1.29
-     - 0.48
+     - 1.94
+     - 0.71
    * - STG4 MC
-     - 64/0.13 µm, 32
+     - 45.39/0.13 µm, 10
      - sinks
-     - 1.77
-     - 1.77
+     - 2.15
+     - 2.15
    * - STG4 MR
-     - 64/0.13 µm, 32
+     - 45.39/0.13 µm, 10
      - sinks
      - 0
-     - 1.77
+     - 2.15
    * - MC and MR sinks
-     - 96/0.26 µm, 32 each
+     - 130.19/0.26 µm, 27 each
      - i4 and i5, 3/0.26 µm
-     - 1.77 (MC)
-     - 1.77 each
+     - 2.15 (MC)
+     - 2.15 each
    * - replica halves MX4, MX5
-     - 2/0.13 µm
+     - 1.05/0.13 µm
      - i4, i5
-     - 0.05
-     - 0.05 each
+     - 0.04
+     - 0.04 each
    * - gate replica MFEED, MXG
      - 5/0.13 µm PMOS, 4/0.13 µm, 2
      - copy of the i1 master
      - 0.08
      - 0.08
 
-The sinks carry 1.77 mA, 11 % above 32 times I4, because they sit at a VDS
-of 0.30 V where their masters sit at 0.27 V (typ). MFEED carries 0.081 mA
-against the 0.10 mA of its master, because vg4 leaves it only 0.24 V of VSD
-(operating point of the hand-model run, doc/hand_model.rst). vg4 is 0.96 V, s4 0.30 V
-and the STG4 drain 0.997 V in comm mode and 0.993 V in radar mode, a step of
-3.5 mV. The supply current of lna is 14.7 mA in comm mode and 16.6 mA in
-radar mode at typ.
+The sinks carry 2.15 mA, 15 % above 43.4 times I4, because they sit at a VDS
+of 0.275 V where their masters sit at 0.231 V (typ). The replica half is
+1.05 µm wide, the width of MC over the sink ratio, and at that width it does
+not reach the density of the 4.5 µm fingers of MC, so s4 lies 44 mV above
+x4. vg4 is 0.974 V, and the STG4 drain sits at 0.976 V in comm mode and
+0.972 V in radar mode, a step of 3.8 mV. The supply current of lna is
+18.1 mA in comm mode and 19.9 mA in radar mode at typ.
 
 The switches are listed in the following table. Each is sized so that its
 on-resistance is below 5 % of the resistance that it switches
 (test_load_switch_is_below_5_percent_of_its_bar and
-test_mr_bias_switch_is_below_5_percent_of_its_resistors at typ; the load
-switch reads 4.5 % at slow).
+test_mr_bias_switch_is_below_5_percent_of_its_resistors at typ). The load
+switch read 4.5 % at slow on the point before the sizing study, which keeps
+its width in proportion to the conductance of the second bar.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +173,7 @@ switch reads 4.5 % at slow).
      - 2/0.13 µm NMOS
      - holds sr at vss in comm mode
    * - MLS
-     - 480/0.13 µm PMOS, 96 fingers, per side
+     - 535/0.13 µm PMOS, 107 fingers, per side
      - joins the second STG4 load bar in radar mode
 
 The passives are listed in the following table. Resistances are those of
@@ -186,17 +190,17 @@ the bars at typ, capacitances those of the plates.
      - 2 × cmim 63 × 63 µm
      - 11.9 pF, input coupling (13 Ω at 1 GHz)
    * - Rf
-     - rppd 2 × 4.3 µm
-     - 594 Ω, feedback of STG1
+     - rppd 2 × 3.68 µm
+     - 512 Ω, feedback of STG1
    * - PMOS coupling, bias
      - cmim 26 × 26 µm, rppd 0.5 × 9.3 µm
      - 1.0 pF and 5.0 kΩ
    * - STG2 coupling, bias, load
-     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 3.3 µm
-     - 0.49 pF, 2.0 kΩ and 464 Ω
+     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 4.02 µm
+     - 0.49 pF, 2.0 kΩ and 556 Ω
    * - STG3 coupling, bias, load
-     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 4.2 µm
-     - 0.49 pF, 2.0 kΩ and 581 Ω
+     - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm, rppd 2 × 2.05 µm
+     - 0.49 pF, 2.0 kΩ and 301 Ω
    * - MC coupling, bias
      - cmim 18 × 18 µm, rppd 0.5 × 3.6 µm
      - 0.49 pF and 2.0 kΩ
@@ -204,11 +208,11 @@ the bars at typ, capacitances those of the plates.
      - cmim 14 × 14 µm, rppd 0.5 × 5.8 µm
      - 0.30 pF and 3.2 kΩ
    * - Rdeg
-     - rppd 4 × 2.2 µm, one across the sides
-     - 160 Ω
+     - rppd 4 × 1.02 µm, one across the sides
+     - 84 Ω
    * - STG4 load, second bar
-     - rppd 4 × 1.5 µm each
-     - 115 Ω each
+     - rppd 4 × 1.34 µm each
+     - 105 Ω each
    * - replica source bar RXG
      - rppd 0.5 × 7.7 µm
      - 4.1 kΩ, sets the s4 target
@@ -262,11 +266,12 @@ table with the value of the schematic (tests/test_lna_core.py unless named).
 ===========================
 
 The rows of the specification on the schematic are given in the following
-table, from ``vouko sim lna --schematic --corners typ,slow,fast`` on the
-design point with Cn (run of 21 December 2026, 6 min 46 s with four runs at a
-time). Sign-off holds the rows of lna on the schematic while lna has no
-layout, and its CI run prints the same figures. Every binding row and both
-own rows are met at every corner.
+table, from ``vouko sim lna --schematic --corners typ,slow,fast`` on trial
+109 of the sizing study as design/lna.toml holds it (29 min 29 s with three
+runs at a time, on a machine shared with other runs). Sign-off holds the
+rows of lna on the schematic while lna has no layout, and its CI run prints
+the same figures. Every binding row and both own rows are met at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -279,59 +284,59 @@ own rows are met at every corner.
      - fast
    * - gain, comm (dB)
      - ≥ 15
-     - 19.06
-     - 18.37
-     - 18.90
+     - 21.17
+     - 20.77
+     - 20.65
    * - NF, comm (dB)
      - ≤ 5
-     - 3.68
-     - 4.36
-     - 3.04
+     - 3.48
+     - 4.08
+     - 2.90
    * - IP1dB lift (dB)
      - ≥ 6
-     - 7.62
-     - 7.93
-     - 7.75
+     - 7.32
+     - 6.66
+     - 7.87
    * - \|Sdd11\| 1 to 3 GHz, comm and radar (dB)
      - ≤ -10
-     - -11.77
-     - -10.32
-     - -12.87
+     - -12.45
+     - -11.21
+     - -13.13
    * - smallest K, comm / radar
      - ≥ 1
-     - 3.0e7 / 3.4e6
-     - 6.7e4 / 5.7e4
-     - 7.9e4 / 8.9e5
+     - 2.9e4 / 2.1e4
+     - 1.5e4 / 1.5e4
+     - 6.4e4 / 6.7e4
    * - radar gain step (dB), own row
      - ≤ 6
-     - 4.31
-     - 3.66
-     - 4.81
+     - 3.98
+     - 3.30
+     - 4.42
    * - smallest K of Scc, comm / radar, own row
      - ≥ 1
-     - 1068 / 1013
-     - 1015 / 916
-     - 1191 / 1190
+     - 1195 / 1037
+     - 1104 / 918
+     - 1366 / 1235
    * - supply current comm / radar (mA)
      - ≤ 10 (stretch)
-     - 14.7 / 16.6
-     - 14.4 / 16.5
-     - 14.5 / 16.1
+     - 18.1 / 19.9
+     - 18.0 / 20.0
+     - 17.7 / 19.1
    * - power balance (%)
      - ≤ 10 (stretch)
-     - 12.9
-     - 14.3
-     - 11.2
+     - 9.8
+     - 11.0
+     - 8.4
    * - smallest μ, comm / radar
      - ≥ 1 (stretch)
      - 1.06 / 1.03
-     - 1.08 / 1.04
-     - 1.05 / 1.03
+     - 1.07 / 1.04
+     - 1.04 / 1.02
    * - FOM1, comm (dB)
      - ≥ 7.5 (stretch)
-     - -2.04
-     - -4.79
-     - 0.30
+     - -0.32
+     - -2.76
+     - 1.64
 
 The gain and phase imbalance over 30 mismatch samples at typ reach 0.23 dB
 and 0.77° at mean + 3σ in the sign-off run of this design point, against

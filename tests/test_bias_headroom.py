@@ -2,6 +2,7 @@
 # test_bias_headroom.py  unit headroom and drain step from pin figures
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -65,8 +66,15 @@ def own_limit(row, key):
 # Inference
 # ------------------------------------------------------------------------------
 
+# unit counts of trial 109 of the sizing study
+POINT_COUNTS = {"ref": 8, "i2": 6, "i3_comm": 22, "i3_radar": 6, "i5": 6}
+
+# pmos counts of the design point on which bias_headroom_typ.log was recorded
+RECORDED_PMOS = {"ref": 4, "loop": 4, "sink": 2, "i2": 6, "i3": 2, "i3_comm": 6, "i4": 4, "i5": 4}
+
+
 def test_unit_counts_follow_the_design_point():
-    assert headroom.counts_of(design.load(ROOT / "design" / "lna.toml")) == COUNTS
+    assert headroom.counts_of(design.load(ROOT / "design" / "lna.toml")) == POINT_COUNTS
 
 
 def test_slope_is_per_unit_and_volt():
@@ -177,8 +185,8 @@ def test_garbled_log_fails():
 
 def test_recorded_run_against_hand_arithmetic():
     # extracted lna_bias, typ, signoff sim of the headroom bench
-    result = headroom.from_log((CASES / "bias_headroom_typ.log").read_text(),
-                               design.load(ROOT / "design" / "lna.toml"))
+    recorded = dataclasses.replace(design.load(ROOT / "design" / "lna.toml"), pmos=RECORDED_PMOS)
+    result = headroom.from_log((CASES / "bias_headroom_typ.log").read_text(), recorded)
     slope = (7.467760116913e-05 - 7.457865278786e-05) / (0.05 * 6)
     drain = 1.2 - 6.075143526906e-01 + (2.485328144652e-05 / 2 - 7.457865278786e-05 / 6) / slope
     assert result["room_pi3_radar_mv"] == pytest.approx((drain - 2.975338701739e-01 - 0.1) * 1000)

@@ -2,6 +2,7 @@
 # test_bias_measure.py  ratio errors of the bias generator
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import re
 import tomllib
 from pathlib import Path
@@ -51,11 +52,20 @@ def test_exact_ratios_read_zero():
     assert measure.ratio_err_pct(errors) == pytest.approx(0, abs=1e-9)
 
 
+# ratios of trial 109 of the sizing study, pmos counts 8:8:4:6:6:16:6:6
+POINT_RATIOS = {"comm":  {"i1": 2.0, "i2": 0.75, "i3": 2.75, "i4": 0.75},
+                "radar": {"i1": 2.0, "i2": 0.75, "i3": 0.75, "i4": 0.75, "i5": 0.75}}
+POINT_MODE_RATIOS = {"i1": 1.0, "i2": 1.0, "i3": 6 / 22, "i4": 1.0}
+
+# pmos counts of the design point on which bias_sample01.log was recorded
+RECORDED_COUNTS = {"ref": 4, "loop": 4, "sink": 2, "i2": 6, "i3": 2, "i3_comm": 6, "i4": 4, "i5": 4}
+
+
 def test_ratios_of_the_design_point():
     point = design.load(ROOT / "design" / "lna.toml")
     for mode, ratios in point.ratios().items():
-        assert ratios == pytest.approx(RATIOS[mode])
-    assert point.mode_ratios() == pytest.approx(MODE_RATIOS)
+        assert ratios == pytest.approx(POINT_RATIOS[mode])
+    assert point.mode_ratios() == pytest.approx(POINT_MODE_RATIOS)
 
 
 def test_mode_ratio_sees_an_error_common_to_one_mode():
@@ -186,8 +196,8 @@ def test_empty_error_set_fails():
 
 def test_recorded_sample_against_hand_arithmetic():
     # extracted lna_bias, typ, mismatch sample 1 of vouko sim bias --seed 1
-    result = measure.from_log((CASES / "bias_sample01.log").read_text(),
-                              design.load(ROOT / "design" / "lna.toml"))
+    recorded = dataclasses.replace(design.load(ROOT / "design" / "lna.toml"), pmos=RECORDED_COUNTS)
+    result = measure.from_log((CASES / "bias_sample01.log").read_text(), recorded)
     i_ref, i3_comm, i3_radar = 5.078724e-05, 1.016043e-04, 2.535561e-05
     i_ref_radar, i5_radar = 5.077649e-05, 5.094384e-05
     assert result["err_i3_radar_pct"] == pytest.approx((i3_radar / i_ref_radar / 0.5 - 1) * 100)

@@ -48,22 +48,23 @@ def test_ratio_sigmas_of_the_design_point():
     # nmos unit 4 x 4 um at gm/ID 7 /V, root area 4 um:
     #   7 * 0.0039 / 4 = 6.825e-3, squared 4.65806e-5, with 1.5625e-6, 1e-6 and 2.5e-7
     #   unit sigma     = sqrt(4.93931e-5) * 100 = 0.702802 %
-    # I1 = sqrt(0.702802^2 (1/8 + 1/2) + 0.192542^2 (1/2 + 1/4)) = 0.580096 %
+    # pmos counts 8:8:4:6:6:16:6:6 of trial 109 of the sizing study
+    # I1 = sqrt(0.702802^2 (1/8 + 1/2) + 0.192542^2 (1/4 + 1/8)) = 0.567987 %
     point = design.load()
     sigmas = hand_model.ratio_sigmas(point, GM_ID)
     expected = {
-        "err_i1_comm_pct":  0.580096,
-        "err_i2_comm_pct":  0.124285,   # sqrt(1/6 + 1/4)
-        "err_i3_comm_pct":  0.117908,   # 2 + 6 units
-        "err_i4_comm_pct":  0.136149,   # sqrt(1/4 + 1/4)
-        "err_i1_radar_pct": 0.580096,
-        "err_i2_radar_pct": 0.124285,
-        "err_i3_radar_pct": 0.166746,   # sqrt(1/2 + 1/4)
-        "err_i4_radar_pct": 0.136149,
-        "err_i5_radar_pct": 0.136149,
+        "err_i1_comm_pct":  0.567987,
+        "err_i2_comm_pct":  0.103985,   # sqrt(1/6 + 1/8)
+        "err_i3_comm_pct":  0.079493,   # 6 + 16 units
+        "err_i4_comm_pct":  0.103985,   # sqrt(1/6 + 1/8)
+        "err_i1_radar_pct": 0.567987,
+        "err_i2_radar_pct": 0.103985,
+        "err_i3_radar_pct": 0.103985,   # sqrt(1/6 + 1/8)
+        "err_i4_radar_pct": 0.103985,
+        "err_i5_radar_pct": 0.103985,
         "err_i1_mode_pct":  0.0,
         "err_i2_mode_pct":  0.0,
-        "err_i3_mode_pct":  0.117908,   # sqrt(1/2 - 1/8)
+        "err_i3_mode_pct":  0.067035,   # sqrt(1/6 - 1/22)
         "err_i4_mode_pct":  0.0,
     }
     assert sigmas == pytest.approx(expected, abs=2e-6)

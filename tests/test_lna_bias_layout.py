@@ -105,7 +105,7 @@ def test_arrays_hold_every_unit_in_two_rows():
         units = [unit for unit in array["units"] if unit["group"] is not None]
         assert array["rows"] == 2 and len(units) == sum(counts.values())
         assert Counter(unit["row"] for unit in units) == {0: len(units) // 2, 1: len(units) // 2}
-    assert sum(bias.pmos.values()) == 32
+    assert sum(bias.pmos.values()) == 60
 
 
 def test_unroutable_net_is_named():

@@ -162,6 +162,17 @@ def test_apply_keeps_the_halves_equal_and_the_gates_per_unit():
     assert new_bias.device["gate_i3_p"].ng == bias.device["gate_i3_p"].ng * 3 // bias.pmos["i3"]
 
 
+def test_odd_counts_are_doubled_to_be_drawn_with_every_ratio_kept():
+    bias = design.load()
+    _, odd = opt.apply(design.load_core(), bias, {"bias.pmos.i2": 3, "bias.pmos.i3": 3, "bias.pmos.i4": 3})
+    drawn = opt.drawable(odd)
+    assert all(count % 2 == 0 for count in drawn.pmos.values())
+    assert drawn.ratios() == odd.ratios()
+    assert drawn.device["gate_i3_n"].w / drawn.pmos["i3"] == bias.device["gate_i3_n"].w / bias.pmos["i3"]
+    even = opt.drawable(bias)
+    assert even is bias
+
+
 @pytest.mark.parametrize("params, words", [
     ({"core.device.nokit.w": 1.0}, "unknown study parameter"),
     ({"bias.pmos.i2": 2.5}, "whole count"),

@@ -551,6 +551,7 @@ def opt_lna(args, argv):
             return 1
         try:
             core, bias = opt.point_of(study, chosen)
+            bias = opt.drawable(bias)
         except opt.OptError as error:
             raise UsageError(str(error)) from None
         banner = (f"# Core sizes and bias counts written by vouko opt lna --apply: study seed {seed}, "

@@ -205,8 +205,11 @@ def point_text(core, source=design_file.DEFAULT, note="", bias=None, banner=None
         lines.append(line)
     if banner is None:
         banner = f"# Written by vouko model lna --point from {source.name}: the hand-model point.{note}"
-    kept = [line for line in lines if not line.startswith("# Written by vouko ")]
-    text = "\n".join([banner] + kept) + "\n"
+    kept = [line for line in lines if not line.startswith(("# Written by vouko ", "# Core sizes and bias counts "))]
+    # the note goes under the ruled banner of the file, where there is one
+    ruled = [index for index, line in enumerate(kept[:3]) if re.fullmatch(r"# -{20,}", line)]
+    at = 3 if len(ruled) == 2 and ruled == [0, 2] else 0
+    text = "\n".join(kept[:at] + [banner] + kept[at:]) + "\n"
     data = tomllib.loads(text)
     design_file.core(data["core"], "design point")
     design_file.bias(data["bias"], "design point")

@@ -128,6 +128,21 @@ def apply(core, bias, params):
             dataclasses.replace(bias, pmos=pmos, device=bias_device))
 
 
+def drawable(bias):
+    """The bias with every pmos count doubled while one of them is odd.
+
+    The pmos array is drawn as a common centroid in two rows, which takes
+    even counts only. Doubling keeps every ratio, so every output current."""
+    if all(count % 2 == 0 for count in bias.pmos.values()):
+        return bias
+    pmos = {name: 2 * count for name, count in bias.pmos.items()}
+    device = dict(bias.device)
+    for group, gates in SWITCH_GATES.items():
+        for gate in gates:
+            device[gate] = _scaled_gate(bias.device[gate], pmos[group], bias.pmos[group])
+    return dataclasses.replace(bias, pmos=pmos, device=device)
+
+
 # ------------------------------------------------------------------------------
 # Benches of a trial
 # ------------------------------------------------------------------------------

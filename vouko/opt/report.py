@@ -143,9 +143,9 @@ def text(study, rows, command, seeding, hand_values):
     add("1  Study")
     add("==========")
     add("")
-    add(f"The study was made by ``{command}``. It holds {len(trials)} finished trials, of which "
-        f"{len(feasible)} are feasible and {len(failed)} failed, and it ran for {_minutes(elapsed)} "
-        f"on {jobs} workers. Every trial runs the sp, noise and ip1db benches on the schematic at the "
+    add(f"The study of seed {study.user_attrs.get('seed', '?')} holds {len(trials)} finished trials, of "
+        f"which {len(feasible)} are feasible and {len(failed)} failed, and it ran for {_minutes(elapsed)} "
+        f"on {jobs} workers. This report was written from its storage by ``{command}``. Every trial runs the sp, noise and ip1db benches on the schematic at the "
         f"typical and the whole slow corner, and the ip1db bench in radar mode with the switch network "
         f"of the second half of STG4 held open at the slow corner. The ip1db bench of the study steps "
         f"2 dB from -44 dBm with a step ceiling of 20 ps, and the chosen point is rerun on the full bench.")
@@ -184,6 +184,13 @@ def text(study, rows, command, seeding, hand_values):
             body.append([name, f"{value:.4g}", "-" if hand is None else f"{hand:.4g}"])
         add(table(["size", "chosen", "hand"], body))
         add("")
+        odd = [name for name, value in chosen.params.items() if name.startswith("bias.pmos.") and value % 2]
+        if odd:
+            add("The pmos array of lna_bias is drawn as a common centroid in two rows, which takes even "
+                "unit counts only, so vouko opt lna --apply writes every pmos count of lna_bias doubled. "
+                "Every design ratio stays as in the trial, and each unit carries half the current, which "
+                "moves the systematic ratio errors of lna_bias (doc/lna_bias.rst).")
+            add("")
     add("The figures of the hand-model point and the chosen point at each corner are shown in the "
         "following table.")
     add("")
@@ -194,8 +201,9 @@ def text(study, rows, command, seeding, hand_values):
             continue
         for corner in opt.CORNERS:
             figures = trial.user_attrs["figures"][corner]
+            off = figures.get("ip1db.lift_open_db")
             body.append([f"{label} {trial.number}", corner, *_cells(figures, TYP_COLUMNS),
-                         format(figures.get("ip1db.lift_open_db", math.nan), ".2f")])
+                         "-" if off is None else format(off, ".2f")])
     add(table(["trial", "corner", *[name for name, _, _ in TYP_COLUMNS], "off"], body))
     add("")
     add("The lift is taken with the second half of STG4 working, and off with its switch network "
@@ -215,6 +223,12 @@ def text(study, rows, command, seeding, hand_values):
              format(trial.user_attrs["figures"]["slow"]["ip1db.lift_open_db"], ".2f")] for trial in pareto]
     add(table(["trial", *[name for name, _, _ in TYP_COLUMNS], "off"], body) if body else "None.")
     add("")
+    if chosen is not None and chosen not in pareto:
+        held = [trial for trial in pareto if opt.nf_held(trial, rows)]
+        reason = ("no trial of the front holds row 2 at slow with the decision margin of Section 5"
+                  if not held else "the choice takes the current in steps of 0.1 mA")
+        add(f"The chosen trial {chosen.number} is not on the front, because {reason}.")
+        add("")
 
     # lift
     add("4  Lift with the second half on and off")

@@ -190,3 +190,5 @@ The options are listed in the following table.
 
 The study is stored in build/opt/lna-seed11.db (lna-seed11-nohand.db with --no-hand). A run that is stopped resumes with every finished trial kept. A trial that was running when it stopped is kept as interrupted and does not count, and the sampler draws a new one in its place (the hand-model point is enqueued again if it was that trial). With more than one job the sampler sees the trials in the order in which they finish, so two runs with the same seed give the same trials only with --jobs 1. A trial whose benches fail is kept as failed with its error and counts towards --trials. The command prints every trial with its gain, NF and lift at both corners and the lift with the second half off, and the chosen point, which is the feasible trial of least current, then of highest FOM1, with trials that hold row 2 at slow with 0.5 dB of margin after the allowance taken first. A trial count below 1, a seed that is no whole number or an unknown study is one line and exit 2.
 
+`--apply` refuses a design file that no longer gives the bounds of the study, so a point is written once, and it doubles every pmos count of lna_bias while one of them is odd, because the pmos array is drawn as a common centroid in two rows. The study of seed 11 ran 150 trials in 108 min on 8 cores (`vouko opt lna --trials 150 --seed 11 --jobs 8`), and design/lna.toml holds its trial 109. The report is doc/lna_sizing.rst.
+
