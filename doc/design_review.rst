@@ -47,7 +47,8 @@ with the sp, noise and ip1db benches, the RF functions of vouko.measure and
 radar_gain_step, k_cm_comm and k_cm_radar on the schematic at typ, slow and
 fast while lna has no layout, and all of them are met there. The fault
 output_switch_open is caught by row 3 on the schematic, and
-mr_gate_only_open is a listed miss. Two studies ran outside CI, the lift
+mr_gate_only_open is caught at slow by 0.04 dB on the point of the sizing
+study. Two studies ran outside CI, the lift
 study (doc/lift_study.rst) and the comparison of the stepped ip1db bench
 with one run per level (doc/ip1db_stepped.rst).
 
@@ -433,8 +434,10 @@ covers them in the four-stage schematic.
      - The lift with the second half off is printed and not constrained.
        radar_gain_step (at most 6 dB) is an own row of signoff/lna.toml.
      - radar_gain_step at every corner on the schematic; the fault
-       output_switch_open, caught by row 3 at every corner (3.6 to 4.8 dB);
-       the lift study prints the lift in four switch states.
+       output_switch_open, caught by row 3 at every corner (4.6 to 4.7 dB on
+       trial 109); the lift study prints the lift in four switch states, and
+       vouko opt lna prints the lift with the second half off for every
+       trial without constraining it (doc/lna_sizing.rst, Section 4).
    * - 24
      - Row 6 does not see the doubled current of STG4.
      - lna_bias has a radar-only output I5 of whole units that feeds the MR
@@ -453,8 +456,10 @@ table.
      - covered by
    * - A failure of the gate switch alone leaves the MR sinks drawing their
        current through MC, and the lift stays high.
-     - The fault mr_gate_only_open lifts 6.2 to 6.4 dB on the schematic and
-       is not caught by row 3. It stays a listed miss in signoff/pending.
+     - The fault mr_gate_only_open lifts 6.9 dB at typ, 5.96 dB at slow and
+       7.4 dB at fast on the schematic of trial 109 of the sizing study, so
+       row 3 catches it at slow by 0.04 dB (doc/lift_study.rst). On the
+       points before the study it was a listed miss.
    * - STG2 must compress at least 3 dB after the chain in radar mode.
      - The lift study prints the onset of every stage. STG2 compresses 5.1
        to 6.3 dB after the lna in radar mode.

@@ -69,63 +69,52 @@ Idd         quiescent supply current of the lna (mA)
 3  Lift at the design point
 ===========================
 
-The design point of design/lna.toml, with the neutralisation capacitors of
-STG1 to STG3, gives the figures in the following table (sink form of STG4,
-full bench, schematic).
+Trial 109 of the sizing study (doc/lna_sizing.rst), which design/lna.toml
+holds, with the neutralisation capacitors of STG1 to STG3, gives the figures
+in the following table (sink form of STG4, full bench, schematic, run
+``python3 -m vouko.sim.lift --corners typ,slow,fast --states
+half,open,gate_open,sink_off --forms sink --jobs 3``, made before RREF and
+RSHIFT of lna_bias were shortened, which moves the bias outputs by less than
+0.5 %).
 
 ======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
 corner  state      lift   step   dG3    dIP4   IP1 c   IP1 r   G c    G r    order c  order r  Idd c  Idd r
 ======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
-typ     half       7.6    4.1    4.7    \-     -31.8   -24.2   18.8   14.7   3>4>2>1  3>2>1    14.8   16.7
-typ     open       5.1    5.8    4.6    -1.3   -31.8   -26.7   18.8   13.0   3>4>2>1  4>3>2>1  14.8   13.1
-typ     gate_open  7.2    3.8    4.6    \-     -31.8   -24.6   18.8   15.1   3>4>2>1  3>2>1    14.8   16.3
-typ     sink_off   5.8    6.0    4.7    -0.7   -31.8   -26.0   18.8   12.9   3>4>2>1  4>3>2>1  14.8   13.3
-slow    half       7.9    3.4    4.3    \-     -32.6   -24.7   18.1   14.7   3>2>1>4  3>2>1    14.5   16.5
-slow    open       5.9    5.3    4.2    -1.4   -32.6   -26.7   18.1   12.8   3>2>1>4  4>3>2>1  14.5   12.9
-slow    gate_open  7.3    3.0    4.2    \-     -32.6   -25.3   18.1   15.1   3>2>1>4  3>2>1    14.5   16.0
-slow    sink_off   6.4    5.3    4.2    -0.6   -32.6   -26.2   18.1   12.8   3>2>1>4  3>2>4>1  14.5   13.1
-fast    half       7.7    4.6    5.0    \-     -31.0   -23.2   18.7   14.1   4>3>2>1  3>2>1    14.5   16.2
-fast    open       4.6    6.3    5.0    -0.8   -31.0   -26.4   18.7   12.4   4>3>2>1  4>3>2>1  14.5   12.9
-fast    gate_open  7.2    4.3    5.0    2.9    -31.0   -23.8   18.7   14.4   4>3>2>1  3>4>2>1  14.5   15.8
-fast    sink_off   5.2    6.5    5.0    -0.2   -31.0   -25.7   18.7   12.2   4>3>2>1  4>3>2>1  14.5   13.0
+typ     half       7.3    3.8    4.9    2.7    -31.3   -23.9   20.9   17.1   4>3>2>1  4>2>3>1  18.2   19.9
+typ     open       4.6    6.3    4.9    -0.9   -31.3   -26.6   20.9   14.7   4>3>2>1  4>2>3>1  18.2   15.7
+typ     gate_open  6.9    4.2    4.9    2.0    -31.3   -24.4   20.9   16.8   4>3>2>1  4>2>3>1  18.2   19.3
+typ     sink_off   4.8    5.8    4.9    -0.8   -31.3   -26.5   20.9   15.1   4>3>2>1  4>2>3>1  18.2   15.9
+slow    half       6.7    3.1    4.5    2.3    -31.3   -24.6   20.5   17.4   3>4>2>1  2>4>3>1  18.0   20.0
+slow    open       4.7    5.8    4.5    -0.9   -31.3   -26.6   20.5   14.8   3>4>2>1  4>2>3>1  18.0   15.6
+slow    gate_open  6.0    3.6    4.5    1.1    -31.3   -25.3   20.5   17.0   3>4>2>1  4>2>3>1  18.0   19.0
+slow    sink_off   4.7    5.1    4.5    -0.9   -31.3   -26.6   20.5   15.4   3>4>2>1  4>2>3>1  18.0   15.9
+fast    half       7.9    4.2    5.2    2.8    -31.1   -23.3   20.4   16.2   4>3>2>1  4>2>3>1  17.7   19.2
+fast    open       4.6    6.7    5.2    -0.9   -31.1   -26.5   20.4   13.7   4>3>2>1  4>2>3>1  17.6   15.1
+fast    gate_open  7.4    4.5    5.2    2.3    -31.1   -23.7   20.4   15.9   4>3>2>1  4>2>3>1  17.6   18.6
+fast    sink_off   4.8    6.3    5.2    -0.7   -31.1   -26.3   20.4   14.1   4>3>2>1  4>2>3>1  17.6   15.3
 ======  =========  =====  =====  =====  =====  ======  ======  =====  =====  =======  =======  =====  =====
 
-With the second half working the lift is 7.6 dB at typ, 7.9 dB at slow and
-7.7 dB at fast, and the gain step is 3.4 to 4.6 dB. STG3 is the first stage
-to compress in radar mode at every corner, and STG4 does not reach 1 dB of
-its own compression up to -5 dBm there, which is why dIP4 is not defined in
-that state. The doubled current of STG4 carries the lift by keeping the
-output stage out of compression, not by moving a compression point that the
-sweep can see. With the whole network held open, STG4 compresses first in
-radar mode, and the lift falls to 5.1 dB at typ, 5.9 dB at slow and 4.6 dB
-at fast, so output_switch_open fails row 3 at every corner, at slow by only
-0.1 dB. The gain step rises to 5.3 to 6.3 dB in that state, because STG4
-loses half its gm and keeps the halved load.
+With the second half working the lift is 7.3 dB at typ, 6.7 dB at slow and
+7.9 dB at fast, and the gain step is 3.1 to 4.2 dB. The sizing moved the
+order of compression: STG4 now compresses first in both modes at typ and
+fast, with its own 1 dB point 2.3 to 2.8 dB later in radar mode than in comm
+mode (dIP4), so the second half carries a measurable part of the lift. With
+the whole switch network held open the lift falls to 4.6 to 4.7 dB, so
+output_switch_open fails row 3 at every corner, by at least 1.3 dB.
 
 With the gate switch alone held open, the MR sinks draw their current through
-MC, which then runs at twice its density. The stage keeps most of its radar
-compression point and the lift stays at 7.2 to 7.3 dB, so mr_gate_only_open
-passes row 3, as the plan expects, and stays a listed miss. With the sink
-switch alone held open, MR shares the current of the MC sinks and the lift is
-5.2 to 6.4 dB.
+MC. The lift is 6.9 dB at typ, 7.4 dB at fast and 5.99 dB at slow (IP1dB
+-31.29 and -25.30 dBm). After RREF and RSHIFT were shortened, ``python3 -m
+vouko.sim.lift --corners slow --states gate_open,half --jobs 2 --root
+build/lift_final`` gave 5.96 dB with the gate switch held open and 6.63 dB
+with the second half working at slow. mr_gate_only_open is therefore caught
+at slow, by 0.04 dB, a margin that any change of the point can take away.
+With the sink switch alone held open the lift is 4.7 to 4.8 dB.
 
-Cn of STG3 raises the comm gain of STG2 and STG3 and with it the gain step,
-by 0.8 to 0.9 dB against the design without Cn, and it lowers the comm
-IP1dB by about 2 dB. The lift therefore rose by 0.8 to 1.1 dB in every
-state, and the margin by which row 3 catches output_switch_open at slow
-shrank from 1.2 to 0.1 dB. That margin must be watched by the sizing study,
-because a point that lifts 6 dB or more with the second half off turns the
-fault into a listed miss.
-
-STG2 compresses 4.4 dB (slow), 5.0 dB (typ) and 5.6 dB (fast) after the lna
+STG2 compresses 4.3 dB (slow), 4.8 dB (typ) and 5.6 dB (fast) after the lna
 in radar mode with the second half working, against the 3 dB that the plan
-asks. In comm mode the lna compresses at -31.8 dBm (typ), and STG3 is the
-first stage to reach its own 1 dB point at typ and slow, STG4 at fast. The
-STG3 drain sits at 0.45 V in comm mode at typ and 0.36 V at slow (1.29 mA
-through load3 at typ), so STG3 is held to a small swing there, and much of
-the lift is the comm-mode compression of STG3 that radar mode removes. A
-designer would not keep so little drain room, and the sizing study is where
-that balance is revisited.
+asks. The STG3 load bar is 301 ohm at typ, half the former 579 ohm, so STG3
+no longer sits at a low drain voltage in comm mode.
 
 4  STG4 stack at the slow corner
 ================================
@@ -133,31 +122,26 @@ that balance is revisited.
 The stack of STG4 is given in the following table for the design point at
 slow. s4 and the drain d4 are given at the operating point and as their
 lowest value over the level nearest the radar IP1dB. Every sink (MC and MR,
-both sides) sits between s4 and vss, so its VDS is s4. The VDSsat of the
-sinks is 0.226 V at the operating point (slow, radar).
+both sides) sits between s4 and vss, so its VDS is s4.
 
 =========  =====  =====  ======  ======  ======  ======  =======
 state      mode   level  s4 op   s4 min  d4 op   d4 min  d4 - s4
 =========  =====  =====  ======  ======  ======  ======  =======
-half       comm   -25    0.276   0.175   0.913   0.849   0.388
-half       radar  -25    0.276   0.132   0.909   0.854   0.435
-open       comm   -27    0.276   0.183   0.913   0.856   0.417
-open       radar  -27    0.281   0.181   1.024   0.984   0.590
-gate_open  radar  -25    0.205   0.087   0.926   0.873   0.527
-sink_off   radar  -26    0.342   0.225   1.019   0.975   0.509
+half       comm   -25    0.241   0.180   0.887   0.794   0.381
+half       radar  -25    0.241   0.133   0.882   0.805   0.452
+open       comm   -27    0.241   0.185   0.887   0.803   0.414
+open       radar  -27    0.247   0.184   1.010   0.960   0.631
+gate_open  radar  -25    0.160   0.082   0.911   0.842   0.583
+sink_off   radar  -27    0.317   0.246   1.003   0.948   0.541
 =========  =====  =====  ======  ======  ======  ======  =======
 
 Voltages are in volts and levels in dBm. The plan budgets s4 at VDSsat of a
 sink plus the swing plus 0.1 V, which is about 0.54 V at slow, and the drain
-0.5 V above s4. The design point misses both. s4 sits at 0.28 V and swings
-down to 0.13 V at the radar 1 dB level, so the sinks leave saturation on the
-negative peaks, and the drain stays 0.39 to 0.44 V above s4. The stack cannot
-reach the budget with this device at slow. MC needs about 0.69 V of VGS
-there, so an s4 of 0.54 V puts its gate at 1.23 V, above the 1.14 V supply,
-and the replica feed (MFEED) already runs with 0.17 V across it. The lift at
-slow is nevertheless the highest of the three corners, because the radar
-IP1dB is set by STG3 and STG4 stays short of its own 1 dB point in radar
-mode even with the sinks in triode on the peaks.
+0.5 V above s4. The design point misses both, as the point before the sizing
+did. s4 sits at 0.24 V and swings down to 0.13 V at the radar 1 dB level, so
+the sinks leave saturation on the negative peaks, and the drain stays 0.38 to
+0.45 V above s4. MC needs about 0.69 V of VGS at slow, so an s4 of 0.54 V
+would put its gate above the 1.14 V supply.
 
 5  Sink form against a shared source resistor
 =============================================

@@ -224,8 +224,10 @@ taken on the netlist of ``signoff extract signoff/lna.toml lna_bias``.
 
 The figures of the extracted netlist without mismatch are given in the
 following table. They come from ``signoff sim signoff/lna.toml bias headroom
-kick loop startup --samples 0``, run once for each of ``--corner typ``,
-``--corner slow`` and ``--corner fast``. The headroom and the drain step are
+loop --samples 0``, run once for each of ``--corner typ``, ``--corner slow``
+and ``--corner fast`` on the design point of the sizing study. The start-up
+rows (kick and startup benches) were read on the point before it and were not
+read again here; sign-off runs them at every corner. The headroom and the drain step are
 inferred at the pins, as Section 4 describes.
 
 .. list-table::
@@ -238,53 +240,53 @@ inferred at the pins, as Section 4 describes.
      - fast
      - limit
    * - I_ref (µA)
-     - 49.7
-     - 51.6
-     - 46.0
+     - 51.9
+     - 54.6
+     - 47.6
      -
    * - supply current of the block, communication mode (µA)
-     - 352
-     - 364
-     - 328
+     - 354
+     - 370
+     - 326
      -
    * - supply current of the block, radar mode (µA)
-     - 327
-     - 338
-     - 304
+     - 289
+     - 303
+     - 266
      -
    * - largest ratio error without mismatch (%)
-     - 0.38
+     - 0.49
      - 0.42
-     - 0.78
+     - 0.95
      - 0.5, stretch
    * - largest error of a mode ratio (%)
-     - 0.040
-     - 0.030
-     - 0.036
+     - 0.019
+     - 0.025
+     - 0.025
      -
    * - least unit headroom above VDSsat + 0.1 V (mV)
-     - 138
-     - 39
-     - 89
+     - 178
+     - 27
+     - 113
      - ≥ 0
    * - drain step of the I3 units between modes (mV)
-     - 2.3
      - 2.0
-     - 0.02
+     - 3.3
+     - 5.2
      - ≤ 20
    * - phase margin of the drain amplifier loop (°)
-     - 62.3
-     - 63.6
-     - 60.3
+     - 69.5
+     - 70.6
+     - 68.0
      - ≥ 45
    * - start-up branch current (% of I_ref)
-     - 1.5e-6
-     - 6.4e-7
-     - 3.6e-6
+     - 6.1e-6
+     - 4.8e-6
+     - 8.8e-6
      - ≤ 1
    * - I5 in communication mode (% of I_ref)
-     - 0.0018
-     - 0.0025
+     - 0.0017
+     - 0.0023
      - 0.0005
      - ≤ 1
    * - I_ref after 1 µs and 10 ms ramps (% from operating point)
@@ -303,8 +305,10 @@ inferred at the pins, as Section 4 describes.
      - 2.1
      - ≤ 5
 
-The supply current differs between the modes by half of I_ref, because I3
-drops by sixteen units in radar mode while I5 adds six.
+The supply current differs between the modes by 1.25 I_ref, because I3
+drops by sixteen units of I_ref/8 in radar mode while I5 adds six. RSHIFT was
+shortened from 9.5 µm with the new counts, because at 9.5 µm the drain step of
+the I3 units was 106 mV at typ.
 
 Row 6 (bias_ratio) reads 1.33 % at mean + 3σ of 30 mismatch samples at typ
 on the extracted netlist in the CI run of commit 504eebf, against 4 %.
@@ -512,6 +516,6 @@ instead of failing startup_kick, so the kick bench does not meet the rule of
 pin-only probes that the headroom bench follows. The masters in the benches follow the sizes of
 design/lna.toml and move with the core sizing, which a test checks.
 
-The cell takes 8494.9 µm², against 7200 µm² for the bias generator with its
+The cell takes 13180 µm² with 60 pmos units (8494.9 µm² with 32), against 7200 µm² for the bias generator with its
 rings in the area budget of architecture, Section 4.4. Antenna rules are
 not run by signoff.

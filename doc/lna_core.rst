@@ -338,9 +338,10 @@ corner.
      - -2.76
      - 1.64
 
-The gain and phase imbalance over 30 mismatch samples at typ reach 0.23 dB
-and 0.77° at mean + 3σ in the sign-off run of this design point, against
-stretch targets of 0.5 dB and 5°.
+The gain and phase imbalance over 30 mismatch samples at typ reached 0.23 dB
+and 0.77° at mean + 3σ in the sign-off run of the point before the sizing
+study, against stretch targets of 0.5 dB and 5°. They were not read again
+for trial 109 outside CI.
 
 4.1  Neutralisation
 -------------------
@@ -394,23 +395,22 @@ and Cn alike.
 ===========================
 
 The lift study (doc/lift_study.rst) runs the ip1db bench with inner probes
-in four states of the switch network. With the second half working, STG3 is
-the first stage to compress in radar mode at every corner and STG4 does not
-reach its own 1 dB point there. In comm mode STG3 compresses first at typ and
-slow, and STG4 at fast. STG2 compresses 4.4 to 5.6 dB after the lna in radar
-mode. With the switch network held open (the fault output_switch_open) the
-lift falls to 4.6 to 5.9 dB, so row 3 catches it at every corner, at slow by
-0.1 dB only. With the gate switch alone held open (mr_gate_only_open) the
-lift stays at 7.2 to 7.3 dB, and that fault is a listed miss, as the plan
-expects.
+in four states of the switch network. With the second half working, STG4 is
+the first stage to compress in both modes at typ and fast, and its own 1 dB
+point lies 2.3 to 2.8 dB later in radar mode. STG2 compresses 4.3 to 5.6 dB
+after the lna in radar mode. With the switch network held open (the fault
+output_switch_open) the lift falls to 4.6 to 4.7 dB, so row 3 catches it at
+every corner. With the gate switch alone held open (mr_gate_only_open) the
+lift is 6.9 dB at typ, 7.4 dB at fast and 5.96 dB at slow, so row 3 catches
+that fault at slow by 0.04 dB only (slow figure from a run of the final
+bias generator, see doc/lift_study.rst).
 
 6  Limits of this description
 =============================
 
 Every figure is of the schematic. The core has no layout and no extracted
-netlist, and the crossings of the operating range were not run. The STG4 stack misses its budget at slow (s4 at 0.28 V
-against about 0.54 V), and the STG3 drain sits at 0.36 V in comm mode at
-slow, so part of the lift is the early comm-mode compression of STG3. The
-sizing study is where both are revisited. The supply currents miss the
-10 mA stretch rows by about half again, as the current budget of the plan
-foresaw.
+netlist, and the crossings of the operating range were not run. The STG4
+stack misses its budget at slow (s4 at 0.24 V against about 0.54 V). The
+supply currents miss the 10 mA stretch rows by about double, because the
+sizing study keeps row 2 at slow with 0.5 dB of margin after the extraction
+allowance, which the trials near 13 mA do not (doc/lna_sizing.rst).
