@@ -338,6 +338,16 @@ corner.
      - -2.76
      - 1.64
 
+The sizing study reads the lift on a shorter ip1db bench (2 dB steps from
+-44 dBm, step ceiling 20 ps). On trial 109 as written to design/lna.toml, it
+gave a lift of 7.67 dB at typ and 6.94 dB at slow, against 7.32 and 6.66 dB
+on the full bench, because its 2 dB steps read the comm IP1dB 0.36 dB low
+(-31.62 against -31.26 dBm at typ). With the switch network held open it
+gave 4.85 dB at slow against 4.65 dB (lift study). The 0.5 dB that the study
+holds above row 3 covers that difference at this point. The gain, NF and
+supply current of the study's sp and noise benches equal those of the full
+run to the last digit printed, because both run the same benches.
+
 The gain and phase imbalance over 30 mismatch samples at typ reached 0.23 dB
 and 0.77° at mean + 3σ in the sign-off run of the point before the sizing
 study, against stretch targets of 0.5 dB and 5°. They were not read again

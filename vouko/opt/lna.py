@@ -43,8 +43,9 @@ CONSTRAINED = ("sp.gain_comm_db", "noise.nf_comm_db", "ip1db.lift_db",
                "sp.gain_step_db", "sp.k_cc_comm_min", "sp.k_cc_radar_min")
 
 # The study's ip1db bench steps 2 dB from -44 dBm with a 20 ps step ceiling,
-# about a third of the full bench's time. At typ on the committed point it
-# read the lift 0.13 dB low, and the chosen point is rerun on the full bench.
+# about a third of the full bench's time. Against the full bench it read the
+# lift 0.13 dB low on the point before the study and 0.35 dB high at trial
+# 109, so the chosen point is rerun on the full bench.
 FULL_PLAN   = ("start = -40  step = 1  levels = 36  hold = 32", "0 10p")
 STUDY_PLAN  = ("start = -44  step = 2  levels = 20  hold = 32", "0 20p")
 
