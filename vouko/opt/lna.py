@@ -330,19 +330,11 @@ def suggest(trial, found):
 
 
 class StudyProgress(monte_carlo.Progress):
-    """The progress line with the feasible count and the least current so far."""
+    """The progress line, counting on from the trials that the study already holds."""
 
     def __init__(self, count, done, stream=None):
         super().__init__("opt lna", count, stream, unit="trials")
         self.done = done
-        self.note = ""
-
-    def show(self):
-        elapsed = time.monotonic() - self.start
-        failed = f"  {self.failed} failed" if self.failed else ""
-        line = f"{self.label}  {self.done}/{self.count} {self.unit}{failed}{self.note}  {elapsed:.0f} s"
-        self.stream.write(f"\r{line}\033[K" if self.terminal else f"{line}\n")
-        self.stream.flush()
 
 
 @contextlib.contextmanager

@@ -71,6 +71,7 @@ class Progress:
         self.terminal = hasattr(self.stream, "isatty") and self.stream.isatty()
         self.done = 0
         self.failed = 0
+        self.note = ""
         self.start = time.monotonic()
 
     def step(self, passed):
@@ -82,7 +83,7 @@ class Progress:
     def show(self):
         elapsed = time.monotonic() - self.start
         failed = f"  {self.failed} failed" if self.failed else ""
-        line = f"{self.label}  {self.done}/{self.count} {self.unit}{failed}  {elapsed:.0f} s"
+        line = f"{self.label}  {self.done}/{self.count} {self.unit}{failed}{self.note}  {elapsed:.0f} s"
         self.stream.write(f"\r{line}\033[K" if self.terminal else f"{line}\n")
         self.stream.flush()
 
