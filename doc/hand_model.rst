@@ -242,10 +242,11 @@ figures of the bias ratio σ were not compared here with Monte Carlo; that
 comparison of the bias generator is in doc/bias_mc.rst.
 
 At trial 109 of the sizing study, which design/lna.toml now holds, the hand
-gain of STG2 reads 1.0 dB below the schematic in both modes (9.21 against
-10.25 dB in comm mode, 9.34 against 10.36 dB in radar mode), STG3 0.4 dB
-below, and the comm chain gain 2.7 dB below (18.47 against 21.17 dB), while
-the input resistance stays within 3.2 % (stage deck at typ, run by
-tests/test_model_lna.py). STG2 runs there at 17 µA/µm, where the model has
-not been checked before. The STG2 and chain gain cases of that test are kept
-as expected failures until the model is mended.
+gain of STG2 reads 1.02 dB below the schematic in comm mode (9.21 against
+10.23 dB) and 0.99 dB below in radar mode (9.34 against 10.33 dB), STG3
+0.4 dB below, and the comm chain gain 2.6 dB below (18.47 against
+21.10 dB), while the input resistance stays within 3.5 % (stage deck at typ,
+run by tests/test_model_lna.py). STG2 runs there at 17 µA/µm, where the model
+had not been checked before. The comm-mode STG2 case and the chain gain case
+of that test are kept as expected failures until the model is mended, and
+the radar-mode STG2 case passes by 0.01 dB.

@@ -168,14 +168,17 @@ def stage_figures(tmp_path_factory):
     return parse(spice.run(hand.stage_deck(corner("typ"), netlist), folder / "stages").log)
 
 
-# At trial 109 of the sizing study the hand gain of STG2 reads 1.0 dB low in
-# both modes and the chain gain 2.7 dB low (doc/hand_model.rst, Section 6).
-STAGE_MISS = pytest.mark.xfail(strict=True, reason="hand STG2 gain 1.0 dB below the schematic at trial 109")
+# At trial 109 of the sizing study the hand gain of STG2 reads 1.02 dB low in
+# comm mode and 0.99 dB low in radar mode, and the chain gain 2.6 dB low
+# (doc/hand_model.rst, Section 6).
+STAGE_MISS = pytest.mark.xfail(strict=True, reason="hand STG2 gain 1.02 dB below the schematic in comm "
+                                                   "mode at trial 109")
+CASES = [pytest.param("comm", 2, marks=STAGE_MISS), ("radar", 2)] + \
+        [(mode, number) for number in (3, 4) for mode in ("comm", "radar")]
 
 
 @pytest.mark.sim
-@pytest.mark.parametrize("mode", ["comm", "radar"])
-@pytest.mark.parametrize("number", [pytest.param(2, marks=STAGE_MISS), 3, 4])
+@pytest.mark.parametrize("mode, number", CASES)
 def test_stage_gains_against_schematic(stage_figures, mode, number):
     hand_result = chain("typ").modes[mode]
     simulated = float(stage_figures[f"a{number}_{mode}_db"])
@@ -189,7 +192,7 @@ def test_input_resistance_against_schematic(stage_figures):
 
 
 @pytest.mark.sim
-@pytest.mark.xfail(strict=True, reason="hand chain gain 2.7 dB below the schematic at trial 109")
+@pytest.mark.xfail(strict=True, reason="hand chain gain 2.6 dB below the schematic at trial 109")
 def test_chain_gain_against_schematic(stage_figures):
     comm = chain("typ").modes["comm"]
     assert comm.gain_db == pytest.approx(float(stage_figures["gain_comm_db"]), abs=1.5)
