@@ -37,8 +37,10 @@ mismatch samples at typ, and the 500-sample run of ``make mc-full`` on the
 outputs I1 to I5 reads 1.43 % at mean + 3σ (doc/bias_mc.rst). The design and
 its figures are in doc/lna_bias.rst. The layout checker (vouko.check, ``make check-layout``)
 reads the GDS and recipe of bias_mirror and lna_bias. The faults
-mirror_unit_shrunk, i5_unit_narrow, rshift_short, mirror_dummy_deleted and
-ring_opened are entered in signoff/lna.toml and caught. start_kick_open and
+rshift_short, mirror_dummy_deleted and ring_opened are entered in
+signoff/lna.toml and caught. mirror_unit_shrunk and i5_unit_narrow are
+entered and were caught until the sizing study doubled the pmos counts;
+they are listed misses since. start_kick_open and
 start_kick_wide guard the start-up benches.
 
 The four-stage schematics of lna_core and lna are built (doc/lna_core.rst)
