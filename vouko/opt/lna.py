@@ -122,9 +122,7 @@ def apply(core, bias, params):
     switch, base = core.device["load_switch"], core.resistor["load4_radar"].l
     fingers = max(1, round(switch.ng * base / resistor["load4_radar"].l))
     device["load_switch"] = dataclasses.replace(switch, w=round(switch.w / switch.ng * fingers, 4), ng=fingers)
-    for group, gates in SWITCH_GATES.items():
-        for gate in gates:
-            bias_device[gate] = _scaled_gate(bias.device[gate], pmos[group], bias.pmos[group])
+    bias_device.update(_switch_gates(bias, pmos))
     return (dataclasses.replace(core, device=device, resistor=resistor),
             dataclasses.replace(bias, pmos=pmos, device=bias_device))
 
@@ -133,15 +131,18 @@ def drawable(bias):
     """The bias with every pmos count doubled while one of them is odd.
 
     The pmos array is drawn as a common centroid in two rows, which takes
-    even counts only. Doubling keeps every ratio, so every output current."""
+    even counts only. Doubling keeps every design ratio, and each unit then
+    carries half the current."""
     if all(count % 2 == 0 for count in bias.pmos.values()):
         return bias
     pmos = {name: 2 * count for name, count in bias.pmos.items()}
-    device = dict(bias.device)
-    for group, gates in SWITCH_GATES.items():
-        for gate in gates:
-            device[gate] = _scaled_gate(bias.device[gate], pmos[group], bias.pmos[group])
-    return dataclasses.replace(bias, pmos=pmos, device=device)
+    return dataclasses.replace(bias, pmos=pmos, device={**bias.device, **_switch_gates(bias, pmos)})
+
+
+def _switch_gates(bias, pmos):
+    """Gates of the switched i3 units for new counts, at the size per unit of bias."""
+    return {gate: _scaled_gate(bias.device[gate], pmos[group], bias.pmos[group])
+            for group, gates in SWITCH_GATES.items() for gate in gates}
 
 
 # ------------------------------------------------------------------------------
