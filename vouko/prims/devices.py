@@ -183,6 +183,20 @@ def contact_line(canvas, start, stop, across, vertical=False):
     return count
 
 
+def tie_dummy(canvas, device, x0, y0, base, rail_top):
+    """Gate, source and drain of a dummy all on the rail, from below the row."""
+    r = canvas.r
+    strips = device.strips
+    canvas.rect("Metal1.drawing", x0 + strips[0].left, base + rail_top,
+                x0 + strips[-1].right, y0 + strips[0].bottom)
+    contact_y = y0 - r("Cnt_e") - r("Cnt_a") // 2
+    for gate in device.gates:
+        centre = x0 + (gate.left + gate.right) // 2
+        pad = poly_contact(canvas, centre, contact_y)
+        canvas.rect("GatPoly.drawing", x0 + gate.left, contact_y, x0 + gate.right, y0 + gate.bottom)
+        canvas.rect("Metal1.drawing", pad.left, base + rail_top, pad.right, pad.top)
+
+
 # ------------------------------------------------------------------------------
 # Tap strip
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import klayout.db as db
 from vouko import pdk
 from vouko.prims import patterns
 from vouko.prims.cell import Cell, Device, Pin
-from vouko.prims.devices import Canvas, LayoutError, mos, poly_contact, tap_strip, via1, via2
+from vouko.prims.devices import Canvas, LayoutError, mos, poly_contact, tap_strip, tie_dummy, via1, via2
 from vouko.prims.ring import add_ring
 
 RAIL = {"nmos": "vss", "pmos": "vdd"}
@@ -208,7 +208,7 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=False, kind="nmos", 
                                       device.params(canvas.layout.dbu)))
                 units.append({"name": dummy, "row": row, "slot": slot, "group": None,
                               "net": rail, "x": left + width // 2, "y": base + height // 2})
-                _tie_dummy(canvas, device, x0, y0, base, rail_top, rail_bottom)
+                tie_dummy(canvas, device, x0, y0, base, rail_top)
                 continue
 
             serial["unit"] += 1
@@ -324,17 +324,3 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=False, kind="nmos", 
 
 def _box(left, bottom, right, top):
     return db.Box(left, bottom, right, top)
-
-
-def _tie_dummy(canvas, device, x0, y0, base, rail_top, rail_bottom):
-    """Gate, source and drain of a dummy all on the rail, from below the row."""
-    r = canvas.r
-    strips = device.strips
-    canvas.rect("Metal1.drawing", x0 + strips[0].left, base + rail_top,
-                x0 + strips[-1].right, y0 + strips[0].bottom)
-    contact_y = y0 - r("Cnt_e") - r("Cnt_a") // 2
-    for gate in device.gates:
-        centre = x0 + (gate.left + gate.right) // 2
-        pad = poly_contact(canvas, centre, contact_y)
-        canvas.rect("GatPoly.drawing", x0 + gate.left, contact_y, x0 + gate.right, y0 + gate.bottom)
-        canvas.rect("Metal1.drawing", pad.left, base + rail_top, pad.right, pad.top)

@@ -144,3 +144,71 @@ def place_cmim(canvas, capacitor, x, y):
     island = canvas.rect("Metal5.drawing", middle + space, island_bottom, plate.right, island_top)
     top_lead = db.Box(island.left, island.bottom, tab_left - space, island.top)
     return top_lead, bottom_lead
+
+
+def _beside(canvas, capacitor):
+    """Stack height above the capacitor's origin, and the TopMetal1 tab width."""
+    r = canvas.r
+    margin = capacitor.mim.bottom - capacitor.bottom.bottom
+    level = capacitor.bottom.bottom + margin // 2
+    level -= level % canvas.tech.grid
+    return level, max(r("TM1_a"), r("TV1_a") + 2 * r("TV1_d"))
+
+
+def beside_bottom(canvas, capacitor):
+    """Lowest point that place_cmim_beside draws, above the capacitor's origin."""
+    level, tab = _beside(canvas, capacitor)
+    return min(capacitor.bottom.bottom, level - tab // 2)
+
+
+def place_cmim_beside(canvas, capacitor, x, y, side):
+    """Place the capacitor at (x, y) with both plates brought to via stacks at one height.
+
+    The bottom plate takes its stack in the lower corner of its own Metal5
+    margin away from side. The top plate runs out on TopMetal1 to a Metal5
+    island beside the plate on side (-1 left, +1 right), where TopVia1 lands.
+    This fits the smallest plate of the kit, where leads under the plate do not.
+    Returns the stack centres (top plate, bottom plate) as points on Metal5."""
+    if side not in (-1, 1):
+        raise LayoutError(f"side {side!r} is neither -1 (left) nor 1 (right)")
+    r = canvas.r
+    grid = canvas.tech.grid
+    shift = db.Vector(x, y)
+    canvas.place(capacitor.cell, x, y)
+    plate = capacitor.bottom.moved(shift)
+    top = capacitor.top.moved(shift)
+    margin = capacitor.mim.bottom - capacitor.bottom.bottom
+    level, tab = _beside(canvas, capacitor)
+    level += y
+
+    corner = plate.left + margin // 2 if side > 0 else plate.right - margin // 2
+    corner -= corner % grid
+
+    island = r("TV1_a") + 2 * r("TV1_c")
+    if side > 0:
+        left = plate.right + r("Mn_f")
+    else:
+        left = plate.left - r("Mn_f") - island
+    canvas.rect("Metal5.drawing", left, level - island // 2, left + island, level + island // 2)
+    via_x = left + island // 2
+    via_x -= via_x % grid
+    half = r("TV1_a") // 2
+    canvas.rect("TopVia1.drawing", via_x - half, level - half, via_x + half, level + half)
+
+    # the PCell draws the top plate of a small capacitor narrower than TopMetal1's least width
+    least = r("TM1_a")
+    if top.width() < least or top.height() < least:
+        grow_x, grow_y = max(0, least - top.width()), max(0, least - top.height())
+        grow_x += grow_x % (2 * grid)
+        grow_y += grow_y % (2 * grid)
+        top = canvas.rect("TopMetal1.drawing", top.left - grow_x // 2, top.bottom - grow_y // 2,
+                          top.right + grow_x // 2, top.top + grow_y // 2)
+
+    # the tab climbs into the plate, whose inset from the MIM edge grows with its size
+    reach = half + r("TV1_d")
+    tab_top = max(level + tab // 2, top.bottom + least)
+    if side > 0:
+        canvas.rect("TopMetal1.drawing", top.right - least, level - tab // 2, via_x + reach, tab_top)
+    else:
+        canvas.rect("TopMetal1.drawing", via_x - reach, level - tab // 2, top.left + least, tab_top)
+    return db.Point(via_x, level), db.Point(corner, level)
