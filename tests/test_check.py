@@ -354,6 +354,94 @@ def test_device_outside_ring_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Differential pairs, one unit a finger
+# ------------------------------------------------------------------------------
+
+FINGER_PITCH = 1000
+
+
+def draw_fingers(layout, name, text):
+    """One shared Activ row crossed by a gate per letter, A and B for the sides and d per dummy.
+
+    Dummies at the ends of the row get an Activ island each; the rest share one."""
+    cell = layout.create_cell(name)
+    activ, poly = (layer(layout, f"{kind}.drawing") for kind in ("Activ", "GatPoly"))
+    letters = text.split()
+    inner = [slot for slot, letter in enumerate(letters) if letter != "d"]
+    first, last = min(inner), max(inner)
+    cell.shapes(activ).insert(db.Box(first * FINGER_PITCH - 400, -500, last * FINGER_PITCH + 400, 500))
+
+    units = []
+    for slot, letter in enumerate(letters):
+        x = slot * FINGER_PITCH
+        if not first <= slot <= last:
+            cell.shapes(activ).insert(db.Box(x - 300, -500, x + 300, 500))
+        cell.shapes(poly).insert(db.Box(x - 65, -700, x + 65, 700))
+        dummy = letter == "d"
+        units.append({"name": f"{'D' if dummy else letter}{slot}", "row": 0, "slot": slot,
+                      "group": None if dummy else "AB".index(letter),
+                      "net": "s" if dummy else f"d{letter.lower()}", "x": x, "y": 0})
+    return {"name": name, "cell": name, "origin": [0, 0], "detect": "fingers", "units": units,
+            "ring": False, "ring_box": None}
+
+
+def finger_case(folder, text):
+    layout = db.Layout()
+    layout.dbu = pdk.tech().dbu
+    return write(folder, layout, "pair", [draw_fingers(layout, "pair", text)])
+
+
+@pytest.fixture(scope="module")
+def built_pairs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pairs")
+    written = {}
+    for key, pattern, ring in (("plain",          "ABBA",           False),
+                               ("ring",           "ABBA",           True),
+                               ("interdigitated", "interdigitated", False)):
+        cell = prims.diff_pair("8u", "0.13u", 8, pattern, "cmim:40f", ring=ring, name="rf_pair")
+        written[key], _ = cell.write(folder / key / "rf_pair.gds")
+    return written
+
+
+def test_finger_row_abba_passes(tmp_path):
+    report = check.check(finger_case(tmp_path, "d A B B A A B B A d"))
+    assert report.findings == [] and report.arrays == 1
+
+
+def test_finger_row_with_b_one_pitch_right_fails(tmp_path):
+    assert messages(finger_case(tmp_path, "d A A B B A A B B d")) == [
+        "output da centroid off centre by (-1.000, +0.000) um, 1 more group off"]
+
+
+def test_finger_row_without_end_dummy_fails(tmp_path):
+    assert messages(finger_case(tmp_path, "A B B A A B B A d")) == [
+        "row 0 has no end dummy on the left (A0 of da is outermost)"]
+
+
+def test_unknown_detect_is_a_garbled_recipe(tmp_path, capsys):
+    gds = finger_case(tmp_path, "d A B B A d")
+    edit_recipe(gds, lambda recipe: recipe["arrays"][0].update(detect="gates"))
+    with pytest.raises(check.InputError, match=r"arrays\[0\] detect is not one of devices, fingers"):
+        check.check(gds)
+    code, out, err = run(capsys, ["check", "layout", str(gds)])
+    assert code == 2 and out == ""
+    assert err.count("\n") == 1 and "detect is not one of" in err
+
+
+@pytest.mark.parametrize("key, rings", [("plain", 0), ("ring", 1)])
+def test_built_pair_passes(built_pairs, key, rings):
+    report = check.check(built_pairs[key])
+    assert report.findings == []
+    assert (report.arrays, report.rings) == (1, rings)
+
+
+def test_interdigitated_pair_is_not_common_centroid(built_pairs):
+    found = messages(built_pairs["interdigitated"])
+    assert len(found) == 1
+    assert found[0].startswith("output da centroid off centre by (-")
+
+
+# ------------------------------------------------------------------------------
 # Inputs that cannot be checked
 # ------------------------------------------------------------------------------
 

@@ -218,3 +218,64 @@ def test_help_shows_defaults_and_says_what_sim_runs(capsys):
         cli.main(["sim", "--help"])
     text = " ".join(capsys.readouterr().out.split())
     assert "nominal models unless --mc is given" in text
+
+
+# ------------------------------------------------------------------------------
+# Differential pair
+# ------------------------------------------------------------------------------
+
+PAIR = ["prim", "pair", "--w", "8u", "--l", "0.13u", "--nf", "8", "--pattern", "ABBA", "--neut", "cmim:40f"]
+
+
+def test_pair_example_writes_every_file(tmp_path, capsys):
+    gds = tmp_path / "rf_pair.gds"
+    code, out, err = run(capsys, PAIR + ["-o", str(gds), "--png", str(tmp_path / "p.png")])
+    assert code == 0, err
+    for name in ("rf_pair.gds", "rf_pair.spice", "rf_pair.recipe.json", "rf_pair.pins.csv"):
+        assert (tmp_path / name).is_file(), name
+    assert (tmp_path / "p.png").stat().st_size > 0
+    assert "row 0  d A B B A A B B A A B B A A B B A d" in out.splitlines()
+    printed = [line.split()[:3] for line in out.splitlines()
+               if line.split() and line.split()[0] in ("da", "db", "ga", "gb", "s", "vss")]
+    assert printed == [["da", "da", "Metal2"], ["db", "db", "Metal2"], ["ga", "ga", "Metal2"],
+                       ["gb", "gb", "Metal2"], ["s", "s", "Metal1"], ["vss", "vss", "Metal1"]]
+    netlist = (tmp_path / "rf_pair.spice").read_text()
+    assert ".subckt rf_pair da db ga gb s vss" in netlist
+
+
+PAIR_BAD = [
+    (["--nf", "7"],               {},               "nf=7: pattern ABBA needs an even finger count"),
+    (["--nf", "0"],               {},               "finger count nf must be 1 or more"),
+    (["--w", "1u"],               {},               "outside the kit's nmos range"),
+    (["--neut", "cmim:0.5f"],     {},               "below the smallest cap_cmim plate"),
+    (["--pattern", "zigzag"],     {},               "unknown pattern 'zigzag'"),
+    (["--pdk", "nokit"],          {},               "'nokit' is not supported"),
+    (["--pdk", "nokit"],          {"PDK": "nokit"}, "'nokit' is not supported"),
+]
+
+
+@pytest.mark.parametrize("change, environment, words", PAIR_BAD,
+                         ids=["odd-nf", "zero-nf", "narrow", "small-cn", "pattern", "kit", "kit-env"])
+def test_pair_bad_input_writes_nothing(tmp_path, capsys, monkeypatch, change, environment, words):
+    for key, value in environment.items():
+        monkeypatch.setenv(key, value)
+    arguments = list(PAIR)
+    for key, value in zip(change[::2], change[1::2]):
+        if key in arguments:
+            arguments[arguments.index(key) + 1] = value
+        else:
+            arguments += [key, value]
+    output = tmp_path / "out"
+    output.mkdir()
+    code, _, err = run(capsys, arguments + ["-o", str(output / "rf_pair.gds"), "--png", str(output / "p.png")])
+    assert code == 2
+    assert err.count("\n") == 1 and err.startswith("vouko: error:")
+    assert words in err and "Traceback" not in err
+    assert list(output.iterdir()) == []
+
+
+def test_pair_help_says_w_is_one_side(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["prim", "pair", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "--w W width of one side" in text

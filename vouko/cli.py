@@ -112,6 +112,28 @@ def build_parser():
     mirror.add_argument("-o", "--output", required=True,
                         help="GDS file; the netlist, the recipe and the pin table go beside it")
 
+    pair = leaf(kinds, "pair", help="nmos differential pair in one row, with cross-coupled cap_cmim")
+    pair.add_argument("--w", required=True,
+                      help="width of one side in micrometres, over its --nf fingers (8u gives 1 um fingers "
+                           "at --nf 8)")
+    pair.add_argument("--l", required=True, help="gate length in micrometres (0.13u)")
+    pair.add_argument("--nf", required=True,
+                      help="fingers of each side, even, because two fingers of one side share each inner drain")
+    pair.add_argument("--pattern", default="ABBA",
+                      help="ABBA (finger order ABBA repeated, common centroid) or interdigitated "
+                           "(AABB repeated) (default: %(default)s)")
+    pair.add_argument("--neut", default="none",
+                      help="cross capacitors drain A to gate B and drain B to gate A, as cmim:40f, or none "
+                           "(default: %(default)s)")
+    pair.add_argument("--dummies", default="1",
+                      help="dummy fingers at each end of the row (default: %(default)s)")
+    pair.add_argument("--ring", action="store_true",
+                      help="closed ptap guard ring tied to vss (default: a tap strip under the row)")
+    pair.add_argument("--png", help="also write a picture of the layout")
+    pair.add_argument("-o", "--output", default="build/rf_pair.gds",
+                      help="GDS file; the netlist, the recipe and the pin table go beside it "
+                           "(default: %(default)s)")
+
     check = commands.add_parser("check", help="check a written layout")
     checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)
     layout = leaf(checks, "layout", help="common centroid, end dummies and guard rings")
@@ -215,6 +237,34 @@ def prim_mirror(args):
             "d" if unit_place["group"] is None else letters[unit_place["group"] % 26])
     for row in sorted(order, reverse=True):
         print(f"row {row}  {' '.join(order[row])}")
+    print_pins(cell, gds)
+    picture(gds, args.png)
+    return 0
+
+
+def prim_pair(args):
+    from vouko import prims
+    from vouko.prims.cell import recipe_path
+
+    kit(args)
+    output = output_file(args.output, (".gds",))
+    if args.png:
+        output_file(args.png, (".png",), "picture")
+    try:
+        cell = prims.diff_pair(args.w, args.l, args.nf, args.pattern, args.neut, args.dummies, args.ring,
+                               name=output.stem)
+    except prims.LayoutError as error:
+        raise UsageError(str(error)) from None
+    gds, spice = cell.write(output)
+
+    width, height = cell.size_um()
+    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe_path(gds)})")
+    order = ["d" if unit["group"] is None else unit["name"][0] for unit in cell.recipe["units"]]
+    print(f"row 0  {' '.join(order)}")
+    if cell.recipe["plate_um"]:
+        side, length = cell.recipe["plate_um"]
+        print(f"cross  cap_cmim {side:g} x {length:g} um for {cell.recipe['neut_ff']:g} fF, "
+              f"da to gb and db to ga")
     print_pins(cell, gds)
     picture(gds, args.png)
     return 0
@@ -569,6 +619,8 @@ def main(argv=None):
         args = parser.parse_args(argv)
         if args.command == "prim" and args.primitive == "mirror":
             return prim_mirror(args)
+        if args.command == "prim" and args.primitive == "pair":
+            return prim_pair(args)
         if args.command == "check" and args.check == "layout":
             return check_layout(args)
         if args.command == "block":

@@ -14,6 +14,10 @@ from vouko.prims.cell import recipe_path
 
 TAPS = ("ptap", "ntap")
 
+# what a recipe unit is: a device of its own Activ, or one gate finger of a
+# shared row of diffusion (differential pairs)
+DETECT = ("devices", "fingers")
+
 
 class InputError(ValueError):
     pass
@@ -115,6 +119,8 @@ def recipe_problem(recipe):
                 return f"{where} has no {key} {kind.__name__}"
         if not numbers(array.get("origin"), 2):
             return f"{where} origin is not [x, y]"
+        if array.get("detect", DETECT[0]) not in DETECT:
+            return f"{where} detect is not one of {', '.join(DETECT)}"
         if array.get("ring_box") is not None and not numbers(array["ring_box"], 4):
             return f"{where} ring_box is not [left, bottom, right, top]"
         for position, unit in enumerate(array["units"]):
@@ -165,12 +171,15 @@ class Layers:
         activ = region("Activ.drawing")
         gates = region("GatPoly.drawing") & activ
         self.devices = activ.interacting(gates)
+        self.fingers = gates.merged()
         self.taps = (activ.not_interacting(gates) & region("Metal1.drawing")).merged()
 
-    def devices_in(self, box):
-        """Device Activ polygons whose centre lies in box, with that centre."""
+    def devices_in(self, box, detect=DETECT[0]):
+        """Device Activ polygons, or gate fingers over Activ, whose centre lies in box,
+        with that centre."""
         found = []
-        for polygon in self.devices.each():
+        shapes = self.fingers if detect == "fingers" else self.devices
+        for polygon in shapes.each():
             outline = polygon.bbox()
             centre = ((outline.left + outline.right) / 2, (outline.bottom + outline.top) / 2)
             if box.contains(db.Point(round(centre[0]), round(centre[1]))):
@@ -222,7 +231,8 @@ def check_array(layout, top, layers, array, grid):
 
     # devices drawn in the placement
     area = cell.bbox().moved(origin_x, origin_y)
-    drawn = [((x - origin_x, y - origin_y), polygon) for (x, y), polygon in layers.devices_in(area)]
+    drawn = [((x - origin_x, y - origin_y), polygon)
+             for (x, y), polygon in layers.devices_in(area, array.get("detect", DETECT[0]))]
     messages = []
 
     # drawn devices against the recipe units
