@@ -43,6 +43,10 @@ prims: setup
 	    -o $(PRIMS)/mirror_short.gds
 	$(VOUKO) prim mirror --ratio 1:2:2 --unit W=4u,L=2u,NG=2 --pattern centroid --dummies 1 --ring \
 	    -o $(PRIMS)/mirror_fingers.gds
+	$(VOUKO) prim pair --w 8u --l 0.13u --nf 8 --pattern ABBA --neut cmim:40f \
+	    -o $(PRIMS)/rf_pair.gds
+	$(VOUKO) prim pair --w 4u --l 0.26u --nf 4 --pattern interdigitated --neut none --ring \
+	    -o $(PRIMS)/interdigitated_pair.gds
 
 # ------------------------------------------------------------------------------
 # Blocks of the front end
@@ -92,7 +96,7 @@ signoff: prims lna
 	exit $$status
 
 check-layout: prims lna
-	$(VOUKO) check layout $(PRIMS)/bias_mirror.gds $(LNA)/lna_bias.gds
+	$(VOUKO) check layout $(PRIMS)/bias_mirror.gds $(PRIMS)/rf_pair.gds $(LNA)/lna_bias.gds
 
 mc-full: lna
 	signoff extract signoff/lna.toml lna_bias

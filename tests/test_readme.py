@@ -12,7 +12,7 @@ BLOCKS = re.findall(r"```python\n(.*?)```", (ROOT / "README.md").read_text(), re
 
 
 def test_readme_has_the_python_examples():
-    assert len(BLOCKS) == 2
+    assert len(BLOCKS) == 3
 
 
 def test_python_examples_run_in_order_and_write_their_files(tmp_path, monkeypatch):
@@ -28,3 +28,4 @@ def test_python_examples_run_in_order_and_write_their_files(tmp_path, monkeypatc
                 assert path.is_file(), path
     pins = [pin.name for pin in names["ringed"].pins]
     assert sorted(pins) == sorted(set(pins)) == ["out1", "out2", "out3", "ref", "vdd"]
+    assert [pin.name for pin in names["pair"].pins] == ["da", "db", "ga", "gb", "s", "vss"]

@@ -12,6 +12,7 @@ from vouko.measure import headroom as headroom_measure
 from vouko.measure import lna as lna_measure
 from vouko.measure import loop as loop_measure
 from vouko.measure import mirror as mirror_measure
+from vouko.measure import pair as pair_measure
 
 
 def _folder():
@@ -35,6 +36,13 @@ def _print(figures):
 
 def mirror():
     print(f"ratio_err_pct = {mirror_measure.from_log(_run_log()):.4f}")
+
+
+def pair():
+    # signoff writes the netlist of the run beside its deck as cells.spice
+    cells = _folder() / "cells.spice"
+    netlist = cells.read_text(errors="replace") if cells.is_file() else None
+    _print(pair_measure.from_log(_run_log(), netlist))
 
 
 def _design():
@@ -72,7 +80,7 @@ def ip1db():
     _print(lna_measure.ip1db_figures(_folder(), _run_log()))
 
 
-POSTS = {"mirror": mirror, "bias": bias, "headroom": headroom, "loop": loop, "sp": sp,
+POSTS = {"mirror": mirror, "pair": pair, "bias": bias, "headroom": headroom, "loop": loop, "sp": sp,
          "noise": noise, "ip1db": ip1db}
 
 

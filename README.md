@@ -22,9 +22,9 @@ The other targets are listed in the following table.
 
 | target | does |
 |---|---|
-| prims | the primitive example cells into build/prims/ |
+| prims | the primitive example cells into build/prims/: four mirrors and two differential pairs |
 | lna | the blocks of the front end into build/lna/: lna_bias (layout and schematic), lna_core and lna (schematics) |
-| check-layout | the layout checker on bias_mirror and lna_bias |
+| check-layout | the layout checker on bias_mirror, rf_pair and lna_bias |
 | mc-full | 500 mismatch samples of the bias bench on the extracted lna_bias, and the report doc/bias_mc.rst |
 | gmid | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in vouko/model/tables/, from ngspice sweeps with the kit's models |
 | opt | the sizing study of the LNA, 150 trials with seed 11 (Section 9) |
@@ -90,6 +90,45 @@ ringed = prims.guard_ring(bare, "vdd")
 ringed.write("build/pmirror_ring.gds")
 ```
 
+The pair primitive draws an nmos differential pair in one row of shared diffusion, with cross-coupled cap_cmim neutralisation.
+
+```
+vouko prim pair --w 8u --l 0.13u --nf 8 --pattern ABBA --neut cmim:40f -o build/rf_pair.gds
+```
+
+`--w` is the width of one side, spread over its `--nf` fingers, so the example draws 1 µm fingers and 8 µm a side. Two fingers of one side share each inner drain, so `--nf` must be even. ABBA repeats the finger order ABBA, which puts the drains of side A at the row ends and gives both sides one centroid. Interdigitated repeats AABB, which puts the sources at the row ends. The sources of both sides join the port s, so the cell serves a tail-fed pair as well as a pseudo-differential pair with s on vss. The options are listed in the following table.
+
+| option | meaning |
+|---|---|
+| --w | width of one side in micrometres, over its fingers (8u) |
+| --l | gate length in micrometres (0.13u) |
+| --nf | fingers of each side, even (8) |
+| --pattern | ABBA (the default) or interdigitated |
+| --neut | cmim:40f for two cross capacitors of 40 fF, or none (the default) |
+| --dummies | dummy fingers at each end of the row, every terminal on s (default 1) |
+| --ring | closed ptap ring tied to vss; without it, a ptap strip under the row |
+| --png | also write a picture of the layout |
+| -o | the GDS file, build/rf_pair.gds by default |
+
+The ports are da, db, ga and gb on Metal2, and s and vss on Metal1. Side A is strapped above the row and side B below it, and four Metal2 buses run above the row in the order ga, db, da, gb, so that each cross pair of nets lies side by side once. With `--neut`, CN1 runs from da to gb left of the pair's axis and CN2 from db to ga right of it. The two are mirror images, and each is wired to its buses by Metal3 columns of one length. The plate follows from the requested capacitance through the kit's area and perimeter terms of cap_cmim (5.11 × 5.11 µm for 40 fF), and a value below the smallest plate (2.13 fF) or above the largest is refused.
+
+```python
+pair = prims.diff_pair("4u", "0.26u", 4, pattern="interdigitated", neut=None, ring=True,
+                       name="pair_short")
+pair.write("build/pair_short.gds")
+```
+
+signoff/prims.toml signs off rf_pair, the example above, and interdigitated_pair, the shape of the Python example, both extracted with wire resistance. Their rows are listed in the following table, with the largest value over the three corners in the CI run of commit CIRUN.
+
+| row | cell | figure | limit | value |
+|---|---|---|---|---|
+| pair_offset | rf_pair | \|I_A / I_B − 1\| with both gates at 0.6 V and both drains at VDD/2, no mismatch | ≤ 0.5 % | 0.0042 % |
+| neut_balance | rf_pair | difference of the cross capacitances drain A to gate B and drain B to gate A over their mean, at 1 GHz | ≤ 2 % | 0.32 % |
+| neut_value | rf_pair | larger error of either cross capacitance from 40 fF plus its own extracted wiring | ≤ 10 % | 8.9 % |
+| interdigitated_offset | interdigitated_pair | as pair_offset | ≤ 0.5 % | 0.035 % |
+
+neut_value reaches 8.9 % at the slow and fast corners because the cap_cmim corners move the plate by about 9 %. The extracted wiring between each drain and the opposite gate is 4.32 fF (da to gb) and 4.44 fF (db to ga). The offset over 30 mismatch samples is printed as the stretch row pair_offset_mismatch, against ±4 % at mean ± 3σ, and is missed (20.7 %), since a 1 µm finger at L 0.13 µm matches far worse than the long mirror units. The planted fault pair_neut_same_side wires CN1 to the gate of its own side and must fail neut_balance.
+
 ## 4 Blocks
 
 A block is drawn from design/lna.toml, which holds every size of the front end. The schematic is written from the same file by separate code, so LVS compares two independent descriptions.
@@ -111,7 +150,7 @@ lna.spice holds the top cell alone, which instantiates lna_core and lna_bias fro
 
 ## 5 Layout checker
 
-The layout checker reads a GDS and its recipe and checks what extraction cannot see. The unit devices are found in the GDS and grouped by the output that they drive, and the centroid of every group must lie on the array centre within one grid step. Every row must end in a dummy on both sides, and every guard ring must be one closed loop around its devices.
+The layout checker reads a GDS and its recipe and checks what extraction cannot see. The unit devices are found in the GDS and grouped by the output that they drive, and the centroid of every group must lie on the array centre within one grid step. Every row must end in a dummy on both sides, and every guard ring must be one closed loop around its devices. A pair shares one diffusion along its row, so there each gate finger over Activ counts as a unit, and the fingers of A and of B must share one centroid. An interdigitated pair has no common centroid and fails that check.
 
 ```
 vouko check layout build/prims/bias_mirror.gds build/lna/lna_bias.gds
