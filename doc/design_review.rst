@@ -234,8 +234,10 @@ that will show the fix holds.
      - The patch narrows a k2r unit, which conducts in both modes and moves
        the radar ratio by 20/k2r %. Architecture, Section 10.3.
      - The mirror_unit_shrunk fault (tests/faults/mirror_unit_shrunk.patch),
-       which narrows one of the two k3r units of I3 and is caught by
-       spec:bias_ratio at about 10 %.
+       which narrows one k3r unit of I3. It was caught by spec:bias_ratio at
+       about 10 % with two k3r units; with the six of the sized point it
+       reads 3.49 % against 4 % (CI run of 41f4a44) and is a listed miss in
+       signoff/pending.
    * - 11
      - The start-up leakage limit was placed at the corner of least leakage.
      - The NMOS off current is 7.5 pA at ff, -40 °C and 1.8 nA at ff, 85 °C.

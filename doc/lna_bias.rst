@@ -374,11 +374,13 @@ the faults.
      - one unit of I3 that conducts in both modes (node x3a) 20 % narrower,
        schematic and layout
      - spec:bias_ratio at 10.12 % with 2 units; not caught with the 6 units
-       of the sized point (CI run of 80ac059), a listed miss
+       of the sized point, where it reads 3.49 % against 4 % (CI run of
+       41f4a44), a listed miss
    * - i5_unit_narrow
      - one unit of I5 20 % narrower, schematic and layout
      - spec:bias_ratio at 5.02 % with 4 units; not caught with the 6 units
-       of the sized point (CI run of 80ac059), a listed miss
+       of the sized point, where it reads 3.21 % against 4 % (CI run of
+       41f4a44), a listed miss
    * - rshift_short
      - RSHIFT shorted, x3a joined to i3 in schematic and layout
      - spec:i3_drain_step at 120.7 mV (slow), 96.9 mV or more at every

@@ -16,7 +16,7 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
-On 8 cores it takes about 32 minutes. In the CI run of commit 6a600b6 it took 1879 s, of which pytest took 3 min 21 s, signoff/prims.toml 28 s and signoff/lna.toml 27 min 24 s (8 min for the rows and 19 min for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners).
+On 8 cores it takes about 24 minutes and about 86 core-minutes. In the CI run of commit 41f4a44 it took 1420 s, of which pytest took 2 min 49 s, signoff/prims.toml 19 s and signoff/lna.toml 20 min 25 s (7 min for the rows and 13.5 min for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners), and 5167 s of processor time over the whole run with set-up.
 
 The other targets are listed in the following table.
 
@@ -118,7 +118,7 @@ pair = prims.diff_pair("4u", "0.26u", 4, pattern="interdigitated", neut=None, ri
 pair.write("build/pair_short.gds")
 ```
 
-signoff/prims.toml signs off rf_pair, the example above, and interdigitated_pair, the shape of the Python example, both extracted with wire resistance. Their rows are listed in the following table, with the largest value over the three corners in the CI run of commit CIRUN.
+signoff/prims.toml signs off rf_pair, the example above, and interdigitated_pair, the shape of the Python example, both extracted with wire resistance. Their rows are listed in the following table, with the largest value over the three corners in the CI run of commit 41f4a44.
 
 | row | cell | figure | limit | value |
 |---|---|---|---|---|
