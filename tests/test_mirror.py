@@ -15,15 +15,6 @@ def example(**change):
     return prims.mirror(**options)
 
 
-def shapes(cell, name):
-    number, datatype = pdk.tech().layer(name)
-    index = cell.layout.find_layer(number, datatype)
-    region = db.Region()
-    if index is not None:
-        region = db.Region(cell.cell.begin_shapes_rec(index))
-    return region.merged()
-
-
 def test_netlist_follows_the_device_list():
     cell = example()
     lines = cell.netlist.splitlines()
@@ -63,15 +54,15 @@ def test_pins_are_labelled_on_metal():
     cell = example()
     assert [pin.name for pin in cell.pins] == ["ref", "out1", "out2", "out3", "vss"]
     for pin in cell.pins:
-        metal = shapes(cell, f"{pin.layer}.drawing")
+        metal = cell.region(f"{pin.layer}.drawing")
         assert metal.interacting(db.Region(pin.box)).count() == 1, pin.name
-        labels = shapes(cell, f"{pin.layer}.pin")
+        labels = cell.region(f"{pin.layer}.pin")
         assert not labels.interacting(db.Region(pin.box)).is_empty()
 
 
 def test_ring_is_one_closed_loop_around_the_devices():
     cell = example()
-    activ = shapes(cell, "Activ.drawing")
+    activ = cell.region("Activ.drawing")
     loops = [polygon for polygon in activ.each() if polygon.holes() == 1]
     assert len(loops) == 1
     hole = db.Polygon(list(loops[0].each_point_hole(0))).bbox()
@@ -83,14 +74,14 @@ def test_ring_is_one_closed_loop_around_the_devices():
 def test_pmos_ring_is_ntap_inside_one_well():
     cell = example(kind="pmos")
     assert cell.ports[-1] == "vdd"
-    wells = shapes(cell, "NWell.drawing")
+    wells = cell.region("NWell.drawing")
     assert wells.count() == 1
-    assert shapes(cell, "Activ.drawing").bbox().inside(wells.bbox())
+    assert cell.region("Activ.drawing").bbox().inside(wells.bbox())
 
 
 def test_no_ring_puts_a_tap_under_every_rail():
     cell = example(ring=False, ratio=[2, 4, 4, 8], rows=2)
-    psd = shapes(cell, "pSD.drawing")
+    psd = cell.region("pSD.drawing")
     assert psd.count() == 2
 
 

@@ -28,15 +28,6 @@ def ringed():
     return example(ring=True)
 
 
-def shapes(cell, name):
-    number, datatype = pdk.tech().layer(name)
-    index = cell.layout.find_layer(number, datatype)
-    region = db.Region()
-    if index is not None:
-        region = db.Region(cell.cell.begin_shapes_rec(index))
-    return region.merged()
-
-
 def boxes(region):
     return sorted((box.left, box.bottom, box.right, box.top)
                   for box in (polygon.bbox() for polygon in region.each()))
@@ -117,7 +108,7 @@ def test_dummies_sit_at_both_ends(dummies):
     assert all(line[1:4] == ["s", "s", "s"] and f"ng={dummies}" in line for line in tied)
 
     # one Activ island at each end besides the shared row
-    islands = shapes(cell, "Activ.drawing").interacting(shapes(cell, "GatPoly.drawing"))
+    islands = cell.region("Activ.drawing").interacting(cell.region("GatPoly.drawing"))
     assert islands.count() == (3 if dummies else 1)
 
 
@@ -127,19 +118,19 @@ def test_dummies_sit_at_both_ends(dummies):
 
 @pytest.mark.parametrize("layer", ["MIM.drawing", "Metal3.drawing"])
 def test_cross_capacitors_are_mirror_images(pair, layer):
-    region = shapes(pair, layer)
+    region = pair.region(layer)
     assert not region.is_empty()
     assert boxes(region) == boxes(region.transformed(MIRROR))
 
 
 def test_one_capacitor_each_side_of_the_axis(pair):
-    plates = boxes(shapes(pair, "MIM.drawing"))
+    plates = boxes(pair.region("MIM.drawing"))
     assert len(plates) == 2
     assert plates[0][2] < 0 < plates[1][0]
 
 
 def test_cross_columns_have_one_length(pair):
-    columns = shapes(pair, "Metal3.drawing").interacting(shapes(pair, "Metal4.drawing"))
+    columns = pair.region("Metal3.drawing").interacting(pair.region("Metal4.drawing"))
     assert columns.count() == 4
     assert len({polygon.bbox().height() for polygon in columns.each()}) == 1
 
@@ -152,7 +143,7 @@ def test_pins_are_on_metal_and_labelled_in_the_top_cell(pair):
     layers = {"da": "Metal2", "db": "Metal2", "ga": "Metal2", "gb": "Metal2", "s": "Metal1", "vss": "Metal1"}
     assert [(pin.name, pin.layer) for pin in pair.pins] == list(layers.items())
     for pin in pair.pins:
-        metal = shapes(pair, f"{pin.layer}.drawing")
+        metal = pair.region(f"{pin.layer}.drawing")
         assert metal.interacting(db.Region(pin.box)).count() == 1, pin.name
         number, datatype = pdk.tech().layer(f"{pin.layer}.text")
         texts = pair.cell.shapes(pair.layout.find_layer(number, datatype))
@@ -168,13 +159,13 @@ def test_ring_is_one_closed_loop_around_every_device(ringed, tmp_path):
     report = check.check(gds)
     assert report.findings == [] and report.rings == 1
 
-    activ = shapes(ringed, "Activ.drawing")
+    activ = ringed.region("Activ.drawing")
     loops = [polygon for polygon in activ.each() if polygon.holes()]
     assert len(loops) == 1 and loops[0].holes() == 1
     hole = db.Region(db.Polygon(list(loops[0].each_point_hole(0))))
-    inner = (activ - db.Region(loops[0])) + shapes(ringed, "MIM.drawing")
+    inner = (activ - db.Region(loops[0])) + ringed.region("MIM.drawing")
     assert (inner - hole).is_empty()
-    assert (db.Region(loops[0]) - shapes(ringed, "pSD.drawing")).is_empty()
+    assert (db.Region(loops[0]) - ringed.region("pSD.drawing")).is_empty()
 
 
 def test_guard_ring_wraps_a_ringless_pair(pair, tmp_path):

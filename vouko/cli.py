@@ -215,59 +215,64 @@ def whole(name, text, least):
 
 def prim_mirror(args):
     from vouko import prims
-    from vouko.prims.cell import recipe_path
 
-    kit(args)
-    output = output_file(args.output, (".gds",))
-    if args.png:
-        output_file(args.png, (".png",), "picture")
+    output = prim_output(args)
     try:
         cell = prims.mirror(args.ratio, parse_unit(args.unit), args.pattern, args.dummies, args.ring,
                             args.type, args.rows, name=output.stem)
     except (prims.PatternError, prims.LayoutError) as error:
         raise UsageError(str(error)) from None
-    gds, spice = cell.write(output)
 
-    width, height = cell.size_um()
-    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe_path(gds)})")
     letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
     order = {}
     for unit_place in cell.recipe["units"]:
         order.setdefault(unit_place["row"], []).append(
             "d" if unit_place["group"] is None else letters[unit_place["group"] % 26])
-    for row in sorted(order, reverse=True):
-        print(f"row {row}  {' '.join(order[row])}")
-    print_pins(cell, gds)
-    picture(gds, args.png)
+    lines = [f"row {row}  {' '.join(order[row])}" for row in sorted(order, reverse=True)]
+    prim_written(cell, output, lines, args.png)
     return 0
 
 
 def prim_pair(args):
     from vouko import prims
-    from vouko.prims.cell import recipe_path
 
-    kit(args)
-    output = output_file(args.output, (".gds",))
-    if args.png:
-        output_file(args.png, (".png",), "picture")
+    output = prim_output(args)
     try:
         cell = prims.diff_pair(args.w, args.l, args.nf, args.pattern, args.neut, args.dummies, args.ring,
                                name=output.stem)
     except prims.LayoutError as error:
         raise UsageError(str(error)) from None
-    gds, spice = cell.write(output)
 
-    width, height = cell.size_um()
-    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe_path(gds)})")
     order = ["d" if unit["group"] is None else unit["name"][0] for unit in cell.recipe["units"]]
-    print(f"row 0  {' '.join(order)}")
+    lines = [f"row 0  {' '.join(order)}"]
     if cell.recipe["plate_um"]:
         side, length = cell.recipe["plate_um"]
-        print(f"cross  cap_cmim {side:g} x {length:g} um for {cell.recipe['neut_ff']:g} fF, "
-              f"da to gb and db to ga")
-    print_pins(cell, gds)
-    picture(gds, args.png)
+        lines.append(f"cross  cap_cmim {side:g} x {length:g} um for {cell.recipe['neut_ff']:g} fF, "
+                     f"da to gb and db to ga")
+    prim_written(cell, output, lines, args.png)
     return 0
+
+
+def prim_output(args):
+    """The GDS path of a prim command, once its kit and both output paths are known good."""
+    kit(args)
+    output = output_file(args.output, (".gds",))
+    if args.png:
+        output_file(args.png, (".png",), "picture")
+    return output
+
+
+def prim_written(cell, output, lines, png):
+    """Write the cell and print its size, the given lines, its pins and its picture."""
+    from vouko.prims.cell import recipe_path
+
+    gds, spice = cell.write(output)
+    width, height = cell.size_um()
+    print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe_path(gds)})")
+    for line in lines:
+        print(line)
+    print_pins(cell, gds)
+    picture(gds, png)
 
 
 def print_pins(cell, gds):

@@ -75,6 +75,14 @@ class Cell:
         box = self.cell.bbox()
         return box.width() * self.layout.dbu, box.height() * self.layout.dbu
 
+    def region(self, layer):
+        """Merged shapes of one kit layer (Metal2.drawing) through the whole hierarchy."""
+        number, datatype = pdk.tech().layer(layer)
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
     def array(self, name=None, origin=(0, 0)):
         """The recipe entry of this cell as a matched array placed unrotated at origin."""
         recipe = dict(self.recipe)
