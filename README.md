@@ -70,7 +70,7 @@ The command writes the GDS and, beside it, the netlist (build/bias_mirror.spice,
 
 The ports are ref, out1, out2 and so on, and the rail. Without a ring, a tap strip runs under the rail of every row. A centroid array can hold at most one group of odd unit count, and that only in an array of odd size, so 1:3 must be drawn as 2:6. The kit is chosen by `--pdk` alone, and the environment variable `$PDK` is not read. Every command of section 4 to 7 takes `--pdk` too.
 
-From Python, the same call takes the same units and forms as the command line. Lengths are in micrometres, as numbers or as strings such as "2u" or "150n", and the ratio is a list of unit counts or a string such as "1:2:2:4". The call returns a Cell, which holds the layout, the netlist (`cell.netlist`) and the pin list (`cell.pins`), and `cell.write` writes the four files of the command. The defaults are those of the command line, so no ring is drawn unless `ring=True` is given.
+From Python, the same call takes the same units and forms as the command line. Lengths are in micrometres, as numbers or as strings such as "2u" or "150n", and the ratio is a list of unit counts or a string such as "1:2:2:4". The call returns a Cell, which holds the layout, the netlist (`cell.netlist`) and the pin list (`cell.pins`), and `cell.write` writes the four files of the command. `cell.region("Metal2.drawing")` gives the merged shapes of one layer, for a check of one's own. The defaults are those of the command line, so no ring is drawn unless `ring=True` is given.
 
 ```python
 from vouko import prims
