@@ -87,8 +87,16 @@ Bnb   0  nb I = i(vref) * k_loop / k_ref
 XNm1  nb nb 0 0 sg13_lv_nmos w=8u l=1u ng=2 m=1
 
 * A mismatch sample at typ (seed 1016035223 of make mc-full) found no radar
-* operating point from a cold start with i5 just switched on.
-.nodeset v(h4) = 0.5  v(h5) = 0.5  v(vg4) = 0.95  v(x4) = 0.27  v(x5) = 0.27
+* operating point from a cold start with i5 just switched on; a guess of
+* 0.5 V on the I4 and I5 masters was the mend then. The I5 master carries no
+* current in comm mode and sits near 0 V there, and with that guess sample 19
+* of one extraction under the fault i5_unit_narrow fell to the transient
+* fallback, which returned an unsettled point. With the guess on I4 alone no
+* operating point of 900 samples of the bias bench on three extractions needed
+* the fallback, and this bench gave the same figures within 1e-8 at every
+* corner (doc/lna_bias.rst, Section 3). The former guesses on vg4, x4 and x5 were
+* ignored: ngspice 45 warned that those nodes do not exist.
+.nodeset v(h4) = 0.5
 
 .control
 set numdgt=12

@@ -323,8 +323,29 @@ read again.
 
 One mismatch sample of ``make mc-full`` (seed 1016035223, typ) found no
 radar operating point from a cold start. The bias bench and the headroom
-bench therefore hold a .nodeset on the replica nodes of the I4 and I5
-masters (h4, h5, vg4, x4 and x5).
+bench then took a .nodeset on the replica nodes of the I4 and I5 masters
+(h4, h5, vg4, x4 and x5). ngspice 45 ignored the guesses on vg4, x4 and x5,
+warning that those nodes do not exist. In the CI run of 216565b, sample 19
+under the fault i5_unit_narrow found no comm operating point by gmin or
+source stepping: the I5 master carries no current in comm mode and sits near
+0 V, against the guess of 0.5 V. The transient fallback returned an
+unsettled point, with I5 at -1.05 µA in comm mode and I3 14.6 % high, so
+spec:bias_ratio read 9.67 % and caught the fault, which the CI run of
+41f4a44 had missed at 3.21 %. The mismatch draws follow the order of the
+devices in the netlist, which changes between extractions, so a sample
+number of one extraction is not the same draw in another.
+
+Both benches now hold the guess on h4 alone. The bias bench was run at typ
+for seeds 1 to 300 on three extractions (those of the clean and the
+i5_unit_narrow runs of the CI run of 216565b, and the clean one of the CI
+run of 41f4a44), with the former guesses, with h4 alone and with none, each
+with the decks that signoff wrote. With h4 alone none of the 1800 operating
+points needed the transient fallback, and the comm currents of I3 and I5,
+the start-up current and the radar current of I5 agreed within 0.1 % with
+those of the former guesses wherever these converged without it. The former
+guesses and no guess at all both sent sample 19 of the fault extraction to
+the fallback. The headroom bench gave the same figures within 1e-8 with
+h4 alone at typ, slow and fast, on the decks of both CI runs.
 
 The extraction of lna_bias is not the same netlist on every run: the names
 of the wiring pieces and the split of the wiring resistance differ, while
