@@ -174,7 +174,7 @@ def test_each_cross_capacitance_meets_its_own_wiring():
 ])
 def test_from_log_reads_the_wiring_of_each_cross_path(cross_ab, cross_ba, netlist):
     text = log_of(i_a=1e-4, i_b=1e-4, cross_ab=cross_ab, cross_ba=cross_ba, neut_requested=40 * FF)
-    result = pair.from_log(text, netlist)
+    result = pair.from_log(text, f".subckt rf_pair da db ga gb s vss\n{netlist}.ends rf_pair\n")
     assert result["neut_error_pct"] == pytest.approx((44 / 43 - 1) * 100)
     assert result["neut_balance_pct"] == pytest.approx(3 / 42.5 * 100)
 
@@ -196,9 +196,13 @@ def garbled(text, old, new):
     (lambda text: without(text, "cross_ab"), "extracted", "cross_ab"),
     (lambda text: text, "none", "netlist"),
     (lambda text: text, "no value", "no two nodes"),
+    (lambda text: text, "empty", "no .subckt"),
+    (lambda text: text, "cut", "no .subckt"),
 ])
 def test_from_log_rejects_missing_or_garbled_input(edit, netlist, reason):
-    netlists = {"extracted": extracted(), "none": None, "no value": "C1 da gb\n"}
+    lines = extracted().splitlines(keepends=True)
+    netlists = {"extracted": extracted(), "none": None, "no value": "C1 da gb\n", "empty": "",
+                "cut": "".join(line for line in lines if not line.lower().startswith(".subckt"))}
     with pytest.raises(MeasureError, match=reason):
         pair.from_log(edit(case()), netlists[netlist])
 

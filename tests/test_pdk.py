@@ -45,5 +45,25 @@ def test_garbled_length_fails():
         pdk.parse_length("2x")
 
 
+@pytest.mark.parametrize("value, expected", [("1n", 0.001), (0.13, 0.13), ("8u", 8.0)])
+def test_positive_length_passes(value, expected):
+    assert pdk.length("w", value, 8) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value, words", [
+    (0,             "w=0 must be positive"),
+    ("-1n",         "must be positive"),
+    (float("inf"),  "must be positive"),
+    (float("nan"),  "is not a length"),
+    ("8x",          "w='8x' is not a length; give micrometres (8 or '8u')"),
+    (True,          "is not a length"),
+    (None,          "is not a length"),
+])
+def test_length_past_its_limit_or_garbled_fails(value, words):
+    with pytest.raises(ValueError) as error:
+        pdk.length("w", value, 8)
+    assert words in str(error.value)
+
+
 def test_library_loads():
     assert "nmos" in pdk.load_library().layout().pcell_names()

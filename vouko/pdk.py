@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import os
 import shutil
 import sys
@@ -97,6 +98,20 @@ def parse_length(text):
     else:
         number, factor = raw, 1.0
     return float(number) * factor
+
+
+def length(name, value, example, error=ValueError):
+    """A positive length in micrometres from a number or a string such as '2u'; error names name."""
+    hint = f"give micrometres ({example} or '{example}u')"
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise error(f"{name}={value!r} is not a length; {hint}")
+    try:
+        result = parse_length(value)
+    except ValueError:
+        raise error(f"{name}={value!r} is not a length; {hint}") from None
+    if not math.isfinite(result) or result <= 0:
+        raise error(f"{name}={value!r} must be positive")
+    return result
 
 
 def whole(name, value, least, error=ValueError):

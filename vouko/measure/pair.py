@@ -13,6 +13,7 @@ CROSS = (("cross_ab", "da", "gb"), ("cross_ba", "db", "ga"))
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SUBCKT = re.compile(r"^\s*\.subckt\s", re.IGNORECASE | re.MULTILINE)
 VALUE  = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 
 
@@ -103,6 +104,9 @@ def from_log(text, netlist=None):
     for name, drain, gate in CROSS:
         crosses.append(figure(figures, name))
         wires.append(wiring(netlist, drain, gate))
+    if not SUBCKT.search(netlist):
+        # an empty or cut file would otherwise count as a cell without wiring
+        raise MeasureError("the netlist of the run holds no .subckt, so its wiring cannot be read")
     balance, error = neut(*crosses, figure(figures, REQUESTED), *wires)
     for (name, _, _), cross, wire in zip(CROSS, crosses, wires):
         result[f"{name}_ff"] = cross * 1e15

@@ -44,15 +44,7 @@ class Drawn:
 
 
 def _length(key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
-        raise LayoutError(f"unit {key}={value!r} is not a length; give micrometres (2 or '2u')")
-    try:
-        length = pdk.parse_length(value)
-    except ValueError:
-        raise LayoutError(f"unit {key}={value!r} is not a length; give micrometres (2 or '2u')") from None
-    if not length > 0:
-        raise LayoutError(f"unit {key}={value!r} must be positive")
-    return length
+    return pdk.length(f"unit {key}", value, 2, LayoutError)
 
 
 def whole(name, value, least):

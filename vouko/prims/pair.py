@@ -58,25 +58,13 @@ def parse_neut(neut):
     return value
 
 
-def _micrometres(key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
-        raise LayoutError(f"{key}={value!r} is not a length; give micrometres (8 or '8u')")
-    try:
-        length = pdk.parse_length(value)
-    except ValueError:
-        raise LayoutError(f"{key}={value!r} is not a length; give micrometres (8 or '8u')") from None
-    if not math.isfinite(length) or length <= 0:
-        raise LayoutError(f"{key}={value!r} must be a positive length")
-    return length
-
-
 def drawn_side(w, l, nf):
     """Width of one finger and length of one side in database units, within the kit's nmos range."""
     tech = pdk.tech()
     low_l, high_l = tech.size("nmos_minL"), tech.size("nmos_maxL")
     low_w, high_w = tech.size("nmos_minW"), tech.size("nmos_maxW")
-    length = _micrometres("l", l) / tech.dbu
-    width = _micrometres("w", w) / tech.dbu
+    length = pdk.length("l", l, 0.13, LayoutError) / tech.dbu
+    width = pdk.length("w", w, 8, LayoutError) / tech.dbu
     if length < low_l - 1e-6 or length > high_l + 1e-6:
         hint = "; give micrometres (0.13 or '130n')" if length < 1 else ""
         raise LayoutError(f"l={length * tech.dbu:g} um is outside the kit's nmos range "
