@@ -35,10 +35,12 @@ set wr_singlescale
 set wr_vecnames
 print ip1db_freq_hz ip1db_start_dbm ip1db_step_db ip1db_levels ip1db_hold
 tran 2p $&tstop 0 10p
+echo "ended tran comm"
 let vout = v(outp) - v(outn)
 wrdata ip1db_comm.txt vout
 alter vsel dc = 1
 tran 2p $&tstop 0 10p
+echo "ended tran radar"
 let vout = v(outp) - v(outn)
 wrdata ip1db_radar.txt vout
 .endc

@@ -27,29 +27,37 @@ Xdut  vdd 0 mode inp inn outp outn lna
 set wr_singlescale
 set wr_vecnames
 op
+echo "ended op comm"
 let vdd_v = v(vdd)
 let idd_comm_ma = -i(vdd) * 1e3
 print vdd_v idd_comm_ma
 ac dec 40 0.01G 20G
+echo "ended ac wide comm"
 let gain = v(outp) - v(outn)
 wrdata noise_wide_comm.txt gain
 ac lin 21 1G 3G
+echo "ended ac spot comm"
 let gain = v(outp) - v(outn)
 wrdata noise_gain_comm.txt gain
 noise v(outp, outn) vs lin 21 1G 3G
+echo "ended noise comm"
 setplot previous
 wrdata noise_comm.txt onoise_spectrum
 alter vsel dc = 1
 op
+echo "ended op radar"
 let idd_radar_ma = -i(vdd) * 1e3
 print idd_radar_ma
 ac dec 40 0.01G 20G
+echo "ended ac wide radar"
 let gain = v(outp) - v(outn)
 wrdata noise_wide_radar.txt gain
 ac lin 21 1G 3G
+echo "ended ac spot radar"
 let gain = v(outp) - v(outn)
 wrdata noise_gain_radar.txt gain
 noise v(outp, outn) vs lin 21 1G 3G
+echo "ended noise radar"
 setplot previous
 wrdata noise_radar.txt onoise_spectrum
 .endc

@@ -18,19 +18,25 @@ Xdut  vdd 0 mode inp inn outp outn lna
 set wr_singlescale
 set wr_vecnames
 op
+echo "ended op comm"
 let idd_sp_comm_ma = -i(vdd) * 1e3
 print idd_sp_comm_ma
 sp lin 51 1G 3G 0
+echo "ended sp band comm"
 wrdata sp_comm_band.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp dec 40 0.1G 10G 0
+echo "ended sp wide comm"
 wrdata sp_comm_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 alter vsel dc = 1
 op
+echo "ended op radar"
 let idd_sp_radar_ma = -i(vdd) * 1e3
 print idd_sp_radar_ma
 sp lin 51 1G 3G 0
+echo "ended sp band radar"
 wrdata sp_radar_band.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp dec 40 0.1G 10G 0
+echo "ended sp wide radar"
 wrdata sp_radar_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

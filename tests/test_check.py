@@ -68,7 +68,7 @@ def draw_rows(layout, name, rows, moves=None, ring=False):
         for index in (activ, metal):
             cell.shapes(index).insert(db.Region(outer) - db.Region(core))
     return {"name": name, "cell": name, "origin": [0, 0], "units": units,
-            "ring": ring, "ring_box": ring_box}
+            "ring": ring, "ring_box": ring_box, "tap": "ptap", "ring_net": "vss" if ring else None}
 
 
 def write(folder, layout, top, arrays, rings=()):
@@ -121,7 +121,7 @@ def test_recipe_is_written_beside_the_gds(built):
     (array,) = recipe["arrays"]
     assert array["cell"] == "bias_mirror" and array["origin"] == [0, 0]
     for key in ("units", "ratio", "rows", "dummies", "pitch", "row_pitch", "nets", "gate",
-                "rail", "ring", "ring_box", "tap"):
+                "rail", "ring", "ring_box", "tap", "ring_net"):
         assert key in array
 
 
@@ -162,7 +162,8 @@ def block(folder, right_origin=(30000, 0), recorded=(30000, 0), gap=False):
         loop -= db.Region(db.Box(outer.left - 10, 0, core.left + 10, 200))
     for name in ("Activ.drawing", "Metal1.drawing"):
         top.shapes(layer(layout, name)).insert(loop)
-    ring = {"name": "outer", "tap": "ptap", "box": [outer.left, outer.bottom, outer.right, outer.top]}
+    ring = {"name": "outer", "tap": "ptap", "net": "vss",
+            "box": [outer.left, outer.bottom, outer.right, outer.top]}
     return write(folder, layout, "block", [left, right], [ring])
 
 
@@ -181,6 +182,43 @@ def test_block_ring_with_a_gap_fails(tmp_path):
     report = check.check(block(tmp_path, gap=True))
     assert [(finding.array, finding.message) for finding in report.findings] == [
         ("outer", "guard ring is not closed (the tap loop is open)")]
+
+
+def test_built_block_passes_with_every_ring_tied_to_its_rail(tmp_path):
+    from vouko.blocks import lna_bias_layout
+
+    _, gds, _, _ = lna_bias_layout.write(tmp_path / "lna_bias.gds")
+    report = check.check(gds)
+    assert report.findings == []
+    recipe = json.loads(recipe_path(gds).read_text())
+    ties = [(ring["tap"], ring["net"]) for ring in recipe["rings"]]
+    ties += [(array["tap"], array["ring_net"]) for array in recipe["arrays"]]
+    assert len(ties) == report.rings
+    assert set(ties) == {("ptap", "vss"), ("ntap", "vdd")}
+
+
+@pytest.mark.parametrize("tap, net, passes", [
+    ("ptap", "vss", True),
+    ("ntap", "vdd", True),
+    ("ptap", "vdd", False),
+    ("ntap", "vss", False),
+    ("ptap", "a",   False),
+])
+def test_block_ring_is_tied_to_the_rail_of_its_tap(tmp_path, tap, net, passes):
+    gds = block(tmp_path)
+    edit_recipe(gds, lambda recipe: recipe["rings"][0].update(tap=tap, net=net))
+    report = check.check(gds)
+    wanted = [] if passes else [("outer", f"{tap} ring is tied to {net}, not to "
+                                          f"{'vss' if tap == 'ptap' else 'vdd'}")]
+    assert [(finding.array, finding.message) for finding in report.findings] == wanted
+
+
+@pytest.mark.parametrize("net", [None, 3])
+def test_block_ring_without_a_net_is_a_garbled_recipe(tmp_path, net):
+    gds = block(tmp_path)
+    edit_recipe(gds, lambda recipe: recipe["rings"][0].update(net=net))
+    with pytest.raises(check.InputError, match=r"rings\[0\] has no net"):
+        check.check(gds)
 
 
 # ------------------------------------------------------------------------------
@@ -328,7 +366,7 @@ def test_ring_cut_in_two_fails(tmp_path):
 
 def test_ring_missing_fails(tmp_path):
     gds = array_case(tmp_path, ["d A B B A d"])
-    edit_recipe(gds, lambda recipe: recipe["arrays"][0].update(ring=True,
+    edit_recipe(gds, lambda recipe: recipe["arrays"][0].update(ring=True, ring_net="vss",
                                                                ring_box=[-2000, -2000, 12000, 2000]))
     assert messages(gds) == ["guard ring is not closed (no tap diffusion under Metal1 along its box)"]
 
@@ -351,6 +389,30 @@ def test_device_outside_ring_fails(tmp_path):
         ring_box=[value + shift for value, shift in
                   zip(recipe["arrays"][0]["ring_box"], (2600, 0, 2600, 0))]))
     assert messages(gds) == ["guard ring does not enclose D1"]
+
+
+@pytest.mark.parametrize("tap, net", [("ptap", "ref"), ("ptap", "out3"), ("ptap", "vdd"), ("ntap", "vss")])
+def test_mirror_ring_tied_to_another_net_fails(mirror, tap, net):
+    edit_recipe(mirror, lambda recipe: recipe["arrays"][0].update(tap=tap, ring_net=net))
+    rail = "vss" if tap == "ptap" else "vdd"
+    assert messages(mirror) == [f"{tap} ring is tied to {net}, not to {rail}"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(ring_net=None),    "ring is set but the recipe gives no ring_net"),
+    (dict(ring_net=""),      "ring is set but the recipe gives no ring_net"),
+    (dict(tap="xtap"),       "ring tap 'xtap' is neither ptap nor ntap"),
+    (dict(tap=None),         "ring tap None is neither ptap nor ntap"),
+])
+def test_mirror_ring_without_net_or_tap_fails(mirror, change, words):
+    edit_recipe(mirror, lambda recipe: recipe["arrays"][0].update(change))
+    assert messages(mirror) == [words]
+
+
+def test_ringless_array_needs_no_ring_net(tmp_path):
+    gds = array_case(tmp_path, ["d A B B A d"])
+    edit_recipe(gds, lambda recipe: [recipe["arrays"][0].pop(key) for key in ("tap", "ring_net")])
+    assert messages(gds) == []
 
 
 # ------------------------------------------------------------------------------

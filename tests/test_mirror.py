@@ -160,3 +160,63 @@ def test_guard_ring_lists_every_pin_once():
     wrapped = prims.guard_ring(example(ring=False, name="bare"), "vss")
     names = [pin.name for pin in wrapped.pins]
     assert sorted(names) == sorted(set(names)) == sorted(["ref", "out1", "out2", "out3", "vss"])
+
+
+# ------------------------------------------------------------------------------
+# Cell names and ring ties
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["my mirror", "9mirror", "my-mirror", "mirror.v2", "m\u00e9", "m\n", "",
+                                  None, 7])
+def test_name_that_is_no_spice_or_gds_name_is_refused(name):
+    with pytest.raises(prims.LayoutError) as caught:
+        example(name=name)
+    assert f"cell name {name!r} must be a letter or _" in str(caught.value)
+
+
+@pytest.mark.parametrize("name", ["_m", "M9_a", "m"])
+def test_name_of_letters_digits_and_underscores_draws(name):
+    assert example(name=name).netlist.startswith(f".subckt {name} ref ")
+
+
+def test_guard_ring_refuses_a_cell_that_is_no_cell_name():
+    layout = db.Layout()
+    cell = prims.Cell(layout, layout.create_cell("my cell"), ["vss"], [], [], {})
+    with pytest.raises(prims.LayoutError, match="cell name 'my cell'"):
+        prims.guard_ring(cell, "vss")
+
+
+@pytest.mark.parametrize("kind, net, tap, words", [
+    ("nmos", "ref",  None,   "net 'ref': the ptap ring must be tied to vss"),
+    ("nmos", "out1", None,   "net 'out1': the ptap ring must be tied to vss"),
+    ("nmos", "vss",  "ntap", "net 'vss': the ntap ring must be tied to vdd"),
+    ("pmos", "vdd",  "ptap", "net 'vdd': the ptap ring must be tied to vss"),
+    ("pmos", "ref",  None,   "net 'ref': the ntap ring must be tied to vdd"),
+    ("nmos", "vss",  "xtap", "unknown ring kind 'xtap'"),
+])
+def test_guard_ring_is_tied_to_the_rail_of_its_tap(kind, net, tap, words):
+    bare = example(ring=False, kind=kind, name="bare")
+    with pytest.raises(prims.LayoutError) as caught:
+        prims.guard_ring(bare, net, tap)
+    assert words in str(caught.value)
+
+    # a refused call leaves no cell behind, so the good call takes the plain name
+    rail = "vss" if kind == "nmos" else "vdd"
+    assert prims.guard_ring(bare, rail).name == "bare_ring"
+
+
+@pytest.mark.parametrize("kind, rail, tap", [("nmos", "vss", "ptap"), ("pmos", "vdd", "ntap")])
+def test_guard_ring_records_its_net_and_tap(kind, rail, tap):
+    wrapped = prims.guard_ring(example(ring=False, kind=kind, name="bare"), rail)
+    (array,) = wrapped.recipe_file()["arrays"]
+    assert (array["ring"], array["ring_net"], array["tap"]) == (True, rail, tap)
+    assert example(kind=kind).recipe["ring_net"] == rail
+    assert example(ring=False, kind=kind).recipe["ring_net"] is None
+
+
+def test_a_cell_takes_one_ring():
+    with pytest.raises(prims.LayoutError, match="bias_mirror has a guard ring already"):
+        prims.guard_ring(example(), "vss")
+    wrapped = prims.guard_ring(example(ring=False, name="bare"), "vss")
+    with pytest.raises(prims.LayoutError, match="bare_ring has a guard ring already"):
+        prims.guard_ring(wrapped, "vss")

@@ -3,10 +3,21 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import io
+import os
+import shutil
+import signal
+import socket
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
 
 import optuna
 import pytest
 from optuna.distributions import FloatDistribution
+from optuna.storages._rdb import models
 from optuna.trial import TrialState, create_trial
 
 from vouko import cli, design
@@ -14,6 +25,9 @@ from vouko.measure.figures import MeasureError
 from vouko.model import point
 from vouko.opt import lna as opt
 from vouko.opt import report
+from vouko.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # figures of a point that meets every bound at both corners
 GOOD = {"sp.gain_comm_db": 18.0, "noise.nf_comm_db": 4.0, "ip1db.lift_db": 7.5,
@@ -294,6 +308,48 @@ def test_bad_options_give_one_line_and_exit_2(capsys, argv, words):
     assert words in error and len(error.strip().splitlines()) == 1
 
 
+def test_ctrl_c_gives_one_line_and_exit_130_and_the_study_resumes(tmp_path):
+    for folder in ("signoff", "benches", "design"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    url = f"sqlite:///{tmp_path / 'stopped.db'}"
+    process = subprocess.Popen([sys.executable, str(ROOT / "tests/cases/opt_interrupt.py"), url], cwd=tmp_path,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    runs = tmp_path / "build/opt" / opt.stem(5)
+    for _ in range(600):
+        if len(list(runs.glob("trial*/started"))) == 2 or process.poll() is not None:
+            break
+        time.sleep(0.1)
+    process.send_signal(signal.SIGINT)
+    out, error = process.communicate(timeout=60)
+    assert process.returncode == 130, error
+    lines = error.strip().splitlines()
+    assert "Traceback" not in error and lines[-1].startswith("vouko: interrupted; study ")
+    study = opt.open_study(url, 5, name=opt.stem(5))
+    assert not opt.running(study) and len(opt.interrupted(study)) == 2 and not opt.finished(study)
+    assert all(item.user_attrs.get("worker") for item in study.get_trials())
+
+
+def test_the_listing_shows_interrupted_trials(tmp_path, monkeypatch, capsys):
+    study = opt.optimise(2, 12, root=tmp_path, evaluate_point=killed_once(), stream=open(os.devnull, "w"))
+    monkeypatch.setattr(opt, "optimise", lambda *args, **options: study)
+    assert cli.main(["opt", "lna", "--trials", "2", "--seed", "12"]) == 0
+    out = capsys.readouterr().out
+    assert ": 2 trials, 2 feasible, 1 interrupted" in out
+    assert "trial    0  interrupted, not counted" in out
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["--design", "design/nokit.toml"], "design file design/nokit.toml is missing"),
+    (["--design", "README.md"], "no .toml file"),
+    (["--storage", "garbled"], "no storage URL"),
+    (["--storage", "sqlite:///no/such/folder/x.db"], "does not exist"),
+])
+def test_bad_storage_or_design_gives_one_line_and_exit_2(capsys, argv, words):
+    assert cli.main(["opt", "lna", "--trials", "1", *argv]) == 2
+    error = capsys.readouterr().err
+    assert words in error and len(error.strip().splitlines()) == 1
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -333,11 +389,181 @@ def test_first_feasible_counts_from_one():
     assert report.first_feasible(Stored()) == (None, 3)
 
 
-def test_a_running_study_is_not_opened_twice(tmp_path):
-    path = opt.storage_path(4, root=tmp_path)
-    with opt.held(path):
-        with pytest.raises(opt.OptError, match="running in another process"):
-            opt.optimise(1, 4, root=tmp_path, evaluate_point=stand_in([]))
+# ------------------------------------------------------------------------------
+# Parallel workers
+# ------------------------------------------------------------------------------
+
+def slow_stand_in(calls):
+    """The stand-in, slow enough that the workers overlap, with every call kept."""
+    evaluate = stand_in([])
+    lock = threading.Lock()
+
+    def slow(core, bias, folder):
+        time.sleep(0.05)
+        with lock:
+            calls.append((Path(folder).name, core.device["stg2"].w, core.resistor["load2"].l))
+        return evaluate(core, bias, folder)
+    return slow
+
+
+@pytest.fixture
+def slow_claims(monkeypatch):
+    """A pause between reading a trial's state and writing it, as on a slow disk.
+
+    SQLite ignores the row lock that Optuna asks for here, so without a lock
+    of the study's own two workers both read a queued trial as waiting."""
+    read = models.TrialModel.find_or_raise_by_id.__func__
+
+    def slow(cls, trial_id, session, for_update=False):
+        trial = read(cls, trial_id, session, for_update)
+        if for_update:
+            time.sleep(0.05)
+        return trial
+
+    monkeypatch.setattr(models.TrialModel, "find_or_raise_by_id", classmethod(slow))
+
+
+@pytest.mark.parametrize("jobs, seed", [(2, 21), (2, 22), (8, 24), (8, 25)])
+def test_the_hand_point_runs_once_and_every_trial_has_its_own_folder(tmp_path, jobs, seed, slow_claims):
+    calls = []
+    study = opt.optimise(12, seed, jobs, root=tmp_path, evaluate_point=slow_stand_in(calls),
+                         stream=open(os.devnull, "w"))
+    done = opt.finished(study)
+    assert len(done) == 12 and len(calls) == 12
+    assert all(item.state == TrialState.COMPLETE for item in done)
+    assert sum(bool(item.user_attrs.get("hand")) for item in study.get_trials()) == 1
+    folders = [name for name, _, _ in calls]
+    assert sorted(folders) == sorted(f"trial{item.number:04d}" for item in done)
+    assert len(set(folders)) == 12 and len({(w, l) for _, w, l in calls}) == 12
+
+
+def test_two_worker_processes_share_one_study(tmp_path):
+    url = f"sqlite:///{tmp_path / 'shared.db'}"
+    worker = ROOT / "tests/cases/opt_worker.py"
+    processes = [subprocess.Popen([sys.executable, str(worker), url, str(tmp_path / "runs"), "8"], cwd=ROOT,
+                                  stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    for process in processes:
+        _, error = process.communicate(timeout=300)
+        assert process.returncode == 0, error
+    study = opt.open_study(url, 7, name=opt.stem(7))
+    done = opt.finished(study)
+    assert len(done) == 8 and all(item.state == TrialState.COMPLETE for item in done)
+    assert sum(bool(item.user_attrs.get("hand")) for item in study.get_trials()) == 1
+    runs = tmp_path / "runs" / opt.stem(7)
+    folders = sorted(folder.name for folder in runs.iterdir())
+    assert folders == sorted(f"trial{item.number:04d}" for item in done)
+    assert all(len((runs / name / "calls.txt").read_text().split()) == 1 for name in folders)
+
+
+def stored_trial(study, worker):
+    trial = study.ask()
+    study._storage.set_trial_user_attr(trial._trial_id, "worker", worker)
+    return trial
+
+
+def test_a_running_trial_is_released_only_when_its_worker_has_stopped(tmp_path):
+    where = opt.place(4, root=tmp_path)
+    where.file.parent.mkdir(parents=True, exist_ok=True)
+    study = opt.open_study(where.url, 4, name=where.name)
+    host = socket.gethostname()
+    mine = opt.worker_name("aaaaaaaa")
+    ended = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True,
+                           text=True).stdout.strip()
+    live = stored_trial(study, mine)
+    gone = stored_trial(study, f"{host}:{ended}:1:bbbbbbbb")
+    elsewhere = stored_trial(study, "nokit-host:1:1:cccccccc")
+    ledger = opt.Ledger(where)
+    assert opt.release_stale(ledger) == 1
+    states = {item.number: item.state for item in ledger.get_trials()}
+    assert states[gone.number] == TrialState.FAIL
+    assert states[live.number] == states[elsewhere.number] == TrialState.RUNNING
+    assert opt.release_stale(ledger, mine) == 1
+    assert ledger.get_trials()[live.number].user_attrs["interrupted"]
+    assert ledger.get_trials()[elsewhere.number].state == TrialState.RUNNING
+
+
+@pytest.mark.parametrize("worker", ["garbled", "host:pid:start:token", ""])
+def test_a_garbled_worker_is_taken_as_stopped(worker):
+    assert not opt.alive(worker)
+
+
+def test_fresh_is_refused_while_another_worker_runs(tmp_path):
+    where = opt.place(4, root=tmp_path)
+    where.file.parent.mkdir(parents=True, exist_ok=True)
+    stored_trial(opt.open_study(where.url, 4, name=where.name), "nokit-host:1:1:cccccccc")
+    with pytest.raises(opt.OptError, match="running in other workers"):
+        opt.optimise(1, 4, root=tmp_path, fresh=True, evaluate_point=stand_in([]))
+
+
+@pytest.mark.parametrize("url, words", [
+    ("no url at all", "no storage URL"),
+    ("sqlite://", "memory"),
+    ("sqlite:///:memory:", "memory"),
+    ("sqlite:////no/such/folder/x.db", "does not exist"),
+])
+def test_a_bad_storage_url_fails(url, words):
+    with pytest.raises(opt.OptError, match=words):
+        opt.place(1, url=url)
+
+
+def test_a_storage_without_its_driver_fails():
+    with pytest.raises(opt.OptError, match=r"database driver \(psycopg\) is not installed"):
+        opt.open_study("postgresql+psycopg://nokit-host/vouko", 1)
+
+
+def test_a_storage_url_names_the_study_after_its_seed(tmp_path):
+    url = f"sqlite:///{tmp_path / 'several.db'}"
+    for seed, hand in ((3, True), (3, False)):
+        study = opt.optimise(1, seed, hand=hand, root=tmp_path, url=url, evaluate_point=stand_in([]),
+                             stream=open(os.devnull, "w"))
+        assert study.study_name == opt.stem(seed, hand)
+    names = sorted(item.study_name for item in optuna.get_all_study_summaries(url))
+    assert names == ["lna-seed3", "lna-seed3-nohand"]
+
+
+def killed_once():
+    """The stand-in, whose first ngspice run is ended by a signal."""
+    calls = []
+    evaluate = stand_in(calls)
+
+    def killed(core, bias, folder):
+        if not calls:
+            calls.append(folder)
+            error = SpiceError("ngspice exited with code -15")
+            error.killed = True
+            raise error
+        return evaluate(core, bias, folder)
+    return killed
+
+
+def test_a_run_ended_by_a_signal_is_interrupted_and_not_counted(tmp_path):
+    study = opt.optimise(2, 8, root=tmp_path, evaluate_point=killed_once(), stream=open(os.devnull, "w"))
+    assert len(opt.finished(study)) == 2 and len(opt.interrupted(study)) == 1
+    assert all(item.state == TrialState.COMPLETE for item in opt.finished(study))
+
+
+def test_the_progress_line_counts_the_trial_that_just_ended(tmp_path):
+    stream = io.StringIO()
+    opt.optimise(2, 9, root=tmp_path, evaluate_point=stand_in([]), stream=stream)
+    lines = stream.getvalue().splitlines()
+    assert lines[0].startswith(f"opt lna: 2 trials to run on 1 jobs, about {2 * opt.TRIAL_CORE_MINUTES:.0f} "
+                               f"core-minutes")
+    assert any(line.startswith("opt lna  1/2 trials  1 feasible") for line in lines)
+    assert any(line.startswith("opt lna  2/2 trials  2 feasible") for line in lines)
+
+
+@pytest.mark.parametrize("remaining, jobs, rounds", [(8, 8, 1), (9, 8, 2), (1, 1, 1), (8, 7, 2)])
+def test_the_estimate_takes_whole_rounds_of_the_jobs(remaining, jobs, rounds, monkeypatch):
+    monkeypatch.setattr(opt, "TRIAL_CORE_MINUTES", 3.0)
+    monkeypatch.setattr(opt.os, "cpu_count", lambda: 8)
+    core, wall = opt.estimate(remaining, jobs)
+    assert core == pytest.approx(remaining * 3.0) and wall == pytest.approx(rounds * 3.0)
+
+
+def test_the_estimate_takes_no_more_jobs_than_cores(monkeypatch):
+    monkeypatch.setattr(opt, "TRIAL_CORE_MINUTES", 3.0)
+    monkeypatch.setattr(opt.os, "cpu_count", lambda: 2)
+    assert opt.estimate(8, 8) == pytest.approx((24.0, 12.0))
 
 
 def test_a_moved_design_file_is_refused_but_a_finished_study_still_reads(tmp_path):

@@ -174,6 +174,18 @@ def test_guard_ring_wraps_a_ringless_pair(pair, tmp_path):
     gds, _ = wrapped.write(tmp_path / "rf_pair_ring.gds")
     report = check.check(gds)
     assert report.findings == [] and report.rings == 1
+    assert wrapped.recipe["ring_net"] == "vss"
+
+
+@pytest.mark.parametrize("net", ["s", "da", "ga"])
+def test_guard_ring_on_a_signal_is_refused(pair, net):
+    with pytest.raises(prims.LayoutError, match=f"net '{net}': the ptap ring must be tied to vss"):
+        prims.guard_ring(pair, net)
+
+
+def test_ringed_pair_takes_no_second_ring(ringed):
+    with pytest.raises(prims.LayoutError, match="rf_pair has a guard ring already"):
+        prims.guard_ring(ringed, "vss")
 
 
 # ------------------------------------------------------------------------------
@@ -211,6 +223,9 @@ def test_neut_without_a_unit_or_sign_is_refused(neut):
     (dict(neut="cmim:9p"),       "neut 'cmim:9p': 9000 fF is above the largest cap_cmim plate"),
     (dict(pattern="zigzag"),     "unknown pattern 'zigzag'"),
     (dict(name="rf pair"),       "cell name 'rf pair'"),
+    (dict(name="9pair"),         "cell name '9pair'"),
+    (dict(name="rf-pair"),       "cell name 'rf-pair'"),
+    (dict(name=None),            "cell name None"),
 ])
 def test_wrong_argument_is_named(change, words):
     with pytest.raises(prims.LayoutError) as caught:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import subprocess
 from pathlib import Path
 
 from vouko.prims.cell import pins_path, recipe_path
@@ -29,3 +30,14 @@ def test_python_examples_run_in_order_and_write_their_files(tmp_path, monkeypatc
     pins = [pin.name for pin in names["ringed"].pins]
     assert sorted(pins) == sorted(set(pins)) == ["out1", "out2", "out3", "ref", "vdd"]
     assert [pin.name for pin in names["pair"].pins] == ["da", "db", "ga", "gb", "s", "vss"]
+
+
+def test_readme_puts_the_command_on_the_path(tmp_path):
+    text = (ROOT / "README.md").read_text()
+    section = text[text.index("## 1 Commands"):text.index("## 2 ")]
+    line = next((line for line in section.splitlines() if line.startswith(". .venv/bin/activate")), None)
+    assert line is not None, "Section 1 must give the line that puts vouko on the PATH"
+    done = subprocess.run(["bash", "-c", f"{line} && command -v vouko && vouko --help"], cwd=ROOT,
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[0] == str(ROOT / ".venv/bin/vouko")

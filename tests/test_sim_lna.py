@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import io
+import re
 import shutil
 from pathlib import Path
 
@@ -10,21 +11,28 @@ import numpy as np
 import pytest
 
 from vouko import cli, spice
-from vouko.measure import sparams
+from vouko.blocks import lna as lna_block
+from vouko.measure import MeasureError, sparams
+from vouko.measure import lna as lna_measure
 from vouko.sim import corners, lna, lna_report, monte_carlo
 
 ROOT   = Path(__file__).resolve().parent.parent
+CASES  = Path(__file__).resolve().parent / "cases"
 INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "benches/sp.sp", "benches/noise.sp",
           "benches/ip1db.sp")
+
+
+def copy_inputs(tmp_path, monkeypatch, names=INPUTS):
+    for name in names:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    monkeypatch.chdir(tmp_path)
 
 
 @pytest.fixture
 def tree(tmp_path, monkeypatch):
     """A copy of the inputs in a folder of its own, made the working folder."""
-    for name in INPUTS:
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, tmp_path / name)
-    monkeypatch.chdir(tmp_path)
+    copy_inputs(tmp_path, monkeypatch)
     return tmp_path
 
 
@@ -162,6 +170,88 @@ def test_spread_table_judges_3sigma_rows_at_3sigma_and_others_at_worst():
 
 
 # ------------------------------------------------------------------------------
+# Band edges
+# ------------------------------------------------------------------------------
+
+# noise_wide_band_pass.txt holds the EMF gain 2.5 / (1 + j 0.5 (f / 1 GHz - 1 GHz / f)) on
+# the grid of the noise bench, 10 MHz to 20 GHz at 40 points a decade. It is 3 dB down where
+# 0.5 (x - 1 / x) = -1 or +1 with x = f / 1 GHz, so x = sqrt(2) - 1 and sqrt(2) + 1:
+# edges 0.414214 and 2.414214 GHz, span f0 / Q = 2 GHz.
+BAND_PASS = CASES / "noise_wide_band_pass.txt"
+EDGES     = (0.414214e9, 2.414214e9)
+
+
+def wrdata(scale, vectors):
+    names, columns = ["frequency"], [scale]
+    for name, values in vectors.items():
+        values = np.broadcast_to(values, scale.shape)
+        names += [name, name] if np.iscomplexobj(values) else [name]
+        columns += [values.real, values.imag] if np.iscomplexobj(values) else [values]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    return " " + "  ".join(names) + "\n" + "\n".join(rows) + "\n"
+
+
+def test_band_edges_of_a_one_pole_band_pass():
+    low, high = lna_measure.band_edges(BAND_PASS)
+    assert low == pytest.approx(EDGES[0], rel=5e-3)
+    assert high == pytest.approx(EDGES[1], rel=5e-3)
+
+
+@pytest.mark.parametrize("rows, passes", [(96, False), (97, True)])
+def test_band_edges_need_the_sweep_past_the_upper_edge(tmp_path, rows, passes):
+    # 96 rows of the grid end at 2.371 GHz, short of the upper edge, and 97 rows at 2.512 GHz
+    path = tmp_path / "noise_wide_comm.txt"
+    path.write_text("".join(BAND_PASS.read_text().splitlines(keepends=True)[:rows + 1]))
+    if passes:
+        assert lna_measure.band_edges(path)[1] == pytest.approx(EDGES[1], rel=5e-3)
+    else:
+        with pytest.raises(MeasureError, match="does not fall 3 dB"):
+            lna_measure.band_edges(path)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None,                                     "does not exist"),
+    (" frequency  vout  vout\n1e9 1 0\n2e9 1 0\n3e9 1 0\n", "holds no gain"),
+    (" frequency  gain  gain\n1e9 1 0\n2e9 x 0\n3e9 1 0\n",   "garbled"),
+])
+def test_band_edges_fail_on_a_missing_or_garbled_sweep(tmp_path, text, words):
+    path = tmp_path / "noise_wide_comm.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        lna_measure.band_edges(path)
+
+
+def test_noise_run_gives_the_edges_of_each_mode(tmp_path):
+    # radar is the comm response at twice the frequency, so a swapped mode shows
+    frequency, vectors = sparams.read_wrdata(BAND_PASS)
+    (tmp_path / "noise_wide_comm.txt").write_text(BAND_PASS.read_text())
+    (tmp_path / "noise_wide_radar.txt").write_text(wrdata(2 * frequency, {"gain": vectors["gain"]}))
+    spot = np.linspace(1e9, 3e9, 21)
+    for mode in lna.MODES:
+        (tmp_path / f"noise_{mode}.txt").write_text(wrdata(spot, {"onoise_spectrum": np.full(21, 1e-8)}))
+        (tmp_path / f"noise_gain_{mode}.txt").write_text(wrdata(spot, {"gain": np.full(21, 2.0 + 0j)}))
+    figures, _, _ = lna.measure_noise(tmp_path, "vdd_v = 1.2\nidd_comm_ma = 11\nidd_radar_ma = 10\n")
+    for mode, scale in (("comm", 1), ("radar", 2)):
+        low, high = figures[f"noise.f3db_low_{mode}_ghz"], figures[f"noise.f3db_high_{mode}_ghz"]
+        assert low == pytest.approx(scale * EDGES[0] / 1e9, rel=5e-3)
+        assert high == pytest.approx(scale * EDGES[1] / 1e9, rel=5e-3)
+        assert figures[f"noise.bw_{mode}_ghz"] == pytest.approx(high - low)
+
+
+def test_table_names_both_band_edges_and_the_span():
+    spec = lna_report.limits(ROOT / "signoff/lna.limits.toml")
+    figures = {0: {"noise.f3db_low_comm_ghz": 0.375, "noise.f3db_high_comm_ghz": 2.623,
+                   "noise.bw_comm_ghz": 2.248}}
+    lines = lna_report.figure_table(lna_report.MODE_ROWS, figures, spec, 0, "comm").splitlines()
+    rows = {re.split(r"\s{2,}", line)[0]: line.split() for line in lines[1:]}
+    assert set(rows) == {"lower 3 dB frequency", "upper 3 dB frequency", "3 dB span"}
+    assert rows["lower 3 dB frequency"][4:6] == ["0.375", "GHz"]
+    assert rows["upper 3 dB frequency"][4:6] == ["2.623", "GHz"]
+    assert rows["3 dB span"][3:5] == ["2.248", "GHz"]
+
+
+# ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
 
@@ -207,7 +297,7 @@ def test_sparams_plot_draws_every_limit_and_names_the_band():
     runs = synthetic_runs()
     spec = lna_report.limits()
     picked = [corners.load()["typ"]]
-    figure = lna_report.plot_sparams(runs[:1], picked, list(lna.MODES), spec)
+    figure = lna_report.plot_sparams(runs[:1], picked, list(lna.MODES), spec, "schematic")
     labels = legend_labels(figure)
     assert "comm_gain: min 15 dB at 2.4 GHz" in labels
     assert "s11_comm, s11_radar: max -10 dB, 1 to 3 GHz" in labels
@@ -225,12 +315,12 @@ def test_noise_and_compression_plots_draw_their_limits():
     runs = synthetic_runs()
     spec = lna_report.limits()
     picked = [corners.load()["typ"]]
-    noise = lna_report.plot_noise(runs[1:2], picked, list(lna.MODES), spec)
+    noise = lna_report.plot_noise(runs[1:2], picked, list(lna.MODES), spec, "schematic")
     assert "comm_nf: max 5 dB at 2.4 GHz" in legend_labels(noise)
     assert (5, None, None) in red_levels(noise.axes[0])
     assert any(list(line.get_xdata()) == [2.4, 2.4] for line in noise.axes[0].get_lines())
 
-    compression = lna_report.plot_compression(runs[2:], picked, list(lna.MODES), spec)
+    compression = lna_report.plot_compression(runs[2:], picked, list(lna.MODES), spec, "schematic")
     radar = compression.axes[1]
     marks = [line for line in radar.get_lines() if "ip1db_lift" in str(line.get_label())]
     assert [list(line.get_xdata()) for line in marks] == [[-16.0, -16.0]]
@@ -242,6 +332,29 @@ def test_limit_lines_skip_a_mode_without_a_row():
     assert lna_report.limit_lines(spec, "sp.gain_{mode}_db", ["comm", "radar"]) == \
         [(15.0, "comm_gain: min 15 dB")]
     assert lna_report.limit_lines(spec, "sp.gain_{mode}_db", ["radar"]) == []
+
+
+@pytest.mark.parametrize("options, kind", [(["--schematic"], "schematic"), ([], "extracted")])
+def test_every_plot_names_its_netlist_in_the_title(tree, monkeypatch, capsys, options, kind):
+    lna.EXTRACTED.parent.mkdir(parents=True)
+    lna.EXTRACTED.write_text(lna_block.hierarchy())
+    runs = synthetic_runs()
+    power = np.arange(-40.0, -4.0, 1.0)
+    runs[2].stages = {mode: {name: {"pin": power, "gain": 10 + 0 * power, "ip1db": None}
+                             for name, _ in lna.STAGES} for mode in lna.MODES}
+    monkeypatch.setattr(lna, "run", lambda *arguments, **options: runs)
+    titles = {}
+
+    def save(pyplot, figure, path):
+        titles[Path(path).name] = figure.get_suptitle() or figure.axes[0].get_title()
+        pyplot.close(figure)
+        return Path(path)
+
+    monkeypatch.setattr(lna_report, "_save", save)
+    assert cli.main(["sim", "lna", "--corners", "typ", *options]) == 0
+    assert set(titles) == set(lna_report.PLOTS.values())
+    for name, title in titles.items():
+        assert f"{kind} netlist" in title, name
 
 
 # ------------------------------------------------------------------------------
@@ -278,3 +391,106 @@ def test_stage_probes_name_nodes_of_the_schematic(schematic, tmp_path):
         time, vectors = sparams.read_wrdata(tmp_path / f"ip1db_stages_{mode}.txt")
         assert set(vectors) == {"stg1", "stg2", "stg3", "stg4"}
         assert all(np.ptp(wave) > 0 for wave in vectors.values())
+
+
+# ------------------------------------------------------------------------------
+# Progress within a run
+# ------------------------------------------------------------------------------
+
+ANALYSIS = re.compile(r"\s*(op|ac|dc|sp|noise|tran)\b", re.IGNORECASE)
+
+
+@pytest.mark.parametrize("bench, count", [("sp", 6), ("noise", 8), ("ip1db", 2)])
+def test_every_analysis_of_a_bench_is_marked_as_it_ends(bench, count):
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    ends = [index for index, line in enumerate(control) if ANALYSIS.match(line)]
+    assert len(ends) == count
+    assert all(control[index + 1].startswith('echo "ended ') for index in ends)
+    assert spice.marks("\n".join(lines)) == count
+
+
+def test_marks_are_counted_on_whole_lines_of_a_growing_log(tmp_path):
+    log = tmp_path / "deck.log"
+    marks = spice.LogMarks(log)
+    assert marks.read() == 0
+    log.write_text("Doing analysis at TEMP = 27\nended op comm\nende")
+    assert marks.read() == 1
+    with open(log, "a") as handle:
+        handle.write("d sp band comm\n  ended in a note\nNo. of Data Rows : 51\n")
+    assert marks.read() == 2
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_progress_prints_a_line_at_every_tenth_of_the_analyses():
+    stream = io.StringIO()
+    progress = monte_carlo.Progress("sim lna", 3, stream, unit="runs", analyses=16)
+    progress.show()
+    progress.seen("ip1db", 1)
+    progress.seen("noise", 1)
+    progress.seen("noise", 8)
+    progress.step(True)
+    lines = [line.rsplit("  ", 1)[0] for line in stream.getvalue().splitlines()]
+    assert lines == ["sim lna  0/3 runs, 0/16 analyses", "sim lna  0/3 runs, 2/16 analyses",
+                     "sim lna  0/3 runs, 9/16 analyses", "sim lna  1/3 runs, 9/16 analyses"]
+
+
+def test_progress_rewrites_its_line_on_a_terminal_at_every_analysis():
+    stream = Terminal()
+    progress = monte_carlo.Progress("sim lna", 3, stream, unit="runs", analyses=16)
+    progress.seen("ip1db", 1)
+    progress.close()
+    assert stream.getvalue().startswith("\rsim lna  0/3 runs, 1/16 analyses  ")
+    assert stream.getvalue().endswith("\033[K\n")
+
+
+def test_progress_of_sim_lna_moves_before_a_run_ends(schematic, tmp_path, monkeypatch):
+    stream, seen = io.StringIO(), []
+
+    def run(deck_text, folder, watch=None):
+        watch(1)
+        seen.append(stream.getvalue())
+        raise spice.SpiceError("stopped after the comm transient")
+
+    monkeypatch.setattr(spice, "run", run)
+    runs = lna.run(corners.pick(["typ"]), ["ip1db"], 0, 1, schematic, jobs=1, root=tmp_path,
+                   stream=stream, folder=ROOT / "benches")
+    assert "SpiceError: stopped" in runs[0].error
+    assert seen and "sim lna  0/1 runs, 1/2 analyses" in seen[0]
+
+
+WAITER = """for try in $(seq 1 200); do [ -e go ] && break; sleep 0.05; done
+[ -e go ] && echo seen > seen
+"""
+
+MARKED = """* two marked analyses
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+echo "ended op first"
+shell sh wait.sh
+op
+echo "ended op second"
+.endc
+.end
+"""
+
+
+@pytest.mark.sim
+def test_runner_reports_an_ended_analysis_while_ngspice_runs(tmp_path):
+    # the deck waits for the file go, which only the report of its first mark makes
+    (tmp_path / "wait.sh").write_text(WAITER)
+    counts = []
+
+    def watch(ended):
+        counts.append(ended)
+        (tmp_path / "go").touch()
+
+    spice.run(MARKED, tmp_path, watch=watch)
+    assert (tmp_path / "seen").is_file()
+    assert counts == [1, 2]

@@ -5,6 +5,7 @@
 import argparse
 import importlib
 import os
+import re
 import shlex
 import sys
 from pathlib import Path
@@ -18,6 +19,10 @@ SCHEMATICS = {"lna_bias": "vouko.blocks.lna_bias", "lna_core": "vouko.blocks.lna
 
 class UsageError(ValueError):
     pass
+
+
+class Default(str):
+    """A default path, which is taken from the top folder and never from the working folder."""
 
 
 class Parser(argparse.ArgumentParser):
@@ -108,7 +113,9 @@ def build_parser():
     mirror.add_argument("--type", default="nmos", choices=["nmos", "pmos"],
                         help="device polarity (default: %(default)s)")
     mirror.add_argument("--rows", default="1", help="rows of the array (default: %(default)s)")
-    mirror.add_argument("--png", help="also write a picture of the layout")
+    mirror.add_argument("--png",
+                        help="also write a picture of the layout, its folder created as that of -o; a "
+                             "picture that cannot be written gives exit code 1 after the other files")
     mirror.add_argument("-o", "--output", required=True,
                         help="GDS file; the netlist, the recipe and the pin table go beside it")
 
@@ -129,8 +136,10 @@ def build_parser():
                       help="dummy fingers at each end of the row (default: %(default)s)")
     pair.add_argument("--ring", action="store_true",
                       help="closed ptap guard ring tied to vss (default: a tap strip under the row)")
-    pair.add_argument("--png", help="also write a picture of the layout")
-    pair.add_argument("-o", "--output", default="build/rf_pair.gds",
+    pair.add_argument("--png",
+                      help="also write a picture of the layout, its folder created as that of -o; a "
+                           "picture that cannot be written gives exit code 1 after the other files")
+    pair.add_argument("-o", "--output", default=Default("build/rf_pair.gds"),
                       help="GDS file; the netlist, the recipe and the pin table go beside it "
                            "(default: %(default)s)")
 
@@ -141,7 +150,9 @@ def build_parser():
 
     block = leaf(commands, "block", help="draw a block of the front end")
     block.add_argument("name", choices=list(BLOCKS), help="block to draw")
-    block.add_argument("--png", help="also write a picture of the layout")
+    block.add_argument("--png",
+                       help="also write a picture of the layout, its folder created as that of -o; a "
+                            "picture that cannot be written gives exit code 1 after the other files")
     block.add_argument("-o", "--output", required=True,
                        help="GDS file; the schematic, the recipe and the pin table go beside it")
 
@@ -152,7 +163,7 @@ def build_parser():
     sim = commands.add_parser("sim", help="run the benches of a block over corners or mismatch samples")
     benches = sim.add_subparsers(dest="bench", required=True, parser_class=Parser)
     bias = leaf(benches, "bias", help="ratio errors of lna_bias over mismatch samples")
-    bias.add_argument("--mc", required=True, help="number of samples")
+    bias.add_argument("--mc", required=True, help="number of samples, 2 or more for a sigma")
     bias.add_argument("--seed", default="1",
                       help="seed of the run, from which every sample's seed follows (default: %(default)s)")
     bias.add_argument("--jobs", help="ngspice runs at once (default: the core count)")
@@ -187,9 +198,14 @@ def build_parser():
                         help="leave out the hand-model point, which is otherwise the first trial")
     sizing.add_argument("--fresh", action="store_true",
                         help="start over; otherwise a stored study of the same seed resumes")
+    sizing.add_argument("--storage",
+                        help="Optuna storage URL, shared by every worker of the study on any machine "
+                             "(default: the SQLite file build/opt/lna-seedN.db)")
+    sizing.add_argument("--design", default=Default("design/lna.toml"),
+                        help="design file of the hand point, and of --apply (default: %(default)s)")
     sizing.add_argument("--report", help="also write the sizing report (.rst) and the Pareto plot")
     sizing.add_argument("--apply", action="store_true",
-                        help="write the chosen point into design/lna.toml")
+                        help="write the chosen point into the design file")
 
     model = commands.add_parser("model", help="hand models of a block")
     models = model.add_subparsers(dest="model", required=True, parser_class=Parser)
@@ -229,8 +245,7 @@ def prim_mirror(args):
         order.setdefault(unit_place["row"], []).append(
             "d" if unit_place["group"] is None else letters[unit_place["group"] % 26])
     lines = [f"row {row}  {' '.join(order[row])}" for row in sorted(order, reverse=True)]
-    prim_written(cell, output, lines, args.png)
-    return 0
+    return prim_written(cell, output, lines, args.png)
 
 
 def prim_pair(args):
@@ -249,21 +264,26 @@ def prim_pair(args):
         side, length = cell.recipe["plate_um"]
         lines.append(f"cross  cap_cmim {side:g} x {length:g} um for {cell.recipe['neut_ff']:g} fF, "
                      f"da to gb and db to ga")
-    prim_written(cell, output, lines, args.png)
-    return 0
+    return prim_written(cell, output, lines, args.png)
 
 
 def prim_output(args):
-    """The GDS path of a prim command, once its kit and both output paths are known good."""
+    """The GDS path of a prim command, once its kit, both output paths and the cell name are known good."""
+    from vouko.prims.devices import LayoutError, cell_name
+
     kit(args)
     output = output_file(args.output, (".gds",))
+    try:
+        cell_name(output.stem)
+    except LayoutError as error:
+        raise UsageError(f"output {args.output}: {error} (the cell is named after the file)") from None
     if args.png:
         output_file(args.png, (".png",), "picture")
     return output
 
 
 def prim_written(cell, output, lines, png):
-    """Write the cell and print its size, the given lines, its pins and its picture."""
+    """Write the cell and print its size, the given lines, its pins and its picture; returns the exit code."""
     from vouko.prims.cell import recipe_path
 
     gds, spice = cell.write(output)
@@ -272,7 +292,7 @@ def prim_written(cell, output, lines, png):
     for line in lines:
         print(line)
     print_pins(cell, gds)
-    picture(gds, png)
+    return picture(gds, png)
 
 
 def print_pins(cell, gds):
@@ -286,11 +306,23 @@ def print_pins(cell, gds):
 
 
 def picture(gds, png):
-    if png:
-        from vouko.prims.picture import write_png
+    """Write the picture if one is asked for; returns the exit code, 1 when it cannot be written."""
+    if not png:
+        return 0
+    from vouko.prims.picture import write_png
 
+    try:
         write_png(gds, png)
-        print(f"picture  {png}")
+    except (ImportError, OSError, RuntimeError) as error:
+        print(f"vouko: error: picture {png} cannot be written ({first_line(error)})", file=sys.stderr)
+        return 1
+    print(f"picture  {png}")
+    return 0
+
+
+def first_line(error):
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
 
 
 def check_layout(args):
@@ -334,8 +366,7 @@ def draw_block(args):
     width, height = cell.size_um()
     print(f"{cell.name}  {width:.2f} x {height:.2f} um  ({gds}, {spice}, {recipe})")
     print_pins(cell, gds)
-    picture(gds, args.png)
-    return 0
+    return picture(gds, args.png)
 
 
 def write_schematic(args):
@@ -358,6 +389,8 @@ def sim_bias(args, argv):
     from vouko.sim import bias, monte_carlo, report
 
     count = whole("sample count", args.mc, 1)
+    if count < 2:
+        raise UsageError(f"--mc {count} gives no sigma; the sample count must be 2 or more")
     seed = whole("seed", args.seed, 0)
     jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
     kit(args)
@@ -381,6 +414,7 @@ def sim_bias(args, argv):
         raise UsageError(str(error)) from None
 
     # samples
+    print(bias.forecast(count, jobs, extracted=not args.schematic), file=sys.stderr, flush=True)
     samples = bias.run(count, seed, netlist, jobs=jobs)
     table = bias.write_csv(samples, bias.ROOT / bias.TABLE)
     failed = [sample for sample in samples if not sample.passed]
@@ -467,6 +501,8 @@ def sim_lna(args, argv):
         raise UsageError(str(error)) from None
 
     # runs
+    print(lna.forecast(corners, benches, count, seed, jobs, extracted=not args.schematic), file=sys.stderr,
+          flush=True)
     runs = lna.run(corners, benches, count, seed, netlist, jobs=jobs)
     failed = [item for item in runs if not item.passed]
     for item in failed:
@@ -480,7 +516,7 @@ def sim_lna(args, argv):
     try:
         print(lna_report.tables(runs, corners, modes, spec, count, seed))
         print()
-        for path in lna_report.write_plots(runs, corners, modes, spec):
+        for path in lna_report.write_plots(runs, corners, modes, spec, kind):
             print(f"plot  {path}")
     except MeasureError as error:
         print(f"vouko: {error}", file=sys.stderr)
@@ -556,19 +592,30 @@ def opt_lna(args, argv):
     seed = whole("seed", args.seed, 0)
     jobs = monte_carlo.default_jobs() if args.jobs is None else whole("job count", args.jobs, 1)
     target = output_file(args.report, (".rst",), "report") if args.report else None
+    source = Path(args.design)
+    if source.suffix != ".toml" or not source.is_file():
+        raise UsageError(f"design file {source} is missing or is no .toml file")
     pdk.models_dir()
 
     # study
+    hand = not args.no_hand
     try:
-        study = opt.optimise(trials, seed, jobs, hand=not args.no_hand, fresh=args.fresh)
+        where = opt.place(seed, hand, url=args.storage)
+        core, bias = design.load_core(source), design.load(source)
+        study = opt.optimise(trials, seed, jobs, hand=hand, fresh=args.fresh, core=core, bias=bias,
+                             url=args.storage)
         rows = opt.limits()
     except (opt.OptError, DesignError, model.ModelError, gmid.GmidError, corner_file.CornerError) as error:
         raise UsageError(str(error)) from None
     trials_done = opt.finished(study)
     chosen = opt.choose(trials_done, rows)
     feasible = sum(opt.feasible(trial) for trial in trials_done)
-    print(f"study {opt.storage_path(seed, not args.no_hand)}: {len(trials_done)} trials, {feasible} feasible")
-    for trial in sorted(trials_done, key=lambda item: item.number):
+    stopped = opt.interrupted(study)
+    print(f"study {where.url}: {len(trials_done)} trials, {feasible} feasible, {len(stopped)} interrupted")
+    for trial in sorted(trials_done + stopped, key=lambda item: item.number):
+        if trial in stopped:
+            print(f"trial {trial.number:4d}  interrupted, not counted")
+            continue
         if "figures" not in trial.user_attrs:
             print(f"trial {trial.number:4d}  failed: {trial.user_attrs.get('error', 'no error kept')}")
             continue
@@ -591,8 +638,8 @@ def opt_lna(args, argv):
         seeding = {}
         for each in report.SEEDS:
             entries = []
-            for hand in (True, False):
-                path = opt.storage_path(each, hand)
+            for with_hand in (True, False):
+                path = opt.storage_path(each, with_hand)
                 entries.append(report.first_feasible(opt.open_study(path, each)) if path.is_file() else None)
             seeding[each] = entries
         body, _ = report.text(study, rows, command, seeding, {} if hand_trial is None else hand_trial.params)
@@ -605,23 +652,71 @@ def opt_lna(args, argv):
             print("vouko: no point was written, because no trial is feasible", file=sys.stderr)
             return 1
         try:
-            core, bias = opt.point_of(study, chosen)
+            core, bias = opt.point_of(study, chosen, core, bias)
             bias = opt.drawable(bias)
-        except opt.OptError as error:
+            banner = (f"# Core sizes and bias counts written by vouko opt lna --apply: study seed {seed}, "
+                      f"trial {chosen.number}.")
+            text = hand_point.point_text(core, source=source, bias=bias, banner=banner)
+        except (opt.OptError, model.ModelError) as error:
             raise UsageError(str(error)) from None
-        banner = (f"# Core sizes and bias counts written by vouko opt lna --apply: study seed {seed}, "
-                  f"trial {chosen.number}.")
-        text = hand_point.point_text(core, bias=bias, banner=banner)
-        design.DEFAULT.write_text(text)
-        print(f"wrote {design.DEFAULT}")
+        source.write_text(text)
+        print(f"wrote {source}")
     return 0 if chosen is not None else 1
+
+
+# ------------------------------------------------------------------------------
+# Project folder
+# ------------------------------------------------------------------------------
+
+PATH_OPTIONS = ("output", "png", "gds", "report", "point", "bounds", "design")
+
+
+def project_root(start):
+    """The nearest folder at or above start that holds the pyproject.toml of vouko, or None."""
+    for folder in [start, *start.parents]:
+        marker = folder / "pyproject.toml"
+        if marker.is_file() and re.search(r'^name\s*=\s*"vouko"', marker.read_text(errors="replace"), re.M):
+            return folder
+    return None
+
+
+def anchor(args, start, root):
+    """Turn the path options of args, given from folder start, into paths from root."""
+    def moved(text):
+        if isinstance(text, Default):
+            return text
+        full = Path(os.path.normpath(start / text))
+        return str(full.relative_to(root)) if full.is_relative_to(root) else str(full)
+
+    for name in PATH_OPTIONS:
+        value = getattr(args, name, None)
+        if isinstance(value, list):
+            setattr(args, name, [moved(item) for item in value])
+        elif value is not None:
+            setattr(args, name, moved(value))
+    storage = getattr(args, "storage", None)
+    if storage and storage.startswith("sqlite:///") and not storage.startswith("sqlite:////"):
+        args.storage = "sqlite:///" + str(Path(os.path.normpath(start / storage[len("sqlite:///"):])))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    start = Path.cwd()
+    try:
+        return dispatch(argv, start)
+    finally:
+        os.chdir(start)
+
+
+def dispatch(argv, start):
+    """Run one command from the top folder of the checkout that holds the working folder."""
     parser = build_parser()
     try:
         args = parser.parse_args(argv)
+        root = project_root(start)
+        if root is not None and root != start:
+            anchor(args, start, root)
+            os.chdir(root)
         if args.command == "prim" and args.primitive == "mirror":
             return prim_mirror(args)
         if args.command == "prim" and args.primitive == "pair":
@@ -646,6 +741,11 @@ def main(argv=None):
     except pdk.KitError as error:
         print(f"vouko: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt as stop:
+        where = getattr(stop, "where", None)
+        kept = f"; study {where.url} is stored and resumes with the same command" if where else ""
+        print(f"vouko: interrupted{kept}", file=sys.stderr)
+        return 130
     return 2
 
 

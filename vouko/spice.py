@@ -25,11 +25,18 @@ TIMEOUT = 3600
 ERROR = re.compile(r"^[ \t]*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted"
                    r"|vector \S+ is not available|^PPerror\b", re.IGNORECASE | re.MULTILINE)
 
+# Progress within a run. ngspice 45 prints no progress of its own in batch
+# mode, so a deck can echo a line starting with "ended" after each analysis,
+# and the log, which ngspice flushes as it goes, is read for those lines.
+MARK  = re.compile(r'^[ \t]*echo[ \t]+"?ended[ \t]', re.IGNORECASE | re.MULTILINE)
+ENDED = re.compile(rb"^ended[ \t]")
+POLL  = 0.5
+
 _environment = threading.Lock()
 
 
 class SpiceError(RuntimeError):
-    pass
+    killed = False      # ngspice was ended by a signal
 
 
 @dataclass
@@ -39,8 +46,51 @@ class Run:
     traces: dict = field(default_factory=dict)
 
 
-def run(deck_text, folder, timeout=TIMEOUT, kit=pdk.KIT):
-    """Run one deck in its own folder and return the log and any raw traces."""
+def marks(deck_text):
+    """Analyses of a deck that echo a line as they end."""
+    return len(MARK.findall(deck_text))
+
+
+class LogMarks:
+    """Count of the "ended" lines in a growing log, read from where the last look stopped."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.offset = 0
+        self.rest = b""
+        self.count = 0
+
+    def read(self):
+        try:
+            with open(self.path, "rb") as handle:
+                handle.seek(self.offset)
+                chunk = handle.read()
+        except FileNotFoundError:
+            return self.count
+        self.offset += len(chunk)
+        lines = (self.rest + chunk).split(b"\n")
+        self.rest = lines.pop()
+        self.count += sum(1 for line in lines if ENDED.match(line))
+        return self.count
+
+
+def _watch(log, watch, stop):
+    marks, reported = LogMarks(log), 0
+    while True:
+        last = stop.wait(POLL)
+        count = marks.read()
+        if count != reported:
+            reported = count
+            watch(count)
+        if last:
+            return
+
+
+def run(deck_text, folder, timeout=TIMEOUT, kit=pdk.KIT, watch=None):
+    """Run one deck in its own folder and return the log and any raw traces.
+
+    watch(ended), if given, is called from a thread of its own with the count of
+    analyses that have ended, each time it grows."""
     if not NGspiceSimulator.is_available():
         raise SpiceError("ngspice was not found; put ngspice 45 on PATH")
     init = pdk.spiceinit(kit)
@@ -66,19 +116,32 @@ def run(deck_text, folder, timeout=TIMEOUT, kit=pdk.KIT):
 
     # simulation
     NGspiceSimulator.set_compatibility_mode(None)
+    stop = threading.Event()
+    watcher = None
+    if watch is not None:
+        watcher = threading.Thread(target=_watch, args=(log, watch, stop), daemon=True)
+        watcher.start()
     try:
         with open(folder / CONSOLE, "w") as console:
             code = NGspiceSimulator.run(deck, timeout=timeout, stdout=console,
                                         stderr=subprocess.STDOUT, cwd=folder)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
+    finally:
+        stop.set()
+        if watcher is not None:
+            watcher.join()
 
     # result checks
     if not log.is_file():
-        raise SpiceError(f"ngspice wrote no log in {folder} (exit code {code})")
+        error = SpiceError(f"ngspice wrote no log in {folder} (exit code {code})")
+        error.killed = code < 0
+        raise error
     text = log.read_text(errors="replace")
     if code != 0:
-        raise SpiceError(f"ngspice exited with code {code} in {folder}:\n{_tail(text)}")
+        error = SpiceError(f"ngspice exited with code {code} in {folder}:\n{_tail(text)}")
+        error.killed = code < 0
+        raise error
     for source in (text, (folder / CONSOLE).read_text(errors="replace")):
         match = ERROR.search(source)
         if match:

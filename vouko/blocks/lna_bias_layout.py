@@ -76,6 +76,7 @@ class Group:
     box: db.Box
     ring: db.Box = None
     tap: str = None
+    net: str = None
     terminals: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     blocked: list = field(default_factory=list)
@@ -112,8 +113,8 @@ def _array(top, kind, unit, counts, drains, gate):
     devices = [Device(prefix + device.name, device.model, device.terminals, device.params)
                for device in drawn.devices]
     return Group(kind, cell, db.Box(box.left, box.bottom, high + half, box.top),
-                 db.Box(*drawn.recipe["ring_box"]), drawn.recipe["tap"], terminals, devices,
-                 blocked, drawn.recipe)
+                 db.Box(*drawn.recipe["ring_box"]), drawn.recipe["tap"], drawn.recipe["ring_net"],
+                 terminals, devices, blocked, drawn.recipe)
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +198,7 @@ def _line(top, name, kind, parts, bias):
     outer = add_ring(canvas, canvas.cell.bbox(), TAP[kind], rail)
     for left, right, bottom in ties:
         canvas.rect("Metal1.drawing", left, outer.bottom, right, bottom)
-    return Group(name, canvas.cell, canvas.cell.bbox(), outer, TAP[kind], terminals, devices)
+    return Group(name, canvas.cell, canvas.cell.bbox(), outer, TAP[kind], rail, terminals, devices)
 
 
 # ------------------------------------------------------------------------------
@@ -222,7 +223,7 @@ def _resistors(top, bias):
         devices.append(Device(instance, resistor.model, (plus, minus, "vss"), resistor.params(dbu)))
 
     outer = add_ring(canvas, canvas.cell.bbox(), "ptap", "vss")
-    return Group("res", canvas.cell, canvas.cell.bbox(), outer, "ptap", terminals, devices)
+    return Group("res", canvas.cell, canvas.cell.bbox(), outer, "ptap", "vss", terminals, devices)
 
 
 def _capacitor(top, bias):
@@ -343,7 +344,7 @@ def build(bias=None):
     for group in bottom_row + top_row:
         if group.ring is not None and group not in (pmos, nmos):
             box = group.ring.moved(db.Vector(*where[group.name]))
-            rings.append({"name": group.name, "tap": group.tap,
+            rings.append({"name": group.name, "tap": group.tap, "net": group.net,
                           "box": [box.left, box.bottom, box.right, box.top]})
     recipe = {"cell": NAME, "arrays": arrays, "rings": rings}
 

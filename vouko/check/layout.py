@@ -11,8 +11,7 @@ import klayout.db as db
 
 from vouko import pdk
 from vouko.prims.cell import recipe_path
-
-TAPS = ("ptap", "ntap")
+from vouko.prims.ring import RAILS, TAPS
 
 # what a recipe unit is: a device of its own Activ, or one gate finger of a
 # shared row of diffusion (differential pairs)
@@ -142,6 +141,8 @@ def recipe_problem(recipe):
             return f"{where} has no name"
         if ring.get("tap") not in TAPS:
             return f"{where} tap is not ptap or ntap"
+        if not isinstance(ring.get("net"), str) or not ring["net"]:
+            return f"{where} has no net"
         if not numbers(ring.get("box"), 4):
             return f"{where} box is not [left, bottom, right, top]"
     return None
@@ -212,6 +213,9 @@ def check_layout(layout, recipe):
 
     for ring in recipe["rings"]:
         report.rings += 1
+        problem = tie_problem(ring["tap"], ring["net"])
+        if problem:
+            report.findings.append(Finding(top.name, ring["name"], problem))
         _, problem = ring_loop(layers, db.Box(*[round(value) for value in ring["box"]]))
         if problem:
             report.findings.append(Finding(top.name, ring["name"], problem))
@@ -259,6 +263,9 @@ def check_array(layout, top, layers, array, grid):
 
     if not array["ring"]:
         return messages
+    problem = tie_problem(array.get("tap"), array.get("ring_net"))
+    if problem:
+        messages.append(problem)
     if array.get("ring_box") is None:
         return messages + ["ring is set but the recipe gives no ring_box"]
     box = db.Box(*[round(value) for value in array["ring_box"]]).moved(origin_x, origin_y)
@@ -328,6 +335,17 @@ def centroid(units, position, grid, dbu):
     others = f", {len(off) - 1} more group{'s' if len(off) > 2 else ''} off" if len(off) > 1 else ""
     return [f"output {net} centroid off centre by ({dx * dbu:+.3f}, {dy * dbu:+.3f}) um"
             f"{others}"]
+
+
+def tie_problem(tap, net):
+    """Why a ring of tap on net is not tied to the rail of its tap (vss or vdd), or None."""
+    if tap not in TAPS:
+        return f"ring tap {tap!r} is neither ptap nor ntap"
+    if not isinstance(net, str) or not net:
+        return "ring is set but the recipe gives no ring_net"
+    if net != RAILS[tap]:
+        return f"{tap} ring is tied to {net}, not to {RAILS[tap]}"
+    return None
 
 
 def ring_loop(layers, box):

@@ -81,17 +81,23 @@ def noise_mode(noise_file, gain_file, wide_file):
     if "onoise_spectrum" not in spectra:
         raise MeasureError(f"{noise_file} holds no onoise_spectrum")
     grid, gains = sparams.read_wrdata(gain_file)
-    wide, wide_gains = sparams.read_wrdata(wide_file)
-    for name, vectors in ((gain_file, gains), (wide_file, wide_gains)):
-        if "gain" not in vectors:
-            raise MeasureError(f"{name} holds no gain")
+    if "gain" not in gains:
+        raise MeasureError(f"{gain_file} holds no gain")
+    low, high = band_edges(wide_file)
 
     # gain is from the source EMF, so |Sdd21| is twice it between equal terminations
     onoise = sparams.value_at(spot, spectra["onoise_spectrum"], CENTRE)
     gain = sparams.value_at(grid, gains["gain"], CENTRE)
     nf = noise.noise_figure_db(onoise, gain, SOURCE_OHM, source_kelvin=0)
-    low, high = sparams.bandwidth_3db(wide, _db(2 * wide_gains["gain"]))
     return {"nf": nf, "gain": _db(2 * gain), "bw": (high - low) / 1e9}
+
+
+def band_edges(wide_file):
+    """Lower and upper 3 dB frequency in Hz of the wide gain sweep of the noise bench."""
+    wide, vectors = sparams.read_wrdata(wide_file)
+    if "gain" not in vectors:
+        raise MeasureError(f"{wide_file} holds no gain")
+    return sparams.bandwidth_3db(wide, _db(2 * vectors["gain"]))
 
 
 def noise_figures(folder, log):

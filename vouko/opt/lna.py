@@ -6,12 +6,17 @@ import contextlib
 import dataclasses
 import fcntl
 import math
+import os
 import shutil
-import sys
+import signal
+import socket
+import threading
 import time
+import uuid
 from pathlib import Path
 
 import optuna
+import sqlalchemy
 from optuna.trial import TrialState
 
 from vouko import design as design_file
@@ -49,6 +54,10 @@ CONSTRAINED = ("sp.gain_comm_db", "noise.nf_comm_db", "ip1db.lift_db",
 FULL_PLAN   = ("start = -40  step = 1  levels = 36  hold = 32", "0 10p")
 STUDY_PLAN  = ("start = -44  step = 2  levels = 20  hold = 32", "0 20p")
 
+# time of one trial, for the estimate printed before a study runs
+TRIAL_CORE_MINUTES = 3.1
+TRIAL_TIMED        = "vouko opt lna --trials 8 --seed 5 --jobs 8, 1486 s of processor time"
+
 # unit share of the gates of the switched i3 outputs, kept as the count moves
 SWITCH_GATES = {"i3": ("gate_i3_n", "gate_i3_p"), "i3_comm": ("gate_i3c_n", "gate_i3c_p")}
 
@@ -58,7 +67,7 @@ class OptError(ValueError):
 
 
 class TrialFailure(RuntimeError):
-    pass
+    killed = False
 
 
 # ------------------------------------------------------------------------------
@@ -292,32 +301,193 @@ def choose(trials, rows):
 # Study
 # ------------------------------------------------------------------------------
 
+@dataclasses.dataclass(frozen=True)
+class Place:
+    """Where a study is stored and where its trials run."""
+    url:  str
+    name: str
+    runs: Path
+    file: Path = None       # the SQLite file, where the storage is one
+
+
+def stem(seed, hand=True):
+    return f"lna-seed{seed}{'' if hand else '-nohand'}"
+
+
 def storage_path(seed, hand=True, root=ROOT):
-    return Path(root) / f"lna-seed{seed}{'' if hand else '-nohand'}.db"
+    return Path(root) / f"{stem(seed, hand)}.db"
 
 
-def open_study(path, seed, jobs=1):
+def place(seed, hand=True, root=ROOT, url=None):
+    """The default SQLite file under root, or the study named after the seed in a storage URL."""
+    runs = Path(root) / stem(seed, hand)
+    if url is None:
+        path = storage_path(seed, hand, root)
+        return Place(f"sqlite:///{path.resolve()}", "lna", runs, path)
+    try:
+        parsed = sqlalchemy.engine.make_url(url)
+    except sqlalchemy.exc.ArgumentError:
+        raise OptError(f"storage {url!r} is no storage URL (sqlite:///build/opt/study.db, "
+                       f"postgresql://host/name)") from None
+    file = None
+    if parsed.get_backend_name() == "sqlite":
+        if parsed.database in (None, "", ":memory:"):
+            raise OptError(f"storage {url!r} is held in memory, so no second worker can share it "
+                           f"and no run can resume it; name a file")
+        file = Path(parsed.database)
+        if not file.parent.is_dir():
+            raise OptError(f"storage {url!r}: folder {file.parent} does not exist")
+    return Place(url, stem(seed, hand), runs, file)
+
+
+def open_study(path, seed, jobs=1, name="lna"):
+    """The study in a SQLite file (a path) or in any storage URL (a str)."""
+    url = f"sqlite:///{Path(path).resolve()}" if isinstance(path, Path) else path
     sampler = optuna.samplers.TPESampler(seed=seed, constant_liar=jobs > 1)
-    return optuna.create_study(study_name="lna", storage=f"sqlite:///{Path(path).resolve()}",
-                               directions=["minimize", "maximize"], sampler=sampler, load_if_exists=True)
+    try:
+        return optuna.create_study(study_name=name, storage=url, directions=["minimize", "maximize"],
+                                   sampler=sampler, load_if_exists=True)
+    except ImportError as error:
+        missing = getattr(error.__cause__, "name", None) or error.name or "module"
+        raise OptError(f"storage {url}: its database driver ({missing}) is not installed in this "
+                       f"Python") from None
+    except sqlalchemy.exc.SQLAlchemyError as error:
+        lines = str(error).strip().splitlines() or [""]
+        raise OptError(f"storage {url} cannot be opened: {lines[0]}") from None
 
 
 def finished(study):
-    """Trials that ran to an end, in number order; an interrupted one is not counted."""
-    return [trial for trial in study.get_trials(deepcopy=False)
+    """Trials that ran to an end, in number order; an interrupted one is not counted.
+
+    study is a study, a Ledger or a list of trials."""
+    trials = study if isinstance(study, list) else study.get_trials(deepcopy=False)
+    return [trial for trial in trials
             if trial.state == TrialState.COMPLETE
             or (trial.state == TrialState.FAIL and not trial.user_attrs.get("interrupted"))]
 
 
-def release_stale(study):
-    """Mark trials left running by a stopped process as interrupted."""
-    storage = study._storage
+def interrupted(study):
+    return [trial for trial in study.get_trials(deepcopy=False)
+            if trial.state == TrialState.FAIL and trial.user_attrs.get("interrupted")]
+
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+# Optuna takes a queued trial with SELECT ... FOR UPDATE, which SQLite
+# ignores, so two workers could run one queued trial in one folder. Every
+# claim of a trial therefore holds a thread lock and, on SQLite, an flock on
+# the folder of the database file. The folder and not the file is locked,
+# because closing any descriptor of the file would drop SQLite's own locks.
+_claims = threading.Lock()
+
+
+@contextlib.contextmanager
+def claim(where):
+    with _claims:
+        if where.file is None:
+            yield
+            return
+        handle = os.open(where.file.resolve().parent, os.O_RDONLY)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            yield
+        finally:
+            os.close(handle)
+
+
+def _started(pid):
+    """Start of a process in clock ticks after boot, or None where it has ended."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return fields[19]
+
+
+def worker_name(token):
+    return f"{socket.gethostname()}:{os.getpid()}:{_started(os.getpid())}:{token}"
+
+
+def alive(worker):
+    """False for a worker of this machine whose process has ended; a worker elsewhere is taken as alive."""
+    parts = worker.split(":")
+    if len(parts) != 4 or not parts[1].isdigit():
+        return False
+    host, pid, start, _ = parts
+    if host != socket.gethostname():
+        return True
+    return _started(int(pid)) == start
+
+
+def running(study):
+    return study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
+
+
+class Ledger:
+    """Trials of a study read straight from its storage.
+
+    Optuna's cache of a storage does not follow a trial that another thread
+    created and a later one overtook, so counts taken while workers run come
+    from here."""
+
+    def __init__(self, where):
+        self.storage = optuna.storages.RDBStorage(where.url)
+        self.study_id = self.storage.get_study_id_from_name(where.name)
+        self.where = where
+
+    def get_trials(self, deepcopy=False, states=None):
+        return self.storage.get_all_trials(self.study_id, deepcopy=deepcopy, states=states)
+
+
+def held(ledger):
+    """Trials that ran to an end or run now, from one read, so that no trial ends between two counts."""
+    every = ledger.get_trials()
+    return len(finished(every)) + sum(trial.state == TrialState.RUNNING for trial in every)
+
+
+def release_stale(ledger, worker=None):
+    """Mark as interrupted every running trial whose worker has stopped, and those of worker.
+
+    A trial with no worker is stale on SQLite, where it is claimed and named
+    under one lock. On a database server it may be one that a worker
+    elsewhere has claimed but not yet named, so it is left running."""
+    storage = ledger.storage
     count = 0
-    for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
-        storage.set_trial_user_attr(trial._trial_id, "interrupted", True)
-        storage.set_trial_state_values(trial._trial_id, TrialState.FAIL)
-        count += 1
+    for trial in running(ledger):
+        owner = trial.user_attrs.get("worker")
+        if owner is None:
+            stale = ledger.where.file is not None
+        else:
+            stale = owner == worker or not alive(owner)
+        if stale:
+            storage.set_trial_user_attr(trial._trial_id, "interrupted", True)
+            storage.set_trial_state_values(trial._trial_id, TrialState.FAIL)
+            count += 1
     return count
+
+
+def _children():
+    """Processes started by this one, the ngspice runs of its workers."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        if fields[1] == str(os.getpid()):
+            found.append(int(entry.name))
+    return found
+
+
+def stop_runs():
+    """End the ngspice runs of this process, which a signal to the process alone leaves running."""
+    for pid in _children():
+        with contextlib.suppress(ProcessLookupError):
+            os.kill(pid, signal.SIGTERM)
 
 
 def suggest(trial, found):
@@ -331,41 +501,37 @@ def suggest(trial, found):
 
 
 class StudyProgress(monte_carlo.Progress):
-    """The progress line, counting on from the trials that the study already holds."""
+    """The progress line, counting the finished trials of the whole study."""
 
     def __init__(self, count, done, stream=None):
         super().__init__("opt lna", count, stream, unit="trials")
         self.done = done
 
 
-@contextlib.contextmanager
-def held(path):
-    """The study's lock, so that a second process never takes its running trials for stale ones."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path.with_suffix(".lock"), "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            raise OptError(f"study {path} is running in another process") from None
-        yield
+class Interrupted(KeyboardInterrupt):
+    """A stopped study, with its storage."""
+
+    def __init__(self, where):
+        super().__init__(where.url)
+        self.where = where
+
+
+def estimate(remaining, jobs):
+    """Core-minutes and wall minutes of the trials still to run, with no more jobs than cores."""
+    lanes = max(1, min(jobs, os.cpu_count() or 1))
+    return remaining * TRIAL_CORE_MINUTES, math.ceil(remaining / lanes) * TRIAL_CORE_MINUTES
 
 
 def optimise(trials, seed, jobs=1, hand=True, root=ROOT, fresh=False, evaluate_point=None,
-             stream=None, core=None, bias=None):
+             stream=None, core=None, bias=None, url=None):
     """Run the study until it holds trials finished trials; returns the study.
 
-    A stopped study resumes from its storage with every finished trial kept."""
-    path = storage_path(seed, hand, root) if isinstance(seed, int) and not isinstance(seed, bool) else None
-    if path is None:
-        raise OptError(f"seed must be a whole number of 0 or more, got {seed!r}")
-    with held(path):
-        return _optimise(trials, seed, jobs, hand, root, fresh, evaluate_point, stream, core, bias)
-
-
-def _optimise(trials, seed, jobs, hand, root, fresh, evaluate_point, stream, core, bias):
+    A stopped study resumes from its storage with every finished trial kept.
+    Several processes can work on one study at once, each with its jobs."""
     for name, value, least in (("trial count", trials, 1), ("seed", seed, 0), ("job count", jobs, 1)):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise OptError(f"{name} must be a whole number of {least} or more, got {value!r}")
+    where = place(seed, hand, root, url)
     core = design_file.load_core() if core is None else core
     bias = design_file.load() if bias is None else bias
     rows = limits()
@@ -375,71 +541,159 @@ def _optimise(trials, seed, jobs, hand, root, fresh, evaluate_point, stream, cor
         def evaluate_point(trial_core, trial_bias, folder):
             return evaluate(trial_core, trial_bias, folder, corners, texts)
 
-    path = storage_path(seed, hand, root)
-    runs = path.with_suffix("")
-    if fresh:
-        path.unlink(missing_ok=True)
-        shutil.rmtree(runs, ignore_errors=True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
+    # storage
     optuna.logging.set_verbosity(optuna.logging.ERROR)
-    study = open_study(path, seed, jobs)
-    release_stale(study)
-    done = finished(study)
-    remaining = trials - len(done)
-    if remaining <= 0:
-        return study
+    if where.file is not None:
+        where.file.parent.mkdir(parents=True, exist_ok=True)
+    with claim(where):
+        study = open_study(where.url, seed, jobs, where.name)
+        ledger = Ledger(where)
+        if fresh:
+            release_stale(ledger)
+            busy = running(ledger)
+            if busy:
+                raise OptError(f"study {where.url} has {len(busy)} trials running in other workers; "
+                               f"it cannot start over while they run")
+            optuna.delete_study(study_name=where.name, storage=where.url)
+            shutil.rmtree(where.runs, ignore_errors=True)
+            study = open_study(where.url, seed, jobs, where.name)
+            ledger = Ledger(where)
+    where.runs.mkdir(parents=True, exist_ok=True)
 
-    centre, found = centre_of(study, core, bias)
-    study.set_user_attr("bounds", {name: list(value) for name, value in found.items()})
-    study.set_user_attr("seed", seed)
-    study.set_user_attr("hand", hand)
-    waiting = study.get_trials(deepcopy=False, states=(TrialState.WAITING,))
-    if hand and not waiting and not any(trial.user_attrs.get("hand") for trial in done):
-        study.enqueue_trial(start_values(centre, bias), user_attrs={"hand": True})
+    with claim(where):
+        release_stale(ledger)
+        if len(finished(ledger)) >= trials:
+            return open_study(where.url, seed, jobs, where.name)
+        centre, found = centre_of(study, core, bias)
+        study.set_user_attr("bounds", {name: list(value) for name, value in found.items()})
+        study.set_user_attr("seed", seed)
+        study.set_user_attr("hand", hand)
 
-    progress = StudyProgress(trials, len(done), stream)
+        # the hand point once, unless it ran to an end, runs now or waits
+        placed = [trial for trial in ledger.get_trials()
+                  if trial.user_attrs.get("hand") and not trial.user_attrs.get("interrupted")]
+        if hand and not placed:
+            study.enqueue_trial(start_values(centre, bias), user_attrs={"hand": True})
+        remaining = trials - held(ledger)
+
+    core_minutes, wall = estimate(max(remaining, 0), jobs)
+    progress = StudyProgress(trials, len(finished(ledger)), stream)
+    progress.stream.write(f"opt lna: {max(remaining, 0)} trials to run on {jobs} jobs, about "
+                          f"{core_minutes:.0f} core-minutes and {wall:.0f} min ({TRIAL_CORE_MINUTES:g} "
+                          f"core-minutes a trial in {TRIAL_TIMED})\n")
+    token = uuid.uuid4().hex[:8]
+    worker = worker_name(token)
+    stop, abandoned = threading.Event(), threading.Event()
+    crashes = []
 
     def objective(trial):
         params = suggest(trial, found)
-        folder = runs / f"trial{trial.number:04d}"
+        folder = where.runs / f"trial{trial.number:04d}"
         shutil.rmtree(folder, ignore_errors=True)
         try:
             trial_core, trial_bias = apply(centre, bias, params)
             figures = evaluate_point(trial_core, trial_bias, folder)
             values = violations(figures, rows)
             result = objectives(figures)
-        except KeyboardInterrupt:
-            trial.set_user_attr("interrupted", True)
-            raise
         except (spice.SpiceError, MeasureError, OptError, design_file.DesignError, KeyError) as error:
             lines = str(error).strip().splitlines() or [""]
-            trial.set_user_attr("error", f"{type(error).__name__}: {lines[0]}")
-            raise TrialFailure(lines[0]) from None
+            failure = TrialFailure(f"{type(error).__name__}: {lines[0]}")
+            failure.killed = getattr(error, "killed", False)
+            raise failure from None
         trial.set_user_attr("figures", figures)
         trial.set_user_attr("violations", values)
         for name, value in zip(constraint_names(), values):
             trial.set_constraint(name, value)
         return result
 
-    def tally(study, trial):
-        progress.step(trial.state == TrialState.COMPLETE)
-        best = [item for item in study.get_trials(deepcopy=False) if feasible(item)]
-        if best:
-            least = min(item.values[0] for item in best)
-            progress.note = f"  {len(best)} feasible  least {least:.2f} mA"
+    counting = threading.Lock()
+
+    def tally(told):
+        with counting:
+            done = finished(ledger)
+            best = [item for item in done if feasible(item)]
+            if best:
+                least = min(item.values[0] for item in best)
+                progress.note = f"  {len(best)} feasible  least {least:.2f} mA"
+            passed = told.state == TrialState.COMPLETE
+            progress.done = len(done) - 1
+            progress.failed = sum(item.state == TrialState.FAIL for item in done) - (0 if passed else 1)
+            progress.step(passed)
+
+    def settle(trial, values=None, **attrs):
+        """Store the end of a trial, unless the run was abandoned and the trial marked meanwhile."""
+        try:
+            for key, value in attrs.items():
+                trial.set_user_attr(key, value)
+            if values is None:
+                return study.tell(trial, state=TrialState.FAIL)
+            return study.tell(trial, values)
+        except (ValueError, optuna.exceptions.UpdateFinishedTrialError):
+            if abandoned.is_set():
+                return None
+            raise
+
+    def work():
+        while not stop.is_set():
+            with claim(where):
+                release_stale(ledger)
+                if held(ledger) >= trials:
+                    return
+                trial = study.ask()
+                study._storage.set_trial_user_attr(trial._trial_id, "worker", worker)
+            try:
+                values = objective(trial)
+            except TrialFailure as error:
+                # an ngspice run ended by a signal is a stop, never a result of the point
+                if stop.is_set() or error.killed:
+                    told = settle(trial, interrupted=True)
+                else:
+                    told = settle(trial, error=str(error))
+            except BaseException as error:
+                settle(trial, interrupted=True, error=f"{type(error).__name__}: {error}")
+                crashes.append(error)
+                stop.set()
+                return
+            else:
+                told = settle(trial, values)
+            if told is not None and not abandoned.is_set():
+                tally(told)
+
+    def interrupt(number, frame):
+        stop.set()
+        raise KeyboardInterrupt
 
     started = time.monotonic()
     progress.show()
+    threads = [threading.Thread(target=work, name=f"opt-lna-{index}", daemon=True) for index in range(jobs)]
+    handler = None
+    if threading.current_thread() is threading.main_thread():
+        handler = signal.signal(signal.SIGINT, interrupt)
     try:
-        study.optimize(objective, n_trials=remaining, n_jobs=jobs, catch=(TrialFailure,), callbacks=[tally])
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            while thread.is_alive():
+                thread.join(1.0)
+    except KeyboardInterrupt:
+        # The workers are left to end on their own. Their trials are marked
+        # below, and a worker that ends later stores nothing.
+        stop.set()
+        abandoned.set()
+        stop_runs()
+        raise Interrupted(where) from None
     finally:
+        if handler is not None:
+            signal.signal(signal.SIGINT, handler)
         progress.close()
+        with claim(where):
+            release_stale(ledger, worker)
         elapsed = study.user_attrs.get("elapsed_s", 0.0) + time.monotonic() - started
         study.set_user_attr("elapsed_s", elapsed)
         study.set_user_attr("jobs", jobs)
-    release_stale(study)
-    return study
+    if crashes:
+        raise crashes[0]
+    return open_study(where.url, seed, jobs, where.name)
 
 
 def centre_of(study, core=None, bias=None):

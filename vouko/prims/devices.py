@@ -2,6 +2,7 @@
 # devices.py  PCell placement, vias and taps on SG13G2
 # ------------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -10,9 +11,19 @@ from vouko import pdk
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
+# a name that SPICE, netgen and a GDS all take as written, as every cell of the kit has
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
 
 class LayoutError(ValueError):
     pass
+
+
+def cell_name(name):
+    """name, once it is fit to be a subcircuit and a GDS cell."""
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise LayoutError(f"cell name {name!r} must be a letter or _ followed by letters, digits or _")
+    return name
 
 
 def um(value_dbu, dbu=0.001):

@@ -9,7 +9,8 @@ import klayout.db as db
 from vouko import pdk
 from vouko.prims import patterns
 from vouko.prims.cell import Cell, Device, Pin
-from vouko.prims.devices import Canvas, LayoutError, mos, poly_contact, tap_strip, tie_dummy, via1, via2
+from vouko.prims.devices import (Canvas, LayoutError, cell_name, mos, poly_contact, tap_strip, tie_dummy,
+                                 via1, via2)
 from vouko.prims.ring import add_ring
 
 RAIL = {"nmos": "vss", "pmos": "vdd"}
@@ -110,6 +111,7 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=False, kind="nmos", 
     Without gate, the first ratio entry is the diode-connected reference and
     its drain net is the gate. With gate, no group is diode-connected and the
     gate is a port of its own. drains names the drain net of every group."""
+    cell_name(name)
     counts = parse_ratio(ratio)
     if kind not in RAIL:
         raise LayoutError(f"unknown kind {kind!r}; use nmos or pmos")
@@ -308,7 +310,7 @@ def mirror(ratio, unit, pattern="centroid", dummies=1, ring=False, kind="nmos", 
         "kind": kind, "ratio": counts, "pattern": pattern, "rows": rows, "dummies": dummies,
         "pitch": pitch, "row_pitch": row_pitch, "nets": nets, "gate": gate_net, "rail": rail,
         "unit": {"w": unit.w, "l": unit.l, "ng": unit.ng}, "units": units, "ring": ring,
-        "ring_box": ring_box, "tap": TAP[kind],
+        "ring_box": ring_box, "tap": TAP[kind], "ring_net": rail if ring else None,
     }
     ports = nets + [rail] if gate is None else [gate] + nets + [rail]
     return Cell(canvas.layout, canvas.cell, ports, devices, pins, recipe)

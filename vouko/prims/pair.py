@@ -10,7 +10,8 @@ import klayout.db as db
 from vouko import pdk
 from vouko.model import cmim as plates
 from vouko.prims.cell import Cell, Device, Pin
-from vouko.prims.devices import Canvas, LayoutError, mos, poly_contact, tap_strip, tie_dummy, um, via, via1
+from vouko.prims.devices import (Canvas, LayoutError, cell_name, mos, poly_contact, tap_strip, tie_dummy, um,
+                                 via, via1)
 from vouko.prims.mirror import whole
 from vouko.prims.passives import beside_bottom, cmim, place_cmim_beside
 from vouko.prims.ring import add_ring
@@ -134,8 +135,7 @@ def diff_pair(w, l, nf, pattern="ABBA", neut=None, dummies=1, ring=False, name="
             plate = plates.plate(c_ff)
         except plates.PlateError as error:
             raise LayoutError(f"neut {neut!r}: {error}") from None
-    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-        raise LayoutError(f"cell name {name!r} must be a letter or _ followed by letters, digits or _")
+    cell_name(name)
 
     canvas = Canvas(name)
     r = canvas.r
@@ -363,6 +363,7 @@ def diff_pair(w, l, nf, pattern="ABBA", neut=None, dummies=1, ring=False, name="
         "order": "".join(order), "nets": [DRAINS[s] for s in SIDES], "gate": [GATES[s] for s in SIDES],
         "rail": RAIL, "unit": {"w": finger_w * nf, "l": length, "ng": nf}, "units": units, "ring": ring,
         "ring_box": [outer.left, outer.bottom, outer.right, outer.top] if ring else None,
-        "tap": "ptap", "neut_ff": c_ff, "plate_um": [plate.w, plate.l] if plate else None,
+        "ring_net": RAIL if ring else None, "tap": "ptap", "neut_ff": c_ff,
+        "plate_um": [plate.w, plate.l] if plate else None,
     }
     return Cell(canvas.layout, canvas.cell, list(PORTS), devices, pins, recipe)

@@ -5,15 +5,23 @@
 import klayout.db as db
 
 from vouko.prims.cell import Cell, Pin
-from vouko.prims.devices import Canvas, LayoutError, tap_strip
+from vouko.prims.devices import Canvas, LayoutError, cell_name, tap_strip
 
-TAPS = ("ptap", "ntap")
+RAILS = {"ptap": "vss", "ntap": "vdd"}
+TAPS  = tuple(RAILS)
+
+
+def tie(tap, net):
+    """Refuse a ring kind other than ptap or ntap, and a ring on any net but the rail of its tap."""
+    if tap not in TAPS:
+        raise LayoutError(f"unknown ring kind {tap!r}; use ptap or ntap")
+    if net != RAILS[tap]:
+        raise LayoutError(f"net {net!r}: the {tap} ring must be tied to {RAILS[tap]}")
 
 
 def add_ring(canvas, core, tap, net, rails=()):
     """Draw a ring around core in canvas; the Metal1 rail boxes are run out to it."""
-    if tap not in TAPS:
-        raise LayoutError(f"unknown ring kind {tap}; use ptap or ntap")
+    tie(tap, net)
     r = canvas.r
     width = canvas.tech.size(f"{tap}1_minLW")
     gap = 2 * r("M1_e") + r("pSD_c1") + r("Act_b")
@@ -37,14 +45,20 @@ def add_ring(canvas, core, tap, net, rails=()):
 
 
 def guard_ring(cell, net, tap=None):
-    """A new cell holding cell and a closed ring tied to net.
+    """A new cell holding cell and a closed ring tied to net, vss for ptap and vdd for ntap.
 
     Metal1 pins of net that reach the edge of cell are run out to the ring."""
+    cell_name(cell.name)
+    if cell.recipe.get("ring"):
+        raise LayoutError(f"{cell.name} has a guard ring already, and a cell takes one ring")
     if net not in cell.ports:
         raise LayoutError(f"{cell.name} has no port {net}")
     if tap is None:
         kinds = {device.model for device in cell.devices}
         tap = "ntap" if kinds == {"sg13_lv_pmos"} else "ptap"
+
+    # every refusal comes before the wrapper cell is made in the caller's layout
+    tie(tap, net)
     canvas = Canvas(f"{cell.name}_ring", cell.layout)
     canvas.place(cell.cell, 0, 0)
     core = cell.cell.bbox()
@@ -64,5 +78,5 @@ def guard_ring(cell, net, tap=None):
     box = db.Box(outer.left, outer.bottom, outer.left + size, outer.bottom + size)
     canvas.label("Metal1", box, net)
     pins.append(Pin(net, net, "Metal1", box))
-    recipe = dict(cell.recipe, ring=True, inner=cell.name)
+    recipe = dict(cell.recipe, ring=True, inner=cell.name, tap=tap, ring_net=net)
     return Cell(canvas.layout, canvas.cell, list(cell.ports), list(cell.devices), pins, recipe)

@@ -33,6 +33,12 @@ NOMINAL    = (("cornerMOSlv.lib", "mos_tt"),
               ("cornerRES.lib",   "res_typ"),
               ("cornerCAP.lib",   "cap_typ"))
 
+# Seconds of one sample, for the estimate printed before the samples. Timed at
+# commit 5f842b9 on the schematic build/lna/lna_bias.spice of make lna, sample
+# 1 of seed 1 at typ.
+SAMPLE_SECONDS = 0.65
+TIMED          = "a sample on the schematic at typ"
+
 SEED_SKIPPED = re.compile(r"cannot convert .*seed", re.IGNORECASE)
 FOLDER       = re.compile(r"^\d{4,}$")
 OUTPUTS      = tuple(port for port in PORTS if re.fullmatch(r"i\d", port))
@@ -140,6 +146,14 @@ def run(count, seed, netlist=EXTRACTED, root=ROOT, jobs=None, stream=None, bench
         return run_sample(netlist, sample_seed, bench_text, folder / f"{index:04d}", point)
 
     return monte_carlo.run(count, seed, simulate, jobs, label="bias mc", stream=stream)
+
+
+def forecast(count, jobs, extracted=False):
+    """The estimate of a run from SAMPLE_SECONDS, which is that of the schematic."""
+    timed = f"{SAMPLE_SECONDS:g} s {TIMED}"
+    if extracted:
+        timed += ", so the estimate is low for the extracted netlist"
+    return monte_carlo.forecast("sim bias", "samples", [SAMPLE_SECONDS] * count, jobs, timed)
 
 
 def gm_over_id(netlist, folder, units=("PU_ref_1", "NU_sink_1")):

@@ -33,6 +33,15 @@ STAGES = (("STG1", "d1"),
 # ip1db is by far the longest run, so it is queued first
 QUEUE = ("ip1db", "noise", "sp")
 
+# Seconds of one run of each bench, for the estimate printed before the runs.
+# Timed at commit 5f842b9 on the schematic that vouko sim lna --schematic
+# writes, corner typ with nominal models, one ngspice thread a run. The slow
+# and fast corners took 174 s and 177 s on the ip1db bench.
+RUN_SECONDS = {"ip1db": 172.5,
+               "noise":  11.3,
+               "sp":      8.6}
+TIMED       = "a run on the schematic at typ"
+
 SMALL_SIGNAL = 3
 
 
@@ -148,6 +157,10 @@ def measure_noise(folder, log):
     figures = {f"noise.{name}": value for name, value in lna_measure.noise_figures(folder, log).items()}
     curves = {}
     for mode in MODES:
+        low, high = lna_measure.band_edges(Path(folder) / f"noise_wide_{mode}.txt")
+        figures[f"noise.f3db_low_{mode}_ghz"] = low / 1e9
+        figures[f"noise.f3db_high_{mode}_ghz"] = high / 1e9
+
         frequency, spectra = sparams.read_wrdata(folder / f"noise_{mode}.txt")
         grid, gains = sparams.read_wrdata(folder / f"noise_gain_{mode}.txt")
         if len(grid) != len(frequency) or not np.allclose(grid, frequency):
@@ -218,8 +231,9 @@ class Run:
         return not self.error
 
 
-def simulate(run, bench_text, netlist):
-    result = spice.run(deck(run.bench, bench_text, run.corner, netlist, run.seed), run.folder)
+def simulate(run, bench_text, netlist, watch=None):
+    result = spice.run(deck(run.bench, bench_text, run.corner, netlist, run.seed), run.folder,
+                       watch=watch)
     if run.seed is not None:
         console = (run.folder / spice.CONSOLE).read_text(errors="replace")
         for text in (result.log, console):
@@ -261,9 +275,25 @@ def run(corners, benches, count, seed, netlist, jobs=None, root=ROOT, stream=Non
             lines = str(error).strip().splitlines() or [""]
             item.error = f"{type(error).__name__}: {lines[0]}".strip()
 
-    monte_carlo.gather(runs, lambda item: simulate(item, texts[item.bench], netlist), done, jobs,
-                       monte_carlo.Progress("sim lna", len(runs), stream, unit="runs"))
+    analyses = sum(spice.marks(texts[item.bench]) for item in runs)
+    progress = monte_carlo.Progress("sim lna", len(runs), stream, unit="runs", analyses=analyses)
+
+    def work(item):
+        return simulate(item, texts[item.bench], netlist,
+                        watch=lambda ended: progress.seen(item.folder, ended))
+
+    monte_carlo.gather(runs, work, done, jobs, progress)
     return runs
+
+
+def forecast(corners, benches, count, seed, jobs, extracted=False):
+    """The estimate of a run from the times of RUN_SECONDS, which are those of the schematic."""
+    seconds = [RUN_SECONDS[item.bench] for item in plan(corners, benches, count, seed)]
+    times = ", ".join(f"{bench} {RUN_SECONDS[bench]:.0f} s" for bench in QUEUE)
+    timed = f"{times} {TIMED}"
+    if extracted:
+        timed += ", so the estimate is low for the extracted netlist"
+    return monte_carlo.forecast("sim lna", "runs", seconds, jobs, timed)
 
 
 # ------------------------------------------------------------------------------

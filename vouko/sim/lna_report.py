@@ -15,25 +15,27 @@ from vouko.sim.corners import LIMITS, read_limits
 # Rows of the tables
 # ------------------------------------------------------------------------------
 
-#  label               figure                     unit   format better
+#  label                  figure                         unit   format better
 MODE_ROWS = (
-    ("gain |Sdd21|",     "sp.gain_{mode}_db",       "dB",  ".2f", "high"),
-    ("|Sdd11| in band",  "sp.s11_{mode}_db",        "dB",  ".2f", "low"),
-    ("K min",            "sp.k_{mode}_min",         "",    ".3f", "high"),
-    ("mu min",           "sp.mu_{mode}_min",        "",    ".3f", "high"),
-    ("gain imbalance",   "sp.imbalance_{mode}_db",  "dB",  ".3f", "low"),
-    ("phase imbalance",  "sp.imbalance_{mode}_deg", "deg", ".2f", "low"),
-    ("NF",               "noise.nf_{mode}_db",      "dB",  ".2f", "low"),
-    ("3 dB bandwidth",   "noise.bw_{mode}_ghz",     "GHz", ".3f", "high"),
-    ("supply current",   "noise.idd_{mode}_ma",     "mA",  ".3f", "low"),
-    ("IP1dB",            "ip1db.ip1db_{mode}_dbm",  "dBm", ".2f", "high"),
-    ("FOM1",             "noise.fom1_{mode}_db",    "dB",  ".2f", "high"),
-    ("FOM2",             "fom2_{mode}_db",          "dB",  ".2f", "high"),
+    ("gain |Sdd21|",         "sp.gain_{mode}_db",           "dB",  ".2f", "high"),
+    ("|Sdd11| in band",      "sp.s11_{mode}_db",            "dB",  ".2f", "low"),
+    ("K min",                "sp.k_{mode}_min",             "",    ".3f", "high"),
+    ("mu min",               "sp.mu_{mode}_min",            "",    ".3f", "high"),
+    ("gain imbalance",       "sp.imbalance_{mode}_db",      "dB",  ".3f", "low"),
+    ("phase imbalance",      "sp.imbalance_{mode}_deg",     "deg", ".2f", "low"),
+    ("NF",                   "noise.nf_{mode}_db",          "dB",  ".2f", "low"),
+    ("lower 3 dB frequency", "noise.f3db_low_{mode}_ghz",   "GHz", ".3f", "low"),
+    ("upper 3 dB frequency", "noise.f3db_high_{mode}_ghz",  "GHz", ".3f", "high"),
+    ("3 dB span",            "noise.bw_{mode}_ghz",         "GHz", ".3f", "high"),
+    ("supply current",       "noise.idd_{mode}_ma",         "mA",  ".3f", "low"),
+    ("IP1dB",                "ip1db.ip1db_{mode}_dbm",      "dBm", ".2f", "high"),
+    ("FOM1",                 "noise.fom1_{mode}_db",        "dB",  ".2f", "high"),
+    ("FOM2",                 "fom2_{mode}_db",              "dB",  ".2f", "high"),
 )
 
 CORNER_ROWS = (
-    ("IP1dB lift",       "ip1db.lift_db",           "dB",  ".2f", "high"),
-    ("power balance",    "noise.power_delta_pct",   "%",   ".2f", "low"),
+    ("IP1dB lift",           "ip1db.lift_db",               "dB",  ".2f", "high"),
+    ("power balance",        "noise.power_delta_pct",       "%",   ".2f", "low"),
 )
 
 PLOTS = {"sp":     "sparams.png",
@@ -338,7 +340,7 @@ SP_PANELS = (
 )
 
 
-def plot_sparams(runs, corners, modes, spec):
+def plot_sparams(runs, corners, modes, spec, netlist):
     pyplot = _pyplot()
     figure, grid = pyplot.subplots(2, 3, figsize=(14, 8))
     axes = {key: grid[index // 3][index % 3] for index, (key, *_) in enumerate(SP_PANELS)}
@@ -366,11 +368,12 @@ def plot_sparams(runs, corners, modes, spec):
     legend = grid[1][2]
     legend.axis("off")
     _legend(legend, axes.values())
-    figure.suptitle("lna mixed-mode S-parameters and stability, limits of the specification dashed")
+    figure.suptitle(f"lna mixed-mode S-parameters and stability on the {netlist} netlist, limits of the "
+                    f"specification dashed")
     return figure
 
 
-def plot_noise(runs, corners, modes, spec):
+def plot_noise(runs, corners, modes, spec, netlist):
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(7.5, 4.8))
     for item, mode, style in _lines(runs, corners, modes):
@@ -380,13 +383,13 @@ def plot_noise(runs, corners, modes, spec):
     _draw_limits(axis, limit_lines(spec, "noise.nf_{mode}_db", modes), where=f" at {CENTRE / 1e9:g} GHz")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
-    axis.set_title("lna noise figure")
+    axis.set_title(f"lna noise figure on the {netlist} netlist")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize="small")
     return figure
 
 
-def plot_compression(runs, corners, modes, spec):
+def plot_compression(runs, corners, modes, spec, netlist):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(1, len(modes), figsize=(6.5 * len(modes), 4.8), squeeze=False)
     panels = {mode: axes[0][index] for index, mode in enumerate(modes)}
@@ -412,10 +415,11 @@ def plot_compression(runs, corners, modes, spec):
         axis.set_title(f"{mode}, small-signal line dotted, IP1dB marked x")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize="small")
+    figure.suptitle(f"lna compression on the {netlist} netlist")
     return figure
 
 
-def plot_stages(runs, corners, modes, spec):
+def plot_stages(runs, corners, modes, spec, netlist):
     pyplot = _pyplot()
     names = [corner.name for corner in corners if any(item.corner.name == corner.name for item in runs)]
     figure, axes = pyplot.subplots(len(names), len(modes), figsize=(6.5 * len(modes), 4 * len(names)),
@@ -442,18 +446,21 @@ def plot_stages(runs, corners, modes, spec):
             axis.set_ylabel("node level over input power (dB)")
             axis.grid(True, alpha=0.3)
             axis.legend()
+    figure.suptitle(f"lna stage compression on the {netlist} netlist")
     return figure
 
 
-def write_plots(runs, corners, modes, spec, root=lna.ROOT):
-    """Every plot the passed runs allow; a plot left over from an earlier run is removed."""
+def write_plots(runs, corners, modes, spec, netlist, root=lna.ROOT):
+    """Every plot the passed runs allow; a plot left over from an earlier run is removed.
+
+    netlist names the netlist in every title, schematic or extracted."""
     root = Path(root)
     written = {}
     for key, bench, draw in (("sp", "sp", plot_sparams), ("noise", "noise", plot_noise),
                              ("ip1db", "ip1db", plot_compression), ("stages", "ip1db", plot_stages)):
         chosen = _passed(runs, bench, corners)
         if chosen:
-            written[key] = _save(_pyplot(), draw(chosen, corners, modes, spec), root / PLOTS[key])
+            written[key] = _save(_pyplot(), draw(chosen, corners, modes, spec, netlist), root / PLOTS[key])
     for key, name in PLOTS.items():
         if key not in written:
             (root / name).unlink(missing_ok=True)

@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -60,37 +61,61 @@ class Progress:
     """One line on a stream, rewritten as samples finish.
 
     A stream that is no terminal (a make log) gets a fresh line at every tenth
-    of the run instead, so the log stays readable.
+    of the run instead, so the log stays readable. With analyses, the count of
+    analyses marked in the decks of every item, the line also moves as each
+    analysis of a running item ends.
     """
 
-    def __init__(self, label, count, stream=None, unit="samples"):
+    def __init__(self, label, count, stream=None, unit="samples", analyses=0):
         self.label = label
         self.count = count
         self.unit = unit
+        self.analyses = analyses
         self.stream = sys.stderr if stream is None else stream
         self.terminal = hasattr(self.stream, "isatty") and self.stream.isatty()
         self.done = 0
         self.failed = 0
         self.note = ""
+        self.ended = {}
         self.start = time.monotonic()
+        self.lock = threading.RLock()
 
     def step(self, passed):
-        self.done += 1
-        self.failed += 0 if passed else 1
-        if self.terminal or (10 * self.done) // self.count > (10 * (self.done - 1)) // self.count:
-            self.show()
+        with self.lock:
+            self.done += 1
+            self.failed += 0 if passed else 1
+            if self.terminal or _tenth(self.done, self.count) > _tenth(self.done - 1, self.count):
+                self.show()
+
+    def seen(self, key, ended):
+        """Analyses ended so far in the run of one item; called from the thread that watches it."""
+        with self.lock:
+            before = sum(self.ended.values())
+            self.ended[key] = ended
+            after = sum(self.ended.values())
+            if after != before and (self.terminal or
+                                    _tenth(after, self.analyses) > _tenth(before, self.analyses)):
+                self.show()
 
     def show(self):
-        elapsed = time.monotonic() - self.start
-        failed = f"  {self.failed} failed" if self.failed else ""
-        line = f"{self.label}  {self.done}/{self.count} {self.unit}{failed}{self.note}  {elapsed:.0f} s"
-        self.stream.write(f"\r{line}\033[K" if self.terminal else f"{line}\n")
-        self.stream.flush()
+        with self.lock:
+            elapsed = time.monotonic() - self.start
+            analyses = f", {sum(self.ended.values())}/{self.analyses} analyses" if self.analyses else ""
+            failed = f"  {self.failed} failed" if self.failed else ""
+            line = (f"{self.label}  {self.done}/{self.count} {self.unit}{analyses}{failed}{self.note}"
+                    f"  {elapsed:.0f} s")
+            self.stream.write(f"\r{line}\033[K" if self.terminal else f"{line}\n")
+            self.stream.flush()
 
     def close(self):
         if self.terminal:
-            self.stream.write("\n")
-            self.stream.flush()
+            with self.lock:
+                self.stream.write("\n")
+                self.stream.flush()
+
+
+def _tenth(done, count):
+    return (10 * done) // count if count else 0
 
 
 def run(count, seed, simulate, jobs=None, label="mc", stream=None):
@@ -140,6 +165,44 @@ def gather(items, work, done, jobs, progress):
         raise
     pool.shutdown(wait=True)
     progress.close()
+
+
+# ------------------------------------------------------------------------------
+# Estimates
+# ------------------------------------------------------------------------------
+
+def estimate(seconds, jobs):
+    """Core time and wall time in seconds of runs taken in the order given by jobs
+    workers, with no more workers than cores."""
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise ValueError(f"jobs must be a whole number of 1 or more, got {jobs!r}")
+    if not seconds:
+        raise ValueError("an estimate needs one run or more")
+    for value in seconds:
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"a run time must be finite and 0 or more, got {value!r}")
+
+    lanes = [0.0] * min(jobs, default_jobs(), len(seconds))
+    for value in seconds:
+        lanes[lanes.index(min(lanes))] += value
+    return float(sum(seconds)), max(lanes)
+
+
+def duration(seconds):
+    """Seconds, minutes or hours, whichever reads best."""
+    for unit, size, top in (("s", 1, 100), ("min", 60, 100), ("h", 3600, math.inf)):
+        value = seconds / size
+        if value < top:
+            return f"{value:.1f} {unit}" if value < 10 else f"{value:.0f} {unit}"
+
+
+def forecast(label, unit, seconds, jobs, timed):
+    """The line printed before a run: its size, core time and wall time, and what the times are."""
+    core, wall = estimate(seconds, jobs)
+    count = len(seconds)
+    return (f"{label}: {count} {unit if count != 1 else unit[:-1]} on {jobs} "
+            f"{'jobs' if jobs != 1 else 'job'}, about {duration(core)} of core time and "
+            f"{duration(wall)} of wall time ({timed})")
 
 
 # ------------------------------------------------------------------------------

@@ -10,6 +10,14 @@ The main job sets up a virtual environment and builds every layout and netlist f
 make all
 ```
 
+The job installs the package and its command `vouko` into the virtual environment .venv. The following line puts the command on the PATH of the current shell, and is needed in every new shell before the commands of the later sections.
+
+```
+. .venv/bin/activate
+```
+
+A command can be given from any folder of the checkout. It reads the project's files (design/, benches/, signoff/) from the top folder and writes its runs under the top folder's build/, and a relative path on its command line is taken from the working folder. An output folder that does not exist is created only under the top folder's build/.
+
 The test command runs the unit tests, the layout checker and both sign-off configurations, signoff/prims.toml and signoff/lna.toml.
 
 ```
@@ -66,7 +74,10 @@ The command writes the GDS and, beside it, the netlist (build/bias_mirror.spice,
 | --type | nmos (rail vss, the default) or pmos (rail vdd) |
 | --rows | rows of the array (default 1); outputs of different rows are joined on Metal3 |
 | --pdk | the kit under `$PDK_ROOT`; ihp-sg13g2 is the only one until the second release |
-| -o | the GDS file; its folder must exist, except for folders under build/, which are created |
+| --png | also write a picture of the layout; its folder follows the rule of -o |
+| -o | the GDS file, whose name without .gds is the cell name; its folder must exist, except for folders under build/, which are created |
+
+The cell name must be a letter or underscore followed by letters, digits and underscores, so that SPICE and GDS both take it as written (every cell of the kit is named this way). A name with a space, a hyphen or a dot is refused with one line and exit code 2 before any file is written, as is every other bad option. A picture that cannot be written is reported on one line with exit code 1, after the GDS, the netlist, the recipe and the pin table have been written.
 
 The ports are ref, out1, out2 and so on, and the rail. Without a ring, a tap strip runs under the rail of every row. A centroid array can hold at most one group of odd unit count, and that only in an array of odd size, so 1:3 must be drawn as 2:6. The kit is chosen by `--pdk` alone, and the environment variable `$PDK` is not read. Every command of section 4 to 7 takes `--pdk` too.
 
@@ -80,9 +91,9 @@ cell = prims.mirror("1:2:2:4", prims.Unit(w=2, l=1), pattern="centroid", dummies
 cell.write("build/bias_mirror.gds")
 ```
 
-A wrong unit or form raises `prims.LayoutError` with a message that names the argument, for example `unit w=2e-06 um is outside the kit's nmos range 0.15 to 10 um` for a width given in metres.
+A wrong unit or form raises `prims.LayoutError` with a message that names the argument, for example `unit w=2e-06 um is outside the kit's nmos range 0.15 to 10 um` for a width given in metres. A `name` that is no valid cell name is refused in the same way.
 
-`prims.guard_ring(cell, net)` wraps a drawn cell in a closed ring tied to `net` and returns a new Cell named after the old one with `_ring` appended. The ring is ptap unless every device of the cell is a PMOS, and the Metal1 pins of `net` that reach the cell's edge are run out to it. The new cell lists every pin once, with the ring's own pin standing for `net`.
+`prims.guard_ring(cell, net)` wraps a drawn cell in a closed ring tied to `net` and returns a new Cell named after the old one with `_ring` appended. The ring is ptap unless every device of the cell is a PMOS or `tap=` says otherwise, and the Metal1 pins of `net` that reach the cell's edge are run out to it. The new cell lists every pin once, with the ring's own pin standing for `net`. A ptap ring must be tied to vss and an ntap ring to vdd, the rails of the nmos and pmos cells, and a cell takes one ring. A ring on any other net, and a ring around a cell drawn with `ring=True` or wrapped already, raise `prims.LayoutError` before anything is added to the cell's layout. The recipe records the tap and the net of every ring, and the layout checker fails a ring whose net is not the rail of its tap.
 
 ```python
 bare = prims.mirror([2, 4, 4, 8], prims.Unit("2u", "2u"), kind="pmos", rows=2, name="pmirror")
@@ -107,8 +118,8 @@ vouko prim pair --w 8u --l 0.13u --nf 8 --pattern ABBA --neut cmim:40f -o build/
 | --neut | cmim:40f for two cross capacitors of 40 fF, or none (the default) |
 | --dummies | dummy fingers at each end of the row, every terminal on s (default 1) |
 | --ring | closed ptap ring tied to vss; without it, a ptap strip under the row |
-| --png | also write a picture of the layout |
-| -o | the GDS file, build/rf_pair.gds by default |
+| --png | also write a picture of the layout, as for the mirror |
+| -o | the GDS file, build/rf_pair.gds by default, which names the cell as for the mirror |
 
 The ports are da, db, ga and gb on Metal2, and s and vss on Metal1. Side A is strapped above the row and side B below it, and four Metal2 buses run above the row in the order ga, db, da, gb, so that each cross pair of nets lies side by side once. With `--neut`, CN1 runs from da to gb left of the pair's axis and CN2 from db to ga right of it. The two are mirror images, and each is wired to its buses by Metal3 columns of one length. The plate follows from the requested capacitance through the kit's area and perimeter terms of cap_cmim (5.11 × 5.11 µm for 40 fF), and a value below the smallest plate (2.13 fF) or above the largest is refused.
 
@@ -137,7 +148,7 @@ A block is drawn from design/lna.toml, which holds every size of the front end. 
 vouko block lna_bias -o build/lna/lna_bias.gds --png build/lna/lna_bias.png
 ```
 
-The command writes the GDS, the schematic (lna_bias.spice) and the recipe (lna_bias.recipe.json) side by side. The recipe records the placement of every matched unit and every guard ring, which the layout checker reads. The design of the bias generator and its figures are in doc/lna_bias.rst.
+The command writes the GDS, the schematic (lna_bias.spice) and the recipe (lna_bias.recipe.json) side by side, and with `--png FILE` a picture, whose folder follows the rule of `-o` as for the primitives. The recipe records the placement of every matched unit and every guard ring, which the layout checker reads. The design of the bias generator and its figures are in doc/lna_bias.rst.
 
 The LNA core and the top cell have no layout yet. Their schematics are written by `vouko schematic`, and signoff holds rows 1 to 5 on them.
 
@@ -150,7 +161,7 @@ lna.spice holds the top cell alone, which instantiates lna_core and lna_bias fro
 
 ## 5 Layout checker
 
-The layout checker reads a GDS and its recipe and checks what extraction cannot see. The unit devices are found in the GDS and grouped by the output that they drive, and the centroid of every group must lie on the array centre within one grid step. Every row must end in a dummy on both sides, and every guard ring must be one closed loop around its devices. A pair shares one diffusion along its row, so there each gate finger over Activ counts as a unit, and the fingers of A and of B must share one centroid. An interdigitated pair has no common centroid and fails that check.
+The layout checker reads a GDS and its recipe and checks what extraction cannot see. The unit devices are found in the GDS and grouped by the output that they drive, and the centroid of every group must lie on the array centre within one grid step. Every row must end in a dummy on both sides, and every guard ring must be one closed loop around its devices, tied to the rail of its tap (ptap to vss, ntap to vdd) as its recipe records. A pair shares one diffusion along its row, so there each gate finger over Activ counts as a unit, and the fingers of A and of B must share one centroid. An interdigitated pair has no common centroid and fails that check.
 
 ```
 vouko check layout build/prims/bias_mirror.gds build/lna/lna_bias.gds
@@ -167,6 +178,8 @@ vouko sim bias --mc 500 --seed 1 --report doc/bias_mc.rst
 ```
 
 It uses the extracted netlist build/extracted/lna_bias.spice (from `signoff extract signoff/lna.toml lna_bias`), or the schematic with `--schematic`. It prints the mean, σ, mean + 3σ and worst sample of every ratio error, and writes build/mc/bias_mc.csv, a histogram build/mc/bias_mc.png and, with `--report`, the report. A sample that fails makes the command fail.
+
+`--mc` must be 2 or more, because a σ needs two samples, and a smaller count is refused with exit code 2 before any run. Before the samples run, the command prints their count and an estimate of core time and wall time at `--jobs` to stderr. The estimate is built from the time of one sample on the schematic at typ (SAMPLE_SECONDS in vouko/sim/bias.py), so it is low for the extracted netlist, as the printed line says.
 
 ## 7 Simulation of the LNA
 
@@ -187,7 +200,9 @@ The options are listed in the following table.
 | --benches | sp, noise and ip1db by default |
 | --jobs | ngspice runs at once, the core count by default |
 
-It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
+Before the runs start, the command prints the run count and an estimate of core time and wall time at `--jobs` to stderr, with the runs queued as they will run, ip1db first. The estimate is built from the time of one run of each bench on the schematic at typ (RUN_SECONDS in vouko/sim/lna.py), so it is low for the extracted netlist, as the printed line says. The progress line counts the finished runs and the analyses that have ended. Each analysis of the sp, noise and ip1db benches echoes a line starting with `ended` to the log, which the runner reads while ngspice runs, because ngspice 45 prints no progress of its own in batch mode. On a terminal the line is rewritten, and otherwise a line is printed at every tenth of the runs or of the analyses.
+
+It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). The 3 dB band of the gain, from the wide sweep of the noise bench, is given as its lower and upper 3 dB frequency and the span between them. It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/, each with the netlist (schematic or extracted) in its title. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
 
 Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study in four states of the switch network of the STG4 second half, prints the STG4 stack, and compares the sink form of STG4 with a shared source resistor (doc/lift_study.rst).
 
@@ -211,7 +226,7 @@ The sizing study is an Optuna study with a TPE sampler over the sizes of the LNA
 vouko opt lna --trials 150 --seed 11
 ```
 
-Every trial runs the sp, noise and ip1db benches on the schematic at typ and at the whole slow corner, and the ip1db bench in radar mode with the switch network of the STG4 second half held open at slow. The ngspice runs of one trial run in turn in build/opt/lna-seed11/trialNNNN/, and --jobs trials run at once, the core count by default. The ip1db bench of the study steps 2 dB from -44 dBm with a step ceiling of 20 ps, which takes about a third of the time of the full bench.
+Every trial runs the sp, noise and ip1db benches on the schematic at typ and at the whole slow corner, and the ip1db bench in radar mode with the switch network of the STG4 second half held open at slow. The ngspice runs of one trial run in turn in build/opt/lna-seed11/trialNNNN/, and --jobs trials run at once, the core count by default. Before the trials start, the command prints their count and an estimate of core-minutes and wall time, from 3.1 core-minutes a trial in the run of `vouko opt lna --trials 8 --seed 5 --jobs 8`. The ip1db bench of the study steps 2 dB from -44 dBm with a step ceiling of 20 ps, which takes about a third of the time of the full bench.
 
 A trial is feasible when, at both corners, the comm gain reaches 16.5 dB and the comm NF stays at 4.7 dB or less (the limits with 1.5 dB and 0.3 dB held for extraction), the lift reaches 6.5 dB, and the match, K, radar gain step and common-mode K rows are met. The objectives are the larger supply current of the two modes and FOM1, both at typ. The lift with the second half off is printed for every trial and is no constraint.
 
@@ -223,11 +238,15 @@ The options are listed in the following table.
 | --seed | seed of the sampler, 11 by default |
 | --jobs | trials at once, the core count by default |
 | --no-hand | leave out the hand-model point |
-| --fresh | start the stored study over |
+| --fresh | start the stored study over, refused while another worker runs one of its trials |
+| --storage | Optuna storage URL of the study, build/opt/lna-seed11.db by default |
+| --design | design file of the hand-model point and of --apply, design/lna.toml by default |
 | --report | write the report (.rst) and build/opt/pareto.png |
-| --apply | write the chosen point into design/lna.toml, with the seed and trial number |
+| --apply | write the chosen point into the design file, with the seed and trial number |
 
-The study is stored in build/opt/lna-seed11.db (lna-seed11-nohand.db with --no-hand). A run that is stopped resumes with every finished trial kept. A trial that was running when it stopped is kept as interrupted and does not count, and the sampler draws a new one in its place (the hand-model point is enqueued again if it was that trial). With more than one job the sampler sees the trials in the order in which they finish, so two runs with the same seed give the same trials only with --jobs 1. A trial whose benches fail is kept as failed with its error and counts towards --trials. The command prints every trial with its gain, NF and lift at both corners and the lift with the second half off, and the chosen point, which is the feasible trial of least current, then of highest FOM1, with trials that hold row 2 at slow with 0.5 dB of margin after the allowance taken first. A trial count below 1, a seed that is no whole number or an unknown study is one line and exit 2.
+The study is stored in build/opt/lna-seed11.db (lna-seed11-nohand.db with --no-hand), as study lna. A run that is stopped resumes with every finished trial kept. Ctrl-C ends the ngspice runs of the command, marks its running trials as interrupted and exits with code 130 and one line. A trial that was running when it stopped is kept as interrupted and does not count, and the sampler draws a new one in its place (the hand-model point is enqueued again if it was that trial). The listing shows the interrupted trials beside the finished ones. An ngspice run that a signal ends, from Ctrl-C or from the system, makes its trial interrupted, never failed.
+
+Several commands can work on one study at once, each with its own --jobs. A worker takes a trial under a lock of the study, so every trial, the hand-model point too, runs once and in a folder of its own, and --trials counts the trials of the whole study, so the workers together stop at that count. On SQLite the lock is an flock of the folder of the database file, which SQLite's own locks leave alone, and the workers must share one machine. Workers on several machines share a study through a database server, whose row locks take the place of the flock, with a URL such as `--storage postgresql://host/vouko` and the server's Python driver installed in .venv by the user (the project installs none). With `--storage` the study is named after its seed (lna-seed11, or lna-seed11-nohand), so one database holds several studies, and each machine runs its trials under its own build/opt/lna-seed11/. Every trial records the machine and process of its worker. A starting worker marks as interrupted the running trials of a stopped process of its own machine, and leaves those of every live process and of every other machine running, so a trial of a worker that stopped on another machine stays running, and counts, until a worker starts on that machine. With more than one job the sampler sees the trials in the order in which they finish, so two runs with the same seed give the same trials only with --jobs 1. A trial whose benches fail is kept as failed with its error and counts towards --trials. The command prints every trial with its gain, NF and lift at both corners and the lift with the second half off, and the chosen point, which is the feasible trial of least current, then of highest FOM1, with trials that hold row 2 at slow with 0.5 dB of margin after the allowance taken first. A trial count below 1, a seed that is no whole number or an unknown study is one line and exit 2.
 
 `--apply` refuses a design file that no longer gives the bounds of the study, so a point is written once, and it doubles every pmos count of lna_bias while one of them is odd, because the pmos array is drawn as a common centroid in two rows. The study of seed 11 ran 150 trials in 108 min on 8 cores (`vouko opt lna --trials 150 --seed 11 --jobs 8`), and design/lna.toml holds its trial 109. The report is doc/lna_sizing.rst.
 
