@@ -577,3 +577,4 @@ def test_a_moved_design_file_is_refused_but_a_finished_study_still_reads(tmp_pat
     assert len(opt.finished(again)) == 1
     with pytest.raises(opt.OptError, match="no longer gives the bounds"):
         opt.optimise(2, 6, root=tmp_path, evaluate_point=stand_in([]), bias=moved)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lna-seed6", "lna-seed6.db"]

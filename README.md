@@ -24,7 +24,7 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
-On 8 cores it takes about 24 minutes and about 86 core-minutes. In the CI run of commit 41f4a44 it took 1420 s, of which pytest took 2 min 49 s, signoff/prims.toml 19 s and signoff/lna.toml 20 min 25 s (7 min for the rows and 13.5 min for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners), and 5167 s of processor time over the whole run with set-up.
+On 8 cores it takes about 16 minutes and about 56 core-minutes. In the CI run of commit f175207 it took 961 s, of which pytest took 2 min 22 s, signoff/prims.toml 15 s and signoff/lna.toml 13 min 19 s (257 s for the rows and 542 s for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners), and 3356 s of processor time over the whole run with set-up.
 
 The other targets are listed in the following table.
 
@@ -248,5 +248,5 @@ The study is stored in build/opt/lna-seed11.db (lna-seed11-nohand.db with --no-h
 
 Several commands can work on one study at once, each with its own --jobs. A worker takes a trial under a lock of the study, so every trial, the hand-model point too, runs once and in a folder of its own, and --trials counts the trials of the whole study, so the workers together stop at that count. On SQLite the lock is an flock of the folder of the database file, which SQLite's own locks leave alone, and the workers must share one machine. Workers on several machines share a study through a database server, whose row locks take the place of the flock, with a URL such as `--storage postgresql://host/vouko` and the server's Python driver installed in .venv by the user (the project installs none). With `--storage` the study is named after its seed (lna-seed11, or lna-seed11-nohand), so one database holds several studies, and each machine runs its trials under its own build/opt/lna-seed11/. Every trial records the machine and process of its worker. A starting worker marks as interrupted the running trials of a stopped process of its own machine, and leaves those of every live process and of every other machine running, so a trial of a worker that stopped on another machine stays running, and counts, until a worker starts on that machine. With more than one job the sampler sees the trials in the order in which they finish, so two runs with the same seed give the same trials only with --jobs 1. A trial whose benches fail is kept as failed with its error and counts towards --trials. The command prints every trial with its gain, NF and lift at both corners and the lift with the second half off, and the chosen point, which is the feasible trial of least current, then of highest FOM1, with trials that hold row 2 at slow with 0.5 dB of margin after the allowance taken first. A trial count below 1, a seed that is no whole number or an unknown study is one line and exit 2.
 
-`--apply` refuses a design file that no longer gives the bounds of the study, so a point is written once, and it doubles every pmos count of lna_bias while one of them is odd, because the pmos array is drawn as a common centroid in two rows. The study of seed 11 ran 150 trials in 108 min on 8 cores (`vouko opt lna --trials 150 --seed 11 --jobs 8`), and design/lna.toml holds its trial 109. The report is doc/lna_sizing.rst.
+`--apply` refuses a design file that no longer gives the bounds of the study, so a point is written once, and it doubles every pmos count of lna_bias while one of them is odd, because the pmos array is drawn as a common centroid in two rows. The study of seed 11 ran 150 trials in 108 min on 8 cores (`vouko opt lna --trials 150 --seed 11 --jobs 8`), and design/lna.toml holds its trial 109. On a fresh study, `vouko opt lna --trials 8 --seed 5 --jobs 8` took 3 min 43 s on 8 cores and 1486 s of processor time with the code of commit f175207, and one of its eight trials failed because its gain did not fall by 1 dB up to -6 dBm. The report is doc/lna_sizing.rst.
 
