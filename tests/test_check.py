@@ -591,3 +591,25 @@ def test_command_input_error_is_one_line(built, tmp_path, capsys, content):
     assert code == 2 and out == ""
     assert err.count("\n") == 1 and err.startswith("vouko: error: check-layout:")
     assert "Traceback" not in err
+
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the checker takes the tap of a ring from the recipe "
+                                       "and never reads the ring's implant from the GDS")
+def test_a_recipe_that_names_the_other_tap_is_caught_from_the_gds(mirror):
+    edit_recipe(mirror, lambda recipe: recipe["arrays"][0].update(tap="ntap", ring_net="vdd"))
+    assert messages(mirror) != []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a ring that guard_ring draws around a block is not "
+                                       "recorded in the block's recipe, so the checker never sees it")
+def test_a_ring_around_a_block_is_checked(tmp_path):
+    from vouko.blocks import lna_bias_layout
+
+    block = lna_bias_layout.build()
+    ringed = prims.guard_ring(block, "vss")
+    gds, _ = ringed.write(tmp_path / "lna_bias_ringed.gds")
+    assert check.check(gds).rings == check.check(lna_bias_layout.write(tmp_path / "plain.gds")[1]).rings + 1
