@@ -14,7 +14,7 @@ SHELL   := /bin/bash
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup prims lna gmid opt opt-seeding opt-report test pytest signoff check-layout mc-full clean
+.PHONY: all setup prims lna probe gmid opt opt-seeding opt-report test pytest signoff check-layout mc-full clean
 
 all: setup prims lna
 
@@ -57,6 +57,11 @@ lna: setup
 	$(VOUKO) schematic lna_core -o $(LNA)/lna_core.spice
 	$(VOUKO) schematic lna -o $(LNA)/lna.spice
 
+# lna_core with every finger a device of its own, and lna around it
+probe: lna
+	$(VPY) -m vouko.probe $(LNA)/lna_core.spice -o $(LNA)/lna_core_fingers.spice \
+	    --bias $(LNA)/lna_bias.spice --top $(LNA)/lna.spice --hierarchy $(LNA)/lna_fingers.spice
+
 # ------------------------------------------------------------------------------
 # gm/ID tables of the lv MOS devices
 # ------------------------------------------------------------------------------
@@ -87,12 +92,12 @@ opt-report: setup
 test: pytest check-layout signoff
 
 pytest: setup
-	time $(VPY) -m pytest -q
+	bash .ci/timed pytest $(VPY) -m pytest -q
 
 signoff: prims lna
 	status=0; \
-	time signoff run signoff/prims.toml || status=1; \
-	time signoff run signoff/lna.toml || status=1; \
+	bash .ci/timed "signoff prims" signoff run signoff/prims.toml || status=1; \
+	bash .ci/timed "signoff lna" signoff run signoff/lna.toml || status=1; \
 	exit $$status
 
 check-layout: prims lna

@@ -9,7 +9,8 @@ lna: settling of the stepped ip1db bench
 1  Design
 =========
 
-The signed-off compression bench benches/ip1db.sp drives lna from a 100 ohm
+The 36-level compression bench benches/ip1db_full.sp (named benches/ip1db.sp
+and signed off when this comparison was run) drives lna from a 100 ohm
 differential source whose available power steps from -40 to -5 dBm in 1 dB
 steps, in one transient per mode. Every level is held for 32 periods of
 2.4 GHz, and the output power is read over the last 5 periods of the level.

@@ -41,15 +41,19 @@ one VGS of a half above the s4 target. The sink masters of I4 (MM4) and I5
 held at the VDS that the core's sinks see, and the sinks, not the gate
 voltage, set the current of the stage.
 
-The masters sit in the core and take the currents of lna_bias. A stage
-device is drawn with the finger width of its master, so each stage current
-follows the finger count ratio. lna is the top cell. It holds lna_core and
-lna_bias, returns the reference resistor of lna_bias to vss and feeds its
-start-up branch from vdd. The netlist is written from design/lna.toml by
-vouko/blocks/lna_core.py and vouko/blocks/lna.py. There is no layout yet.
-The sizes of the stages, the bars that set their gain and the unit counts of
-the bias outputs are those of trial 109 of the sizing study
-(doc/lna_sizing.rst).
+The masters sit in the core and take the currents of lna_bias. The stage
+devices are cut into fingers of at most 5 µm, because their gate resistance
+matters at 2.4 GHz. The sinks are cut the same way although they carry DC,
+because the kit's model sets the current of a sink against its 3 µm master
+by the finger width (14 fingers of 9.3 µm carry about 18 % more at typ than
+27 fingers of 4.8 µm). The mode switches and the load switch take the widest
+finger of the kit (10 µm) to keep the finger count of the extracted netlist
+low. lna is the top cell. It holds lna_core and lna_bias, returns the
+reference resistor of lna_bias to vss and feeds its start-up branch from
+vdd. The netlist is written from design/lna.toml by vouko/blocks/lna_core.py
+and vouko/blocks/lna.py. There is no layout yet. The sizes of the stages,
+the bars that set their gain and the unit counts of the bias outputs are
+those of trial 109 of the sizing study (doc/lna_sizing.rst).
 
 The ports of lna_core are listed in the following table. lna has the first
 seven.
@@ -173,7 +177,7 @@ its width in proportion to the conductance of the second bar.
      - 2/0.13 µm NMOS
      - holds sr at vss in comm mode
    * - MLS
-     - 535/0.13 µm PMOS, 107 fingers, per side
+     - 535/0.13 µm PMOS, 54 fingers, per side
      - joins the second STG4 load bar in radar mode
 
 The passives are listed in the following table. Resistances are those of

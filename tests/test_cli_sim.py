@@ -15,7 +15,7 @@ from test_sim_lna import copy_inputs
 
 ROOT   = Path(__file__).resolve().parent.parent
 INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "benches/bias.sp", "benches/sp.sp",
-          "benches/noise.sp", "benches/ip1db.sp")
+          "benches/noise.sp", "benches/ip1db_full.sp")
 
 
 @pytest.fixture

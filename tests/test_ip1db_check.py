@@ -9,7 +9,7 @@ import pytest
 from vouko.sim import ip1db_check
 from vouko.sim.ip1db_check import CheckError
 
-BENCH    = Path(__file__).parent.parent / "benches" / "ip1db.sp"
+BENCH    = Path(__file__).parent.parent / "benches" / "ip1db_full.sp"
 SCHEDULE = ".param freq = 2.4G  start = -40  step = 1  levels = 36  hold = 16"
 TEXT     = "\n".join(["* title", "", SCHEDULE,
                       ".param thold = {hold / freq}  tstop = {levels * hold / freq}",

@@ -10,6 +10,9 @@ import pytest
 from vouko import design, pdk, spice
 from vouko.blocks import lna, lna_core
 from vouko.measure.figures import parse
+from vouko.model import point as hand_point
+from vouko.prims import pair
+from vouko.prims.devices import LayoutError
 from vouko.sim import corners
 
 # largest cap_cmim of the kit's MIM.g rule, in um2
@@ -277,6 +280,22 @@ def test_core_ratio_follows_the_masters():
     core, bias = design.load_core(), design.load()
     assert core.ratio("stg2", bias) == pytest.approx(core.device["stg2"].w / bias.master["i2"].w)
     assert core.ratio("sink_mr", bias) == pytest.approx(core.device["sink_mr"].w / bias.master["i5"].w)
+
+
+def test_wide_finger_is_the_widest_that_the_kit_and_the_pair_take():
+    tech, wide = pdk.tech(), hand_point.WIDE_FINGER
+    assert wide / tech.dbu == tech.size("nmos_maxW") == tech.size("pmos_maxW")
+    assert pair.drawn_side(2 * wide, 0.13, 2)[0] * tech.dbu == pytest.approx(wide)
+    with pytest.raises(LayoutError, match="outside the kit's nmos range"):
+        pair.drawn_side(2 * wide + 0.01, 0.13, 2)
+
+
+def test_every_core_device_has_the_fewest_fingers_of_its_kind():
+    device = design.load_core().device
+    stages = ("stg1_n", "stg1_p", "stg2", "stg3", "stg4_mc", "stg4_mr", "sink_mc", "sink_mr")
+    for name in stages + hand_point.WIDE_DEVICES:
+        assert device[name].ng == hand_point.fingers(device[name].w, hand_point.widest_finger(name)), name
+    assert all(device[name].w / device[name].ng <= hand_point.WIDE_FINGER for name in hand_point.WIDE_DEVICES)
 
 
 @pytest.mark.parametrize("edit, words", [

@@ -255,3 +255,87 @@ def test_ip1db_fails_on_a_short_wave(tmp_path):
                                                      scale_name="time"))
     with pytest.raises(MeasureError):
         measure.ip1db_figures(tmp_path, SCHEDULE)
+
+
+# ------------------------------------------------------------------------------
+# ip1db, two-pass bench
+# ------------------------------------------------------------------------------
+
+SMALL_LEVELS, SMALL_HOLD, FINE_LEVELS, FINE_HOLD = 3, 16, 6, 32
+
+
+def fine_log(first_comm, first_radar, passes=2):
+    return (f"ip1db_freq_hz = {FREQ}\nip1db_low_dbm = {START}\nip1db_small_levels = {SMALL_LEVELS}\n"
+            f"ip1db_small_hold = {SMALL_HOLD}\nip1db_fine_levels = {FINE_LEVELS}\n"
+            f"ip1db_hold = {FINE_HOLD}\nip1db_passes = {passes}\n"
+            f"ip1db_fine_first_comm_dbm = {first_comm}\nip1db_fine_first_radar_dbm = {first_radar}\n")
+
+
+def write_fine_wave(folder, mode, g1, g3, first):
+    """The cubic stage driven by -40, -39 and -38 dBm, then by 1 dB levels from first."""
+    points = 32
+    small = SMALL_LEVELS * SMALL_HOLD
+    time = np.arange((small + FINE_LEVELS * FINE_HOLD) * points + 1) / (FREQ * points)
+    periods = time * FREQ
+    dbm = np.where(periods < small, START + np.floor(periods / SMALL_HOLD),
+                   first + np.minimum(np.floor((periods - small) / FINE_HOLD), FINE_LEVELS - 1))
+    emf = np.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10)) * np.sin(2 * math.pi * FREQ * time)
+    wave = 100 * (g1 * emf / 2 + g3 * (emf / 2) ** 3)
+    (folder / f"ip1db_{mode}.txt").write_text(wrdata(time, {"vout": wave}, scale_name="time"))
+
+
+def test_two_pass_ip1db_of_two_cubics_matches_the_staircase(tmp_path):
+    write_fine_wave(tmp_path, "comm", 0.05, -2.0, -19)
+    write_fine_wave(tmp_path, "radar", 0.02, -0.2, -13)
+    figures = measure.ip1db_figures(tmp_path, fine_log(-19, -13))
+    assert figures["ip1db_comm_dbm"] == pytest.approx(cubic_ip1db(0.05, -2.0), abs=0.05)
+    assert figures["ip1db_radar_dbm"] == pytest.approx(cubic_ip1db(0.02, -0.2), abs=0.05)
+    assert figures["lift_db"] == pytest.approx(10 * math.log10(4), abs=0.1)
+
+    # the 36-level staircase reads the same crossing between the same two levels
+    staircase = tmp_path / "staircase"
+    staircase.mkdir()
+    write_wave(staircase, "comm", 0.05, -2.0)
+    write_wave(staircase, "radar", 0.02, -0.2)
+    full = measure.ip1db_figures(staircase, SCHEDULE)
+    for name in ("ip1db_comm_dbm", "ip1db_radar_dbm", "lift_db", "gain_tran_comm_db"):
+        assert figures[name] == pytest.approx(full[name], abs=0.01)
+
+
+def test_two_pass_lift_changes_sign_with_the_modes(tmp_path):
+    write_fine_wave(tmp_path, "comm", 0.02, -0.2, -13)
+    write_fine_wave(tmp_path, "radar", 0.05, -2.0, -19)
+    figures = measure.ip1db_figures(tmp_path, fine_log(-13, -19))
+    assert figures["lift_db"] == pytest.approx(-10 * math.log10(4), abs=0.1)
+
+
+@pytest.mark.parametrize("first, words", [(-17, "start past the 1 dB point"),
+                                          (-24, "never falls 1 dB")])
+def test_two_pass_fails_when_the_fine_levels_miss_the_crossing(tmp_path, first, words):
+    write_fine_wave(tmp_path, "comm", 0.05, -2.0, first)
+    write_fine_wave(tmp_path, "radar", 0.02, -0.2, -13)
+    with pytest.raises(MeasureError, match=words):
+        measure.ip1db_figures(tmp_path, fine_log(first, -13))
+
+
+@pytest.mark.parametrize("log, words", [
+    (fine_log(-19, -13).replace("ip1db_fine_first_radar_dbm = -13\n", ""), "ip1db_fine_first_radar_dbm"),
+    (fine_log(-19, -13).replace("ip1db_fine_levels = 6", "ip1db_fine_levels = 1"), "2 or more"),
+    (fine_log(-19, -13).replace("ip1db_hold = 32", "ip1db_hold = 31.5"), "whole number"),
+    (fine_log(-19, -13).replace("ip1db_small_hold = 16", "ip1db_small_hold = 4"), "5 or more"),
+    (fine_log(-19, -13).replace("ip1db_small_levels = 3\n", ""), "ip1db_small_levels"),
+    (fine_log(-38, -13), "inside the small-signal levels"),
+    (fine_log(-19, -13, passes=3), "ip1db_passes must be 2"),
+    (fine_log(-19, -13).replace("ip1db_freq_hz", "ip1db_freq"), "ip1db_freq_hz"),
+])
+def test_two_pass_fails_on_a_bad_schedule(tmp_path, log, words):
+    write_fine_wave(tmp_path, "comm", 0.05, -2.0, -19)
+    write_fine_wave(tmp_path, "radar", 0.02, -0.2, -13)
+    with pytest.raises(MeasureError, match=words):
+        measure.ip1db_figures(tmp_path, log)
+
+
+def test_two_pass_fails_on_a_missing_wave(tmp_path):
+    write_fine_wave(tmp_path, "comm", 0.05, -2.0, -19)
+    with pytest.raises(MeasureError, match="ip1db_radar.txt"):
+        measure.ip1db_figures(tmp_path, fine_log(-19, -13))

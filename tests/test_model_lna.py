@@ -227,6 +227,29 @@ def test_sized_point_keeps_the_halves_equal_and_loads():
     assert design.core(tomllib.loads(text)["core"]) == core
 
 
+@pytest.mark.parametrize("name, w, ng", [
+    ("stg2", 5.0, 1), ("stg2", 5.01, 2), ("stg2", 10.0, 2), ("stg2", 10.01, 3),
+    ("sink_mc", 5.0, 1), ("sink_mc", 5.01, 2), ("sink_mc", 10.0, 2), ("sink_mc", 10.01, 3),
+    ("mr_pass_p", 10.0, 1), ("mr_pass_p", 10.01, 2), ("mr_pass_p", 20.0, 2), ("mr_pass_p", 20.01, 3),
+    ("load_switch", 30.0, 3), ("load_switch", 30.01, 4), ("sink_mc", 0.15, 1), ("sink_ground", 0.15, 1),
+])
+def test_finger_count_at_and_past_the_widest_finger(name, w, ng):
+    sized_mos = point._mos(design.load_core().device[name], w, point.widest_finger(name))
+    assert (sized_mos.w, sized_mos.ng) == (w, ng)
+
+
+def test_width_on_the_grid_sets_the_finger_count():
+    sized_mos = point._mos(design.load_core().device["mr_pass_p"], 20.004, point.WIDE_FINGER)
+    assert (sized_mos.w, sized_mos.ng) == (20.0, 2)
+
+
+def test_sized_point_keeps_the_stage_finger_on_stages_and_sinks():
+    core = sized()
+    for name in ("stg1_n", "stg1_p", "stg2", "stg3", "stg4_mc", "stg4_mr", "sink_mc", "sink_mr"):
+        assert name not in point.WIDE_DEVICES
+        assert core.device[name].ng == math.ceil(core.device[name].w / point.FINGER), name
+
+
 def test_sized_point_meets_its_match_target():
     worst = max(model.small_signal(sized(), design.load(), corner("typ"), "comm", frequency=frequency).s11_db
                 for frequency in point.MATCH_BAND)

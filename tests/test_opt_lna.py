@@ -4,6 +4,7 @@
 
 import dataclasses
 import io
+import math
 import os
 import shutil
 import signal
@@ -164,6 +165,7 @@ def test_apply_keeps_the_halves_equal_and_the_gates_per_unit():
     new_core, new_bias = opt.apply(core, bias, params)
     assert new_core.device["stg4_mr"] == new_core.device["stg4_mc"]
     assert new_core.device["sink_mr"].w == new_core.device["sink_mc"].w == 70.0
+    assert new_core.device["sink_mr"].ng == new_core.device["sink_mc"].ng == 14
     assert new_core.resistor["load4_radar"] == new_core.resistor["load4"]
     assert new_bias.pmos["i5"] == new_bias.pmos["i4"] == 6
     replica = new_core.device["replica"].w
@@ -171,9 +173,41 @@ def test_apply_keeps_the_halves_equal_and_the_gates_per_unit():
     switch = new_core.device["load_switch"]
     share = switch.ng * 2.5 / (core.device["load_switch"].ng * core.resistor["load4"].l)
     assert share == pytest.approx(1, rel=0.02)
-    assert switch.w / switch.ng == core.device["load_switch"].w / core.device["load_switch"].ng
+    assert switch.w / switch.ng == pytest.approx(core.device["load_switch"].w / core.device["load_switch"].ng,
+                                                 abs=1e-4)
     assert new_bias.device["gate_i3c_n"].w / 9 == bias.device["gate_i3c_n"].w / bias.pmos["i3_comm"]
     assert new_bias.device["gate_i3_p"].ng == bias.device["gate_i3_p"].ng * 3 // bias.pmos["i3"]
+
+
+@pytest.mark.parametrize("name, w, ng", [
+    ("stg4_mc", 10.0, 2), ("stg4_mc", 10.01, 3),
+    ("sink_mc", 10.0, 2), ("sink_mc", 10.01, 3),
+])
+def test_apply_cuts_stages_and_sinks_at_the_stage_finger(name, w, ng):
+    new_core, _ = opt.apply(design.load_core(), design.load(), {f"core.device.{name}.w": w})
+    assert (new_core.device[name].w, new_core.device[name].ng) == (w, ng)
+
+
+@pytest.mark.parametrize("w, bar_scale, new_w, ng", [
+    (20.0, 1, 20.0, 2), (20.01, 1, 20.01, 3), (20.0, 0.5, 40.0, 4), (535, 1, 535, 54),
+])
+def test_load_switch_keeps_its_share_in_whole_wide_fingers(w, bar_scale, new_w, ng):
+    core = design.load_core()
+    narrow = dataclasses.replace(core.device["load_switch"], w=w, ng=math.ceil(w / point.FINGER))
+    core = dataclasses.replace(core, device={**core.device, "load_switch": narrow})
+    params = {"core.resistor.load4.l": core.resistor["load4"].l * bar_scale}
+    switch = opt.apply(core, design.load(), params)[0].device["load_switch"]
+    assert (switch.w, switch.ng) == (pytest.approx(new_w), ng)
+    assert switch.w / switch.ng <= point.WIDE_FINGER
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("sink, bar, sink_ng, switch_ng", [(0.15, 1000.0, 1, 1), (40.0, 0.67, 8, 108)])
+def test_sink_and_load_switch_take_their_fingers_in_either_order(order, sink, bar, sink_ng, switch_ng):
+    items = [("core.device.sink_mc.w", sink), ("core.resistor.load4.l", bar)]
+    new_core, _ = opt.apply(design.load_core(), design.load(), dict(items[index] for index in order))
+    assert new_core.device["sink_mc"].ng == new_core.device["sink_mr"].ng == sink_ng
+    assert new_core.device["load_switch"].ng == switch_ng
 
 
 def test_odd_counts_are_doubled_to_be_drawn_with_every_ratio_kept():

@@ -898,3 +898,49 @@ def test_mixed_mode_agrees_with_scikit_rf():
     assert np.allclose(network.s[:, 2:, 2:], cc, atol=1e-12)
     assert np.allclose(network.s[:, :2, 2:], dc, atol=1e-12)
     assert np.allclose(network.s[:, 2:, :2], cd, atol=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Compression from a fine staircase around the 1 dB point
+# ------------------------------------------------------------------------------
+
+def test_bracketed_ip1db_interpolates_against_the_given_gain():
+    pin = np.arange(-27.0, -21.0)
+    gain = 17.0 + np.array([-0.4, -0.6, -0.8, -1.2, -1.6, -2.0])
+    point, output_point = compression.ip1db_bracketed(pin, pin + gain, 17.0)
+    assert point == pytest.approx(-25 + 0.2 / 0.4)
+    assert output_point == pytest.approx(point + 16.0)
+
+
+@pytest.mark.parametrize("first, passes", [(-0.99, True), (-1.0, False)])
+def test_bracketed_ip1db_fails_when_the_first_level_is_compressed(first, passes):
+    pin = np.arange(-27.0, -23.0)
+    gain = np.array([first, -1.5, -2.0, -2.5])
+    if passes:
+        assert compression.ip1db_bracketed(pin, pin + gain, 0.0)[0] == pytest.approx(-27 + 0.01 / 0.51)
+    else:
+        with pytest.raises(MeasureError, match="start past the 1 dB point"):
+            compression.ip1db_bracketed(pin, pin + gain, 0.0)
+
+
+@pytest.mark.parametrize("last, passes", [(-0.99, False), (-1.0, True)])
+def test_bracketed_ip1db_needs_a_level_past_the_crossing(last, passes):
+    pin = np.arange(-27.0, -23.0)
+    gain = np.array([-0.3, -0.5, -0.7, last])
+    if passes:
+        assert compression.ip1db_bracketed(pin, pin + gain, 0.0)[0] == pytest.approx(-24.0)
+    else:
+        with pytest.raises(MeasureError, match="never falls 1 dB"):
+            compression.ip1db_bracketed(pin, pin + gain, 0.0)
+
+
+@pytest.mark.parametrize("pin, pout, linear, reason", [
+    ([0, 1, 1], [0, 1, 1], 0.0, "do not rise"),
+    ([0, 1, 2], [0, 1], 0.0, "3 input levels against 2"),
+    ([0], [0], 0.0, "needs 2 or more"),
+    ([0, 1, 2], [0, 1, 2], float("nan"), "small-signal gain"),
+    ([0, 1, 2], [0, 1, 2], "x", "small-signal gain"),
+])
+def test_bracketed_ip1db_fails_on_garbled_levels(pin, pout, linear, reason):
+    with pytest.raises(MeasureError, match=reason):
+        compression.ip1db_bracketed(pin, pout, linear)

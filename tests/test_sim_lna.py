@@ -19,7 +19,7 @@ from vouko.sim import corners, lna, lna_report, monte_carlo
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).resolve().parent / "cases"
 INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "benches/sp.sp", "benches/noise.sp",
-          "benches/ip1db.sp")
+          "benches/ip1db_full.sp")
 
 
 def copy_inputs(tmp_path, monkeypatch, names=INPUTS):
@@ -100,7 +100,7 @@ def test_failed_run_is_reported_with_its_folder(tree, monkeypatch, capsys):
 # ------------------------------------------------------------------------------
 
 def test_stage_probes_follow_each_port_wave():
-    text = lna.stage_bench((ROOT / "benches/ip1db.sp").read_text()).splitlines()
+    text = lna.stage_bench((ROOT / "benches/ip1db_full.sp").read_text()).splitlines()
     for mode in lna.MODES:
         at = text.index(f"wrdata ip1db_{mode}.txt vout")
         assert text[at + 1] == "let stg1 = v(xdut.xcore.d1p) - v(xdut.xcore.d1n)"
@@ -108,7 +108,7 @@ def test_stage_probes_follow_each_port_wave():
 
 
 def test_stage_probes_need_the_port_wave_line():
-    text = (ROOT / "benches/ip1db.sp").read_text().replace("wrdata ip1db_radar.txt vout", "")
+    text = (ROOT / "benches/ip1db_full.sp").read_text().replace("wrdata ip1db_radar.txt vout", "")
     with pytest.raises(lna.InputError, match="ip1db_radar.txt vout"):
         lna.stage_bench(text)
 
@@ -382,7 +382,7 @@ def test_one_sp_run_gives_every_sp_figure(schematic, tmp_path):
 
 @pytest.mark.sim
 def test_stage_probes_name_nodes_of_the_schematic(schematic, tmp_path):
-    bench = (ROOT / "benches/ip1db.sp").read_text()
+    bench = (ROOT / "benches/ip1db_full.sp").read_text()
     assert "levels = 36" in bench
     short = lna.stage_bench(bench.replace("levels = 36", "levels = 1"))
     corner = corners.pick(["typ"])[0]
@@ -400,13 +400,13 @@ def test_stage_probes_name_nodes_of_the_schematic(schematic, tmp_path):
 ANALYSIS = re.compile(r"\s*(op|ac|dc|sp|noise|tran)\b", re.IGNORECASE)
 
 
-@pytest.mark.parametrize("bench, count", [("sp", 6), ("noise", 8), ("ip1db", 2)])
+@pytest.mark.parametrize("bench, count", [("sp", 6), ("noise", 8), ("ip1db_full", 2), ("ip1db", 2)])
 def test_every_analysis_of_a_bench_is_marked_as_it_ends(bench, count):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
     ends = [index for index, line in enumerate(control) if ANALYSIS.match(line)]
     assert len(ends) == count
-    assert all(control[index + 1].startswith('echo "ended ') for index in ends)
+    assert all(control[index + 1].strip().startswith('echo "ended ') for index in ends)
     assert spice.marks("\n".join(lines)) == count
 
 

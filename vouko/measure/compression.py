@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from vouko.measure.figures import MeasureError, positive
+from vouko.measure.figures import MeasureError, number, positive
 
 RESAMPLE  = 64
 RAW_LEAST = 4
@@ -161,14 +161,44 @@ def ip1db(pin_dbm, pout_dbm, small_signal=3):
 
     gain = pout - pin
     linear = np.mean(gain[:small_signal])
-    target = linear - 1
+    reached = _crossing(pin, gain, linear - 1)
+    if reached < small_signal:
+        raise MeasureError(f"small-signal levels spread by 1 dB or more (level {reached})")
+    return _interpolated(pin, gain, linear - 1, reached)
+
+
+def ip1db_bracketed(pin_dbm, pout_dbm, linear_db):
+    """Input and output power (dBm) where the gain is 1 dB below linear_db.
+
+    The levels are those of a fine staircase around the 1 dB point, so the
+    crossing must lie after their first level and before their last."""
+    pin = _levels(pin_dbm, "input levels")
+    pout = _levels(pout_dbm, "output levels")
+    linear_db = number(linear_db, "small-signal gain")
+    if len(pin) != len(pout):
+        raise MeasureError(f"{len(pin)} input levels against {len(pout)} output levels")
+    if len(pin) < 2:
+        raise MeasureError(f"{len(pin)} levels, needs 2 or more")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("input levels do not rise strictly")
+
+    gain = pout - pin
+    reached = _crossing(pin, gain, linear_db - 1)
+    if reached == 0:
+        raise MeasureError(f"the gain is 1 dB below {linear_db:.2f} dB at the first level, {pin[0]:g} dBm, "
+                           f"so the levels start past the 1 dB point")
+    return _interpolated(pin, gain, linear_db - 1, reached)
+
+
+def _crossing(pin, gain, target):
+    """The first level at or below target; the gain may rise before it falls."""
     reached = np.flatnonzero(gain <= target)
     if len(reached) == 0:
-        raise MeasureError(f"gain never falls 1 dB below {linear:.2f} dB up to {pin[-1]:g} dBm")
-    index = reached[0]
-    if index < small_signal:
-        raise MeasureError(f"small-signal levels spread by 1 dB or more (level {index})")
+        raise MeasureError(f"gain never falls 1 dB below {target + 1:.2f} dB up to {pin[-1]:g} dBm")
+    return int(reached[0])
 
+
+def _interpolated(pin, gain, target, index):
     fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
     point = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
     return float(point), float(point + target)

@@ -2,6 +2,7 @@
 # lna.py  figures of the sp, noise and ip1db benches of lna
 # ------------------------------------------------------------------------------
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -147,8 +148,78 @@ def compression_curve(wave_file, freq, start, step, count, hold):
     return pin, compression.output_dbm(amplitudes, LOAD_OHM)
 
 
+@dataclass(frozen=True)
+class FineStaircase:
+    """Input levels in dBm of the fine staircase of one mode, and the end of each level in seconds.
+
+    The first small levels rise in 1 dB steps from the low level, and the
+    others in 1 dB steps from the first fine level that the control block
+    printed."""
+    freq:  float
+    pins:  np.ndarray
+    ends:  np.ndarray
+    small: int
+
+
+def fine_schedule(figures, mode):
+    freq = figure(figures, "ip1db_freq_hz")
+    low = figure(figures, "ip1db_low_dbm")
+    small = figure(figures, "ip1db_small_levels")
+    small_hold = figure(figures, "ip1db_small_hold")
+    count = figure(figures, "ip1db_fine_levels")
+    hold = figure(figures, "ip1db_hold")
+    first = figure(figures, f"ip1db_fine_first_{mode}_dbm")
+    for name, value, least in (("ip1db_small_levels", small, 1), ("ip1db_small_hold", small_hold, 5),
+                               ("ip1db_fine_levels", count, 2), ("ip1db_hold", hold, 5)):
+        if value != int(value) or value < least:
+            raise MeasureError(f"{name} must be a whole number of {least} or more, got {value:g}")
+    if freq <= 0:
+        raise MeasureError("ip1db_freq_hz must be positive")
+    small, count = int(small), int(count)
+    if first < low + small:
+        raise MeasureError(f"the fine staircase of {mode} starts at {first:g} dBm, inside the "
+                           f"small-signal levels {low:g} to {low + small - 1:g} dBm")
+
+    pins = np.concatenate((low + np.arange(small), first + np.arange(count)))
+    ends = np.concatenate((small_hold * np.arange(1, small + 1),
+                           small * small_hold + hold * np.arange(1, count + 1))) / freq
+    return FineStaircase(freq, pins, ends, small)
+
+
+def fine_curve(wave_file, plan, periods=5):
+    """Available input and output power of every fine level, in dBm, read over its last periods."""
+    time, vectors = sparams.read_wrdata(wave_file)
+    if "vout" not in vectors:
+        raise MeasureError(f"{wave_file} holds no vout")
+    wave = np.real(vectors["vout"])
+    amplitudes = [compression.fundamental(time, wave, plan.freq, end - periods / plan.freq, end)[0]
+                  for end in plan.ends]
+    return plan.pins, compression.output_dbm(np.array(amplitudes), LOAD_OHM)
+
+
+def two_pass_figures(folder, figures):
+    """IP1dB of each mode from the fine staircase, against the mean gain of its small-signal levels."""
+    result = {}
+    for mode in MODES:
+        plan = fine_schedule(figures, mode)
+        pins, pout = fine_curve(_file(folder, f"ip1db_{mode}.txt"), plan)
+        linear = float(np.mean(pout[:plan.small] - pins[:plan.small]))
+        point, output = compression.ip1db_bracketed(pins[plan.small:], pout[plan.small:], linear)
+        result[f"ip1db_{mode}_dbm"] = point
+        result[f"op1db_{mode}_dbm"] = output
+        result[f"gain_tran_{mode}_db"] = linear
+    result["lift_db"] = result["ip1db_radar_dbm"] - result["ip1db_comm_dbm"]
+    return result
+
+
 def ip1db_figures(folder, log):
-    plan = schedule(parse(log))
+    """Figures of either ip1db bench: the two-pass bench prints ip1db_passes = 2."""
+    figures = parse(log)
+    if "ip1db_passes" in figures:
+        if figure(figures, "ip1db_passes") != 2:
+            raise MeasureError(f"ip1db_passes must be 2, got {figures['ip1db_passes']}")
+        return two_pass_figures(folder, figures)
+    plan = schedule(figures)
     result = {}
     for mode in MODES:
         pin, pout = compression_curve(_file(folder, f"ip1db_{mode}.txt"), *plan)

@@ -34,7 +34,7 @@ ROOT        = Path("build/opt")
 CORNERS     = ("typ", "slow")
 OPEN_CORNER = "slow"
 OWN_LIMITS  = Path("signoff/lna.toml")
-BENCH       = Path("benches/ip1db.sp")
+BENCH       = Path("benches/ip1db_full.sp")
 
 # Schematic figures must clear the limit by these margins: the extraction
 # allowance of gain and NF, and half a dB on the lift.
@@ -101,7 +101,7 @@ def apply(core, bias, params):
 
     The MR half, its sink and load4_radar follow MC, i5 follows i4, the STG4
     replica keeps the density of MC, and the gates of the switched i3 units
-    keep their size per unit."""
+    keep their size per unit. The load switch takes the kit's widest finger."""
     device, resistor = dict(core.device), dict(core.resistor)
     pmos, bias_device = dict(bias.pmos), dict(bias.device)
     known = space(core, bias)
@@ -110,7 +110,7 @@ def apply(core, bias, params):
             raise OptError(f"unknown study parameter {name}")
         part, table, key, *rest = name.split(".")
         if part == "core" and table == "device":
-            device[key] = hand_point._mos(device[key], value)
+            device[key] = hand_point._mos(device[key], value, hand_point.widest_finger(key))
         elif part == "core" and table == "resistor":
             resistor[key] = design_file.Bar(resistor[key].w, hand_point._round(value))
         elif part == "bias" and table == "pmos":
@@ -127,10 +127,12 @@ def apply(core, bias, params):
     replica = device["stg4_mc"].w * bias.master["i4"].w / device["sink_mc"].w
     device["replica"] = dataclasses.replace(device["replica"], w=hand_point._round(replica), ng=1)
 
-    # The load switch keeps its share of the second load bar, in whole fingers.
+    # The load switch keeps its share of the second load bar in whole fingers,
+    # each as wide as the switch of the point cut into the fewest wide fingers.
     switch, base = core.device["load_switch"], core.resistor["load4_radar"].l
-    fingers = max(1, round(switch.ng * base / resistor["load4_radar"].l))
-    device["load_switch"] = dataclasses.replace(switch, w=round(switch.w / switch.ng * fingers, 4), ng=fingers)
+    cut = hand_point.fingers(switch.w, hand_point.widest_finger("load_switch"))
+    count = max(1, round(cut * base / resistor["load4_radar"].l))
+    device["load_switch"] = dataclasses.replace(switch, w=round(switch.w / cut * count, 4), ng=count)
     bias_device.update(_switch_gates(bias, pmos))
     return (dataclasses.replace(core, device=device, resistor=resistor),
             dataclasses.replace(bias, pmos=pmos, device=bias_device))

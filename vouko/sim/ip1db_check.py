@@ -20,7 +20,7 @@ from vouko.measure.figures import parse
 from vouko.measure.sparams import read_wrdata
 from vouko.sim import corners, monte_carlo
 
-BENCH       = Path("benches/ip1db.sp")
+BENCH       = Path("benches/ip1db_full.sp")
 ROOT        = Path("build/ip1db_check")
 NETLIST     = "lna.spice"
 NAMES       = ("freq", "start", "step", "levels", "hold")

@@ -18,7 +18,7 @@ from vouko.measure.figures import MeasureError, parse
 from vouko.sim import corners as corner_file
 from vouko.sim import monte_carlo
 
-BENCH    = Path("benches/ip1db.sp")
+BENCH    = Path("benches/ip1db_full.sp")
 ROOT     = Path("build/lift")
 NETLIST  = "lna.spice"
 MODES    = ("comm", "radar")

@@ -30,6 +30,8 @@ STAGES = (("STG1", "d1"),
           ("STG3", "d3"),
           ("STG4", "d4"))
 
+FILES = {"ip1db": "ip1db_full.sp"}
+
 # ip1db is by far the longest run, so it is queued first
 QUEUE = ("ip1db", "noise", "sp")
 
@@ -102,10 +104,14 @@ def stage_bench(text):
 
 
 def read_benches(benches, folder=BENCH_DIR):
-    """Bench text by name, the ip1db bench with its stage probes."""
+    """Bench text by name, the ip1db bench with its stage probes.
+
+    The ip1db bench here is the 36-level staircase, whose whole compression
+    curve and stage probes the tables and plots need. Sign-off runs the
+    two-pass bench, which reads only the levels around each 1 dB point."""
     texts = {}
     for bench in benches:
-        path = Path(folder) / f"{bench}.sp"
+        path = Path(folder) / FILES.get(bench, f"{bench}.sp")
         if not path.is_file():
             raise InputError(f"bench {path} is missing")
         texts[bench] = path.read_text()

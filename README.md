@@ -32,6 +32,7 @@ The other targets are listed in the following table.
 |---|---|
 | prims | the primitive example cells into build/prims/: four mirrors and two differential pairs |
 | lna | the blocks of the front end into build/lna/: lna_bias (layout and schematic), lna_core and lna (schematics) |
+| probe | the finger-split probe netlist of lna_core, build/lna/lna_core_fingers.spice, and lna around it, build/lna/lna_fingers.spice |
 | check-layout | the layout checker on bias_mirror, rf_pair and lna_bias |
 | mc-full | 500 mismatch samples of the bias bench on the extracted lna_bias, and the report doc/bias_mc.rst |
 | gmid | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in vouko/model/tables/, from ngspice sweeps with the kit's models |
@@ -40,6 +41,19 @@ The other targets are listed in the following table.
 | opt-report | the sizing report doc/lna_sizing.rst and build/opt/pareto.png from the stored studies |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which holds every row, cell and fault of the specification not met or not built yet.
+
+The probe target runs the lna target and then writes build/lna/lna_core_fingers.spice, the probe netlist of the core extraction. In it every sg13_lv_nmos and sg13_lv_pmos device with ng fingers is split into ng single-finger devices (a device XM1 with ng=4 becomes XM1_f0 to XM1_f3), and each finger is given its share of the source and drain areas and perimeters that the kit's wrapper computes for the whole device. A single-finger device keeps its name and is given its terms in the same way. The target also writes build/lna/lna_fingers.spice, which holds lna_bias, the split lna_core and lna. Note that the kit's model cards divide the outer fringe capacitance (cfrw) by ng, so the split core carries more gate fringe capacitance than the schematic, and its comm gain at typ is about 4 dB lower. Its figures are therefore not those of the design, and its run times stand for those of the extracted core before any wiring resistance.
+
+The mode switches and the STG4 load switch use the kit's widest finger, 10 µm (54 fingers a side for the load switch, against 107 before), so the probe of lna holds 524 lv MOS devices against 640. The sinks keep 5 µm fingers, because the kit's model ties their current to the finger width: in 14 fingers a sink carried about 18 % more than in 27 at typ and the power balance row was missed. The time of one run of each lna bench at typ, on the schematic and on the probe, one core each on an idle machine, is given in the following table (runs on the tree of the commit that brought two-pass ip1db).
+
+| bench | schematic | probe | ratio |
+|---|---|---|---|
+| sp | 9.1 s | 7.3 to 9.5 s | 1.0 |
+| noise | 12.2 s | 17.0 s | 1.4 |
+| ip1db, two-pass (signed off) | 34 s | 113 s | 3.3 |
+| ip1db_full, 36 levels | 171 s | 672 s | 3.9 |
+
+A CI run holds 33 sp runs, 3 noise runs and 9 ip1db runs on lna (three for the rows, and three each for the faults output_switch_open and mr_gate_only_open). On the schematic they take about 10.6 core-minutes, and with the probe's times about 23.0, so the extracted core adds about 12.4 core-minutes to a CI run before wiring resistance. With the 36-level bench the same runs would take 31.3 core-minutes on the schematic and 107 on the probe.
 
 ## 2 Required tools
 
@@ -202,9 +216,9 @@ The options are listed in the following table.
 
 Before the runs start, the command prints the run count and an estimate of core time and wall time at `--jobs` to stderr, with the runs queued as they will run, ip1db first. The estimate is built from the time of one run of each bench on the schematic at typ (RUN_SECONDS in vouko/sim/lna.py), so it is low for the extracted netlist, as the printed line says. The progress line counts the finished runs and the analyses that have ended. Each analysis of the sp, noise and ip1db benches echoes a line starting with `ended` to the log, which the runner reads while ngspice runs, because ngspice 45 prints no progress of its own in batch mode. On a terminal the line is rewritten, and otherwise a line is printed at every tenth of the runs or of the analyses.
 
-It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). The 3 dB band of the gain, from the wide sweep of the noise bench, is given as its lower and upper 3 dB frequency and the span between them. It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/, each with the netlist (schematic or extracted) in its title. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
+The ip1db bench of this command is the 36-level staircase benches/ip1db_full.sp, whose whole compression curve the tables and plots need. Sign-off runs the two-pass bench benches/ip1db.sp, which brackets each mode's 1 dB point with a coarse staircase of 4 dB steps and reads it from a fine staircase of 1 dB levels around that point, at about a fifth of the time. The two agree within 0.1 dB in IP1dB and lift at every corner (doc/ip1db_two_pass.rst). It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). The 3 dB band of the gain, from the wide sweep of the noise bench, is given as its lower and upper 3 dB frequency and the span between them. It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/, each with the netlist (schematic or extracted) in its title. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
 
-Two studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_check` compares the stepped ip1db bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study in four states of the switch network of the STG4 second half, prints the STG4 stack, and compares the sink form of STG4 with a shared source resistor (doc/lift_study.rst).
+Three studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_passes --report doc/ip1db_two_pass.rst` runs the two-pass and the 36-level ip1db benches side by side at typ, slow and fast, and with `--probe NETLIST` also at typ on a further netlist of lna, `python3 -m vouko.sim.ip1db_check` compares the 36-level bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study in four states of the switch network of the STG4 second half, prints the STG4 stack, and compares the sink form of STG4 with a shared source resistor (doc/lift_study.rst).
 
 ## 8 Hand model of the LNA
 
