@@ -24,7 +24,18 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
-On 8 cores it takes about 16 minutes and about 56 core-minutes. In the CI run of commit f175207 it took 961 s, of which pytest took 2 min 22 s, signoff/prims.toml 15 s and signoff/lna.toml 13 min 19 s (257 s for the rows and 542 s for the faults, of which output_switch_open and mr_gate_only_open each repeat the ip1db bench at three corners), and 3356 s of processor time over the whole run with set-up.
+On 8 cores it takes about 9 minutes and about 31 core-minutes. .ci/run prints the wall time and the core-minutes (user and system time) of every step, and those of a clean clone with an empty HOME in the CI run of commit f777eb8 are given in the following table.
+
+| step | wall time | core-minutes |
+|---|---|---|
+| setup | 23 s | 0.37 |
+| build (make all) | 3 s | 0.05 |
+| pytest | 140 s | 4.09 |
+| signoff/prims.toml | 11 s | 0.79 |
+| signoff/lna.toml (212 s for the rows, 122 s for the faults) | 335 s | 25.62 |
+| whole run | 515 s | 31.0 |
+
+The budget of CI is 100 core-minutes, because a project machine may have 2 cores and CI must end within 60 minutes. The lna rows are judged on the schematic of the core until its layout exists, and the probe below gives the cost of the extracted core.
 
 The other targets are listed in the following table.
 
@@ -44,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The probe target runs the lna target and then writes build/lna/lna_core_fingers.spice, the probe netlist of the core extraction. In it every sg13_lv_nmos and sg13_lv_pmos device with ng fingers is split into ng single-finger devices (a device XM1 with ng=4 becomes XM1_f0 to XM1_f3), and each finger is given its share of the source and drain areas and perimeters that the kit's wrapper computes for the whole device. A single-finger device keeps its name and is given its terms in the same way. The target also writes build/lna/lna_fingers.spice, which holds lna_bias, the split lna_core and lna. Note that the kit's model cards divide the outer fringe capacitance (cfrw) by ng, so the split core carries more gate fringe capacitance than the schematic, and its comm gain at typ is about 4 dB lower. Its figures are therefore not those of the design, and its run times stand for those of the extracted core before any wiring resistance.
 
-The mode switches and the STG4 load switch use the kit's widest finger, 10 µm (54 fingers a side for the load switch, against 107 before), so the probe of lna holds 524 lv MOS devices against 640. The sinks keep 5 µm fingers, because the kit's model ties their current to the finger width: in 14 fingers a sink carried about 18 % more than in 27 at typ and the power balance row was missed. The time of one run of each lna bench at typ, on the schematic and on the probe, one core each on an idle machine, is given in the following table (runs on the tree of the commit that brought two-pass ip1db).
+The mode switches and the STG4 load switch use the kit's widest finger, 10 µm (54 fingers a side for the load switch, against 107 before), so the probe of lna holds 524 lv MOS devices against 640. The sinks keep 5 µm fingers, because the kit's model ties their current to the finger width: in 14 fingers a sink carried about 18 % more than in 27 at typ and the power balance row was missed. The time of one run of each lna bench at typ, on the schematic and on the probe, one core each on an idle machine, is given in the following table (runs on the tree of commit f777eb8).
 
 | bench | schematic | probe | ratio |
 |---|---|---|---|
@@ -53,7 +64,7 @@ The mode switches and the STG4 load switch use the kit's widest finger, 10 µm (
 | ip1db, two-pass (signed off) | 34 s | 113 s | 3.3 |
 | ip1db_full, 36 levels | 171 s | 672 s | 3.9 |
 
-A CI run holds 33 sp runs, 3 noise runs and 9 ip1db runs on lna (three for the rows, and three each for the faults output_switch_open and mr_gate_only_open). On the schematic they take about 10.6 core-minutes, and with the probe's times about 23.0, so the extracted core adds about 12.4 core-minutes to a CI run before wiring resistance. With the 36-level bench the same runs would take 31.3 core-minutes on the schematic and 107 on the probe.
+A CI run holds 33 sp runs, 3 noise runs and 9 ip1db runs on lna (three for the rows, and three each for the faults output_switch_open and mr_gate_only_open). On the schematic they take about 10.6 core-minutes, and with the probe's times about 23.0, so the extracted core adds about 12.4 core-minutes to a CI run before wiring resistance, about 43 core-minutes in all against the CI run of f777eb8. With the 36-level bench the same runs would take 31.3 core-minutes on the schematic and 107 on the probe.
 
 ## 2 Required tools
 
