@@ -476,7 +476,55 @@ table.
      - The supply currents of the lift study and the noise bench include the
        replica and both sink masters.
 
-6  Not checked
+6  Fourth review: the sized point before layout
+=============================================
+
+The sized point of the study (trial 109) was reviewed on the schematic before
+the core is laid out (Design review of the front end plan, fourth review).
+Four of its findings bear on the stage currents and the output stage, and
+they are listed in the following table with the test or run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 46
+
+   * - No.
+     - finding
+     - fix in the design
+     - covered by
+   * - 26
+     - Row 6 never sees the masters and replicas in the core.
+     - An own binding row, stage_ratio, holds the radar over comm current of
+       STG1 to STG4 against the ratio that the bias generator sets, at mean
+       + 3σ of 30 samples at most 4 %, on lna with mismatch in every device.
+     - stage_ratio in signoff/lna.toml, with benches/stage.sp and
+       vouko/measure/stage.py; tests/test_stage_measure.py runs the
+       measurement on a netlist of split, renamed fingers and compares it at
+       one mismatch sample with the currents of the named devices. The row
+       reads 44.6 % on the schematic and is listed as missed. Its STG4 part
+       alone reads 11.2 % (σ 3.7 %), because the MC and MR sinks mirror two
+       masters. One master for both halves is not built yet.
+   * - 27
+     - The STG4 bias chain runs in or near triode at the slow corner.
+     - Every device of the chain keeps VDS 50 mV beyond VDSsat at slow in
+       both modes, printed per device.
+     - Not built yet. The stage bench lists VDS and VDSsat of every device,
+       but vouko sim lna does not print the chain table, which is listed
+       under vouko:sim:lna in signoff/pending.
+   * - 32
+     - The STG4 stack rule and the bias-chain rule cannot both hold at slow.
+     - The stack is one sum at slow (feed VSD + VGS of MC + s4 ≤ 1.14 V),
+       and the density of MC and the form of the feed follow from it.
+     - Not built yet. The stack is unchanged from trial 109.
+   * - 35
+     - One master for MR and MC leaves I5 and its checks testing nothing.
+     - With one master, I5, its rows and i5_unit_narrow go, and a fault
+       with one MR sink 20 % narrower must fail stage_ratio.
+     - Not built yet, with the one master of finding 26. The fault
+       load_switch_sense (the STG4 load switch driven with the wrong sense)
+       fails stg4_drain_step, 328 mV at typ against at most 50 mV.
+
+7  Not checked
 ==============
 
 Two questions were left open by the review of the plan. The first is the K

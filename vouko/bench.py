@@ -80,8 +80,29 @@ def ip1db():
     _print(lna_measure.ip1db_figures(_folder(), _run_log()))
 
 
+def stage():
+    from vouko import design
+    from vouko.measure import stage as stage_measure
+
+    # signoff writes the netlist of the run beside its deck as cells.spice
+    cells = _folder() / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"no cells.spice in the bench folder {cells.parent}")
+    try:
+        core, bias = design.load_core(), design.load()
+    except design.DesignError as error:
+        raise MeasureError(str(error)) from None
+    lists = {}
+    for mode in stage_measure.MODES:
+        path = _folder() / f"stage_{mode}.txt"
+        if not path.is_file():
+            raise MeasureError(f"the bench wrote no {path.name} in {path.parent}")
+        lists[mode] = path.read_text(errors="replace")
+    _print(stage_measure.figures(_run_log(), lists, cells.read_text(errors="replace"), core, bias, str(cells)))
+
+
 POSTS = {"mirror": mirror, "pair": pair, "bias": bias, "headroom": headroom, "loop": loop, "sp": sp,
-         "noise": noise, "ip1db": ip1db}
+         "noise": noise, "ip1db": ip1db, "stage": stage}
 
 
 def main(argv=None):
