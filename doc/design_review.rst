@@ -508,9 +508,13 @@ they are listed in the following table with the test or run that covers them.
      - The STG4 bias chain runs in or near triode at the slow corner.
      - Every device of the chain keeps VDS 50 mV beyond VDSsat at slow in
        both modes, printed per device.
-     - Not built yet. The stage bench lists VDS and VDSsat of every device,
-       but vouko sim lna does not print the chain table, which is listed
-       under vouko:sim:lna in signoff/pending.
+     - The chain table of vouko sim lna (from benches/stage.sp) prints
+       |VDS|, VDSsat, the margin and the current against design of every
+       device of the chain at every corner. At slow it reads the feed 104 mV
+       short of VDSsat and 38 % below its twin, the masters 12 mV short and
+       the sinks 14.7 % above design, as the review found. The stack is not
+       changed yet, so the rule is not met (listed under stage_ratio in
+       signoff/pending).
    * - 32
      - The STG4 stack rule and the bias-chain rule cannot both hold at slow.
      - The stack is one sum at slow (feed VSD + VGS of MC + s4 ≤ 1.14 V),

@@ -14,8 +14,8 @@ from vouko.sim import bias, lna, monte_carlo
 from test_sim_lna import copy_inputs
 
 ROOT   = Path(__file__).resolve().parent.parent
-INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "benches/bias.sp", "benches/sp.sp",
-          "benches/noise.sp", "benches/ip1db_full.sp")
+INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "signoff/lna.toml", "benches/bias.sp",
+          "benches/stage.sp", "benches/sp.sp", "benches/noise.sp", "benches/ip1db_full.sp")
 
 
 @pytest.fixture
@@ -106,7 +106,7 @@ def test_sim_lna_prints_the_estimate_before_the_runs(tree, monkeypatch, capsys):
     cli.main(["sim", "lna", "--corners", "typ,slow,fast", "--mc", "30", "--schematic", "--jobs", "2"])
     assert len(calls) == 1
     lines = calls[0].err.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("sim lna: 270 runs on 2 jobs, about ")
+    assert len(lines) == 1 and lines[0].startswith("sim lna: 360 runs on 2 jobs, about ")
 
     # 90 runs of each bench, queued ip1db first and shared out evenly on two jobs
     seconds = sum(lna.RUN_SECONDS.values())

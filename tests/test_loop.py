@@ -199,3 +199,20 @@ def test_two_pole_loop_in_ngspice(tmp_path):
     assert values["pm_deg"] == pytest.approx(margin, abs=0.2)
     assert values["crossing_hz"] == pytest.approx(crossing, rel=0.01)
     assert values["dc_db"] == pytest.approx(60, abs=0.01)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("corner_name", ["typ", "slow", "fast"])
+def test_drain_loop_margin_on_the_schematic(tmp_path, monkeypatch, corner_name):
+    # stands in for the drain_loop_margin row while the rc extraction of lna_bias is not repeatable
+    from vouko.blocks import lna_bias
+    from vouko.sim import corners
+    from vouko.sim import lna as lna_sim
+
+    root = Path(__file__).resolve().parent.parent
+    monkeypatch.chdir(root)
+    netlist = lna_bias.write(tmp_path / "lna_bias.spice")
+    corner = corners.pick([corner_name])[0]
+    bench = (root / "benches/bias_loop.sp").read_text()
+    run = spice.run(lna_sim.deck("loop", bench, corner, netlist), tmp_path / "run")
+    assert loop.figures(run.folder)["phase_margin_deg"] >= 45

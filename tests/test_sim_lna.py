@@ -18,8 +18,8 @@ from vouko.sim import corners, lna, lna_report, monte_carlo
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).resolve().parent / "cases"
-INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "benches/sp.sp", "benches/noise.sp",
-          "benches/ip1db_full.sp")
+INPUTS = ("design/lna.toml", "signoff/lna.limits.toml", "signoff/lna.toml", "benches/sp.sp",
+          "benches/noise.sp", "benches/stage.sp", "benches/ip1db_full.sp")
 
 
 def copy_inputs(tmp_path, monkeypatch, names=INPUTS):

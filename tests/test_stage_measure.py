@@ -200,3 +200,79 @@ def test_stage_errors_match_the_named_devices_at_one_mismatch_sample(tmp_path, m
 
     # the sample carries mismatch: the nominal STG4 error is -0.07 %
     assert abs(found["err_stg4_pct"] + 0.07) > 0.1
+
+
+# ------------------------------------------------------------------------------
+# Bias chain of STG4
+# ------------------------------------------------------------------------------
+
+CHAIN_NETS = {"mm1": ("sg13_lv_pmos", ("i1", "i1", "vdd", "vdd"), 5.0),
+              "mfeed": ("sg13_lv_pmos", ("vg4", "i1", "vdd", "vdd"), 5.0),
+              "mxg": ("sg13_lv_nmos", ("vg4", "vg4", "xg", "vss"), 4.0),
+              "mx4": ("sg13_lv_nmos", ("i4", "vg4", "x4", "vss"), 1.05),
+              "mx5": ("sg13_lv_nmos", ("i5", "vg4", "x5", "vss"), 1.05),
+              "mm4": ("sg13_lv_nmos", ("x4", "i4", "vss", "vss"), 3.0),
+              "mm5": ("sg13_lv_nmos", ("x5", "i5", "vss", "vss"), 3.0),
+              "mkcp": ("sg13_lv_nmos", ("s4p", "i4", "vss", "vss"), 90.0),
+              "mkcn": ("sg13_lv_nmos", ("s4n", "i4", "vss", "vss"), 90.0),
+              "mkrp": ("sg13_lv_nmos", ("s4p", "sr", "vss", "vss"), 90.0),
+              "mkrn": ("sg13_lv_nmos", ("s4n", "sr", "vss", "vss"), 90.0)}
+
+
+def chain_case(sink=3.3e-3, feed=(0.30, 0.25)):
+    found = [stage.Device(f"xdut.xcore.{name}", "lna_core", model, nets, nets, w)
+             for name, (model, nets, w) in CHAIN_NETS.items()]
+    tables = {}
+    for mode in stage.MODES:
+        on = mode == "radar"
+        values = {"mm1": 0.1e-3, "mfeed": 0.1e-3, "mxg": 0.1e-3, "mx4": 0.1e-3, "mm4": 0.1e-3,
+                  "mx5": 0.1e-3 if on else 0.0, "mm5": 0.1e-3 if on else 0.0, "mkcp": sink, "mkcn": 3.0e-3,
+                  "mkrp": 3.0e-3 if on else 0.0, "mkrn": 3.0e-3 if on else 0.0}
+        tables[mode] = {device.operating: {"ids": values[device.path.split(".")[-1]], "vds": feed[0] if
+                                           device.path.endswith("mfeed") else 0.4, "vdss": feed[1]}
+                        for device in found}
+    return tables, found
+
+
+def test_the_chain_takes_design_currents_from_width_and_series():
+    tables, found = chain_case()
+    rows = {(row.role, row.mode): row for row in stage.chain_rows(tables, found)}
+    assert rows[("sink MC p", "comm")].design == pytest.approx(0.1e-3 * 90 / 3)
+    assert rows[("sink MC p", "comm")].error_pct == pytest.approx(10.0)
+    assert rows[("sink MC n", "radar")].error_pct == pytest.approx(0.0)
+    assert rows[("replica i4", "comm")].design == pytest.approx(0.1e-3)
+    assert rows[("feed", "radar")].design == pytest.approx(0.1e-3)
+    assert rows[("sink MR p", "comm")].design is None and rows[("sink MR p", "radar")].error_pct == pytest.approx(0.0)
+    assert rows[("replica i5", "comm")].design is None
+
+
+@pytest.mark.parametrize("vds, met", [(0.30001, True), (0.29999, False)])
+def test_the_chain_margin_is_50_mv_beyond_vdsat(vds, met):
+    from vouko.sim import lna_report
+
+    tables, found = chain_case(feed=(vds, 0.25))
+
+    class Run:
+        index, curves = 0, {"chain": stage.chain_rows(tables, found)}
+
+    feed = [line for line in lna_report.chain_table([Run()]).splitlines() if line.startswith("feed")]
+    assert len(feed) == 2 and all(("NOT MET" not in line) is met for line in feed)
+
+
+def test_a_chain_device_missing_from_the_netlist_fails():
+    tables, found = chain_case()
+    with pytest.raises(MeasureError, match="as feed"):
+        stage.chain_rows(tables, [device for device in found if not device.path.endswith("mfeed")])
+
+
+def test_a_chain_without_its_reference_fails():
+    tables, found = chain_case()
+    with pytest.raises(MeasureError, match="no reference device"):
+        stage.chain_rows(tables, [device for device in found if not device.path.endswith("mm4")])
+
+
+def test_a_chain_device_without_vdsat_fails():
+    tables, found = chain_case()
+    del tables["radar"]["n.xdut.xcore.mkcp.nsg13_lv_nmos"]["vdss"]
+    with pytest.raises(MeasureError, match="lacks ids, vds or vdss of the sink MC p"):
+        stage.chain_rows(tables, found)

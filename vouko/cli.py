@@ -182,8 +182,8 @@ def build_parser():
     lna.add_argument("--seed", default="1",
                      help="seed of the run, from which every sample's seed follows (default: %(default)s)")
     lna.add_argument("--jobs", help="ngspice runs at once (default: the core count)")
-    lna.add_argument("--benches", default="sp,noise,ip1db",
-                     help="benches to run, of sp, noise and ip1db (default: %(default)s)")
+    lna.add_argument("--benches", default="sp,noise,ip1db,stage",
+                     help="benches to run, of sp, noise, ip1db and stage (default: %(default)s)")
     lna.add_argument("--schematic", action="store_true",
                      help="simulate the schematic in place of the extracted netlist")
 
@@ -480,7 +480,7 @@ def sim_lna(args, argv):
             corners = list(corner_file.load().values())
         else:
             corners = corner_file.pick(lna.pick("corner", args.corners, list(corner_file.load())))
-        spec = lna_report.limits()
+        spec = {**lna_report.limits(), **lna_report.limits(lna_report.OWN)}
         lna.read_benches(benches)
     except (corner_file.CornerError, lna.InputError, lna_report.InputError) as error:
         raise UsageError(str(error)) from None

@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass
 
+from vouko import pdk
 from vouko.measure.figures import MeasureError, figure, parse
 from vouko.probe import ProbeError, instance, read_cards
 
@@ -31,6 +32,7 @@ class Device:
     model:  str
     nets:   tuple     # drain, gate, source and bulk, as named inside cell
     global_nets: tuple
+    w:      float = 0.0   # total width in um, m included
 
     @property
     def operating(self):
@@ -73,6 +75,16 @@ def subcircuits(text, source="netlist"):
     return found
 
 
+def width(parameters, card, source):
+    """Total width in um of a device card, w times m."""
+    try:
+        w = pdk.length("w", parameters.get("w", ""), "2")
+        count = float(parameters.get("m", "1"))
+    except ValueError as error:
+        raise MeasureError(f"{source} line {card.number}: {error}") from None
+    return w * count
+
+
 def devices(text, top=TOP, path=DUT, source="netlist"):
     """Every kit MOS device below top, with its instance path and its nets."""
     cells = subcircuits(text, source)
@@ -86,7 +98,7 @@ def devices(text, top=TOP, path=DUT, source="netlist"):
         ports, cards = cells[cell]
         for card in cards:
             try:
-                name, positional, _ = instance(card, source)
+                name, positional, parameters = instance(card, source)
             except ProbeError as error:
                 raise MeasureError(str(error)) from None
             if not positional:
@@ -97,7 +109,7 @@ def devices(text, top=TOP, path=DUT, source="netlist"):
             if model in DEVICES:
                 if len(nets) != 4:
                     raise MeasureError(f"{source} line {card.number}: {name} has {len(nets)} terminals, not 4")
-                found.append(Device(where, cell, model, tuple(nets), outer))
+                found.append(Device(where, cell, model, tuple(nets), outer, width(parameters, card, source)))
             elif model in cells:
                 inner_ports = cells[model][0]
                 if len(inner_ports) != len(nets):
@@ -230,3 +242,80 @@ def figures(log, lists, netlist_text, core, bias, source="netlist"):
         for stage, value in currents[mode].items():
             result[f"i_{stage.lower()}_{mode}_ma"] = value * 1e3
     return result
+
+
+# ------------------------------------------------------------------------------
+# Bias chain of STG4
+# ------------------------------------------------------------------------------
+
+# Devices of the chain by drain, gate and source net, and the device whose
+# current, scaled by width, is the design current of each: the feed copies
+# the STG1 master, the replica halves carry their masters' currents and the
+# sinks mirror their masters.
+#  role            model           drain  gate   source  reference            scaled
+CHAIN = (
+    ("feed",         "sg13_lv_pmos", "vg4", "i1",  "vdd",  ("i1", "i1", "vdd"),  True),
+    ("gate replica", "sg13_lv_nmos", "vg4", "vg4", "xg",   None,                 False),
+    ("replica i4",   "sg13_lv_nmos", "i4",  "vg4", "x4",   ("x4", "i4", "vss"),  False),
+    ("replica i5",   "sg13_lv_nmos", "i5",  "vg4", "x5",   ("x5", "i5", "vss"),  False),
+    ("master i4",    "sg13_lv_nmos", "x4",  "i4",  "vss",  None,                 False),
+    ("master i5",    "sg13_lv_nmos", "x5",  "i5",  "vss",  None,                 False),
+    ("sink MC p",    "sg13_lv_nmos", "s4p", "i4",  "vss",  ("x4", "i4", "vss"),  True),
+    ("sink MC n",    "sg13_lv_nmos", "s4n", "i4",  "vss",  ("x4", "i4", "vss"),  True),
+    ("sink MR p",    "sg13_lv_nmos", "s4p", "sr",  "vss",  ("x5", "i5", "vss"),  True),
+    ("sink MR n",    "sg13_lv_nmos", "s4n", "sr",  "vss",  ("x5", "i5", "vss"),  True),
+)
+MARGIN_MV = 50
+
+
+@dataclass(frozen=True)
+class ChainRow:
+    role:      str
+    mode:      str
+    vds:       float
+    vdsat:     float
+    current:   float
+    design:    float = None
+
+    @property
+    def margin_mv(self):
+        return (abs(self.vds) - self.vdsat) * 1e3
+
+    @property
+    def error_pct(self):
+        return None if not self.design else (self.current / self.design - 1) * 100
+
+
+def _group(found, model, nets):
+    return [device for device in found if device.model == model and device.nets[:3] == nets]
+
+
+def chain_rows(tables, found):
+    """VDS, VDSsat and current against design of every device of the STG4 bias chain, by mode.
+
+    The design current of a mirror is its reference's current scaled by
+    width, and a replica half carries its master's current. In comm mode the
+    MR sinks, the i5 replica and its master carry no design current."""
+    rows = []
+    for role, model, drain, gate, source, reference, scaled in CHAIN:
+        group = _group(found, model, (drain, gate, source))
+        if not group:
+            raise MeasureError(f"no device of the STG4 bias chain as {role} ({drain} {gate} {source})")
+        for mode in MODES:
+            values = [tables[mode].get(device.operating) for device in group]
+            if any(value is None or not {"ids", "vds", "vdss"} <= set(value) for value in values):
+                raise MeasureError(f"the show list of {mode} mode lacks ids, vds or vdss of the {role}")
+            current = sum(value["ids"] for value in values)
+            design = None
+            off = mode == "comm" and (gate in ("sr", "i5") or drain in ("i5", "x5"))
+            if reference is not None and not off:
+                kind = "sg13_lv_pmos" if reference[2] == "vdd" else "sg13_lv_nmos"
+                masters = _group(found, kind, reference)
+                if not masters:
+                    raise MeasureError(f"no reference device ({' '.join(reference)}) for the {role}")
+                design = sum(tables[mode][device.operating]["ids"] for device in masters)
+                if scaled:
+                    design *= sum(device.w for device in group) / sum(device.w for device in masters)
+            rows.append(ChainRow(role, mode, max(value["vds"] for value in values),
+                                 min(value["vdss"] for value in values), current, design))
+    return rows

@@ -119,7 +119,7 @@ def run_stages(corner, netlist, folder):
     return parse(result.log)
 
 
-def simulate(corners, netlist, jobs=None, root=ROOT, benches=lna_sim.BENCHES, stream=None):
+def simulate(corners, netlist, jobs=None, root=ROOT, benches=("sp", "noise", "ip1db"), stream=None):
     """Stage deck and the lna benches at every corner, each in its own folder."""
     netlist = lna_sim.check_netlist(netlist)
     results = {corner.name: Simulated(corner.name) for corner in corners}

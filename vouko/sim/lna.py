@@ -18,7 +18,7 @@ from vouko.sim import bias as bias_sim
 from vouko.sim.bias import SEED_SKIPPED, clear_runs
 
 MODES      = lna_measure.MODES
-BENCHES    = ("sp", "noise", "ip1db")
+BENCHES    = ("sp", "noise", "ip1db", "stage")
 BENCH_DIR  = Path("benches")
 EXTRACTED  = Path("build/extracted/lna.spice")
 ROOT       = Path("build/sim/lna")
@@ -33,15 +33,17 @@ STAGES = (("STG1", "d1"),
 FILES = {"ip1db": "ip1db_full.sp"}
 
 # ip1db is by far the longest run, so it is queued first
-QUEUE = ("ip1db", "noise", "sp")
+QUEUE = ("ip1db", "noise", "sp", "stage")
 
 # Seconds of one run of each bench, for the estimate printed before the runs.
 # Timed at commit 5f842b9 on the schematic that vouko sim lna --schematic
 # writes, corner typ with nominal models, one ngspice thread a run. The slow
-# and fast corners took 174 s and 177 s on the ip1db bench.
+# and fast corners took 174 s and 177 s on the ip1db bench. The stage bench
+# was timed in the same way on the tree that added it.
 RUN_SECONDS = {"ip1db": 172.5,
                "noise":  11.3,
-               "sp":      8.6}
+               "sp":      8.6,
+               "stage":   3.1}
 TIMED       = "a run on the schematic at typ"
 
 SMALL_SIGNAL = 3
@@ -213,7 +215,37 @@ def measure_ip1db(folder, log):
     return figures, curves, stages
 
 
-MEASURES = {"sp": measure_sp, "noise": measure_noise, "ip1db": measure_ip1db}
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def measure_stage(folder, log):
+    """Stage currents, the STG4 drain step and the STG4 bias chain, from the netlist that the deck includes."""
+    from vouko import design
+    from vouko.measure import stage as stage_measure
+
+    folder = Path(folder)
+    included = INCLUDE.findall((folder / spice.DECK).read_text())
+    if len(included) != 1:
+        raise MeasureError(f"the stage deck in {folder} includes {len(included)} netlists, not one")
+    netlist = Path(included[0]).read_text(errors="replace")
+    lists = {}
+    for mode in MODES:
+        path = folder / f"stage_{mode}.txt"
+        if not path.is_file():
+            raise MeasureError(f"the bench wrote no {path.name} in {folder}")
+        lists[mode] = path.read_text(errors="replace")
+    try:
+        core, bias = design.load_core(), design.load()
+    except design.DesignError as error:
+        raise MeasureError(str(error)) from None
+    found = stage_measure.devices(netlist)
+    figures = {f"stage.{name}": value
+               for name, value in stage_measure.figures(log, lists, netlist, core, bias).items()}
+    tables = {mode: stage_measure.show_list(lists[mode], mode) for mode in MODES}
+    return figures, {"chain": stage_measure.chain_rows(tables, found)}, {}
+
+
+MEASURES = {"sp": measure_sp, "noise": measure_noise, "ip1db": measure_ip1db, "stage": measure_stage}
 
 
 # ------------------------------------------------------------------------------

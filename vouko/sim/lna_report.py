@@ -36,6 +36,12 @@ MODE_ROWS = (
 CORNER_ROWS = (
     ("IP1dB lift",           "ip1db.lift_db",               "dB",  ".2f", "high"),
     ("power balance",        "noise.power_delta_pct",       "%",   ".2f", "low"),
+    ("stage ratio",          "stage.stage_ratio_pct",       "%",   ".2f", "low"),
+    ("STG1 ratio error",     "stage.err_stg1_pct",          "%",   ".2f", "low"),
+    ("STG2 ratio error",     "stage.err_stg2_pct",          "%",   ".2f", "low"),
+    ("STG3 ratio error",     "stage.err_stg3_pct",          "%",   ".2f", "low"),
+    ("STG4 ratio error",     "stage.err_stg4_pct",          "%",   ".2f", "low"),
+    ("STG4 drain step",      "stage.stg4_drain_step_mv",    "mV",  ".1f", "low"),
 )
 
 PLOTS = {"sp":     "sparams.png",
@@ -44,6 +50,9 @@ PLOTS = {"sp":     "sparams.png",
          "stages": "stage_compression.png"}
 
 STYLES = {"comm": "-", "radar": "--"}
+
+
+OWN = Path("signoff/lna.toml")
 
 
 class InputError(ValueError):
@@ -234,7 +243,32 @@ def tables(runs, corners, modes, spec, count, seed):
         table = figure_table(CORNER_ROWS, own, spec, count)
         if table:
             blocks.append(f"{corner.name} both modes\n{table}")
+        chain = chain_table([item for item in runs if item.corner.name == corner.name
+                             and item.bench == "stage" and item.passed])
+        if chain:
+            blocks.append(f"{corner.name} STG4 bias chain, at least {CHAIN_MARGIN_MV} mV beyond VDSsat\n{chain}")
     return "\n\n".join(blocks)
+
+
+CHAIN_MARGIN_MV = 50
+
+
+def chain_table(runs):
+    """VDS, VDSsat, margin and current against design of every device of the STG4 bias chain."""
+    if not runs:
+        return ""
+    nominal = min(runs, key=lambda item: item.index)
+    rows = []
+    for row in nominal.curves.get("chain", []):
+        error = "" if row.error_pct is None else f"{row.error_pct:+.1f}"
+        if row.current < 1e-6:
+            rows.append([row.role, row.mode, f"{row.vds:.3f}", f"{row.vdsat:.3f}", "off", "", ""])
+            continue
+        verdict = "met" if row.margin_mv >= CHAIN_MARGIN_MV else "NOT MET"
+        rows.append([row.role, row.mode, f"{row.vds:.3f}", f"{row.vdsat:.3f}", f"{row.margin_mv:.0f} {verdict}",
+                     f"{row.current * 1e3:.4f}", error])
+    header = ["device", "mode", "|VDS| V", "VDSsat V", "margin mV", "current mA", "against design %"]
+    return aligned(header, rows, right={2, 3, 4, 5, 6})
 
 
 # ------------------------------------------------------------------------------
