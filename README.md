@@ -24,16 +24,16 @@ The test command runs the unit tests, the layout checker and both sign-off confi
 make test
 ```
 
-On 8 cores it takes about 9 minutes and about 31 core-minutes. .ci/run prints the wall time and the core-minutes (user and system time) of every step, and those of a clean clone with an empty HOME in the CI run of commit f777eb8 are given in the following table.
+On 8 cores it takes about 9 minutes and about 34 core-minutes. .ci/run prints the wall time and the core-minutes (user and system time) of every step, and those of a clean clone with an empty HOME in the CI run of commit 7d7fe4f are given in the following table.
 
 | step | wall time | core-minutes |
 |---|---|---|
-| setup | 23 s | 0.37 |
+| setup | 24 s | 0.38 |
 | build (make all) | 3 s | 0.05 |
-| pytest | 140 s | 4.09 |
-| signoff/prims.toml | 11 s | 0.79 |
-| signoff/lna.toml (212 s for the rows, 122 s for the faults) | 335 s | 25.62 |
-| whole run | 515 s | 31.0 |
+| pytest | 160 s | 4.49 |
+| signoff/prims.toml | 11 s | 0.81 |
+| signoff/lna.toml (223 s for the rows, 119 s for the faults) | 342 s | 28.13 |
+| whole run | 544 s | 33.9 |
 
 The budget of CI is 100 core-minutes, because a project machine may have 2 cores and CI must end within 60 minutes. The lna rows are judged on the schematic of the core until its layout exists, and the probe below gives the cost of the extracted core.
 
@@ -64,7 +64,7 @@ The mode switches and the STG4 load switch use the kit's widest finger, 10 µm (
 | ip1db, two-pass (signed off) | 34 s | 113 s | 3.3 |
 | ip1db_full, 36 levels | 171 s | 672 s | 3.9 |
 
-A CI run holds 33 sp runs, 3 noise runs and 9 ip1db runs on lna (three for the rows, and three each for the faults output_switch_open and mr_gate_only_open). On the schematic they take about 10.6 core-minutes, and with the probe's times about 23.0, so the extracted core adds about 12.4 core-minutes to a CI run before wiring resistance, about 43 core-minutes in all against the CI run of f777eb8. With the 36-level bench the same runs would take 31.3 core-minutes on the schematic and 107 on the probe.
+A CI run holds 33 sp runs, 3 noise runs and 9 ip1db runs on lna (three for the rows, and three each for the faults output_switch_open and mr_gate_only_open). On the schematic they take about 10.6 core-minutes, and with the probe's times about 23.0, so the extracted core adds about 12.4 core-minutes to a CI run before wiring resistance, about 46 core-minutes in all against the CI run of 7d7fe4f (the 33 runs of the stage bench take about 3 s each on either netlist). With the 36-level bench the same runs would take 31.3 core-minutes on the schematic and 107 on the probe.
 
 ## 2 Required tools
 
