@@ -28,18 +28,18 @@ def test_a_project_of_another_name_is_passed_over(tmp_path):
 
 
 def test_path_options_are_anchored_at_the_top_folder():
-    args = argparse.Namespace(output="build/q.gds", png="../build/q.png", gds=["a.gds", "/tmp/b.gds"],
+    args = argparse.Namespace(output="build/q.gds", png="../build/q.png", gds=["a.gds", "/elsewhere/b.gds"],
                               report=None, storage="sqlite:///study.db")
     cli.anchor(args, ROOT / "doc", ROOT)
     assert args.output == "doc/build/q.gds" and args.png == "build/q.png"
-    assert args.gds == ["doc/a.gds", "/tmp/b.gds"] and args.report is None
+    assert args.gds == ["doc/a.gds", "/elsewhere/b.gds"] and args.report is None
     assert args.storage == f"sqlite:///{ROOT / 'doc' / 'study.db'}"
 
 
 def test_an_absolute_storage_url_is_left_alone():
-    args = argparse.Namespace(storage="sqlite:////tmp/study.db")
+    args = argparse.Namespace(storage="sqlite:////elsewhere/study.db")
     cli.anchor(args, ROOT / "doc", ROOT)
-    assert args.storage == "sqlite:////tmp/study.db"
+    assert args.storage == "sqlite:////elsewhere/study.db"
 
 
 def test_build_in_a_subfolder_is_not_created(monkeypatch, capsys):
