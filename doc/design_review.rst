@@ -501,9 +501,9 @@ they are listed in the following table with the test or run that covers them.
        vouko/measure/stage.py; tests/test_stage_measure.py runs the
        measurement on a netlist of split, renamed fingers and compares it at
        one mismatch sample with the currents of the named devices. The row
-       reads 44.6 % on the schematic and is listed as missed. Its STG4 part
-       alone reads 11.2 % (σ 3.7 %), because the MC and MR sinks mirror two
-       masters. One master for both halves is not built yet.
+       reads 44.6 % on the schematic in the CI run of fb53e99 and is listed
+       as missed. Its STG4 part alone reads 11.2 % (σ 3.7 %) in that run,
+       because the MC and MR sinks mirror two masters. One master for both halves is not built yet.
    * - 27
      - The STG4 bias chain runs in or near triode at the slow corner.
      - Every device of the chain keeps VDS 50 mV beyond VDSsat at slow in
@@ -512,7 +512,8 @@ they are listed in the following table with the test or run that covers them.
        |VDS|, VDSsat, the margin and the current against design of every
        device of the chain at every corner. At slow it reads the feed 104 mV
        short of VDSsat and 38 % below its twin, the masters 12 mV short and
-       the sinks 14.7 % above design, as the review found. The stack is not
+       the sinks 14.7 % above design (vouko sim lna --schematic on the tree
+       of 7d7fe4f), as the review found. The stack is not
        changed yet, so the rule is not met (listed under stage_ratio in
        signoff/pending).
    * - 32
@@ -526,7 +527,8 @@ they are listed in the following table with the test or run that covers them.
        with one MR sink 20 % narrower must fail stage_ratio.
      - Not built yet, with the one master of finding 26. The fault
        load_switch_sense (the STG4 load switch driven with the wrong sense)
-       fails stg4_drain_step, 328 mV at typ against at most 50 mV.
+       fails stg4_drain_step, 328 mV at typ against at most 50 mV (stage
+       bench on the patched schematic, tree of fb53e99).
 
 7  Not checked
 ==============

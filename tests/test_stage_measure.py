@@ -52,10 +52,10 @@ def test_split_renamed_fingers_are_found_by_their_nets():
     assert found[("STG1", "p")][0].operating == "n.xdut.xcore.xq0001.nsg13_lv_nmos"
 
 
-def test_a_port_takes_the_net_of_its_parent():
+def test_a_device_keeps_the_nets_of_its_own_cell_and_its_width():
     found = {device.path: device for device in stage.devices(NETLIST)}
-    assert found["xdut.xcore.xq0007"].global_nets[0] == "xdut.n3p"
-    assert found["xdut.xcore.xq0005"].global_nets[0] == "xdut.xcore.d2p"
+    assert found["xdut.xcore.xq0007"].nets == ("d3p", "g3p", "vss", "vss")
+    assert found["xdut.xcore.xq0008"].w == pytest.approx(2.5)
 
 
 def test_a_stage_without_a_device_fails():
@@ -220,7 +220,7 @@ CHAIN_NETS = {"mm1": ("sg13_lv_pmos", ("i1", "i1", "vdd", "vdd"), 5.0),
 
 
 def chain_case(sink=3.3e-3, feed=(0.30, 0.25)):
-    found = [stage.Device(f"xdut.xcore.{name}", "lna_core", model, nets, nets, w)
+    found = [stage.Device(f"xdut.xcore.{name}", model, nets, w)
              for name, (model, nets, w) in CHAIN_NETS.items()]
     tables = {}
     for mode in stage.MODES:

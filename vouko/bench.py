@@ -89,16 +89,11 @@ def stage():
     if not cells.is_file():
         raise MeasureError(f"no cells.spice in the bench folder {cells.parent}")
     try:
-        core, bias = design.load_core(), design.load()
+        core = design.load_core()
     except design.DesignError as error:
         raise MeasureError(str(error)) from None
-    lists = {}
-    for mode in stage_measure.MODES:
-        path = _folder() / f"stage_{mode}.txt"
-        if not path.is_file():
-            raise MeasureError(f"the bench wrote no {path.name} in {path.parent}")
-        lists[mode] = path.read_text(errors="replace")
-    _print(stage_measure.figures(_run_log(), lists, cells.read_text(errors="replace"), core, bias, str(cells)))
+    _print(stage_measure.figures(_run_log(), stage_measure.read_lists(_folder()),
+                                 cells.read_text(errors="replace"), core, _design(), str(cells)))
 
 
 POSTS = {"mirror": mirror, "pair": pair, "bias": bias, "headroom": headroom, "loop": loop, "sp": sp,

@@ -4,6 +4,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from vouko import pdk
 from vouko.measure.figures import MeasureError, figure, parse
@@ -28,10 +29,8 @@ PARAMETERS = ("ids", "vds", "vdss")
 @dataclass(frozen=True)
 class Device:
     path:   str       # instance path from the bench's top, xdut.xcore.xm1np
-    cell:   str       # subcircuit that holds the card
     model:  str
-    nets:   tuple     # drain, gate, source and bulk, as named inside cell
-    global_nets: tuple
+    nets:   tuple     # drain, gate, source and bulk, as named inside the cell that holds it
     w:      float = 0.0   # total width in um, m included
 
     @property
@@ -109,7 +108,7 @@ def devices(text, top=TOP, path=DUT, source="netlist"):
             if model in DEVICES:
                 if len(nets) != 4:
                     raise MeasureError(f"{source} line {card.number}: {name} has {len(nets)} terminals, not 4")
-                found.append(Device(where, cell, model, tuple(nets), outer, width(parameters, card, source)))
+                found.append(Device(where, model, tuple(nets), width(parameters, card, source)))
             elif model in cells:
                 inner_ports = cells[model][0]
                 if len(inner_ports) != len(nets):
@@ -223,17 +222,29 @@ def drain_step_mv(figures):
                for side in SIDES)
 
 
-def figures(log, lists, netlist_text, core, bias, source="netlist"):
-    """stage_ratio_pct, the error of each stage and stg4_drain_step_mv of one run.
+def read_lists(folder):
+    """The show output of each mode that the stage bench wrote into folder."""
+    lists = {}
+    for mode in MODES:
+        path = Path(folder) / f"stage_{mode}.txt"
+        if not path.is_file():
+            raise MeasureError(f"the bench wrote no {path.name} in {path.parent}")
+        lists[mode] = path.read_text(errors="replace")
+    return lists
 
-    lists[mode] is the show output of that mode."""
-    chosen = stage_devices(devices(netlist_text, source=source))
+
+def measure(log, lists, netlist_text, core, bias, source="netlist", chain=True):
+    """Figures of one run, and the rows of the STG4 bias chain where chain is set.
+
+    The figures are stage_ratio_pct, the error of each stage, the stage
+    currents and stg4_drain_step_mv; lists[mode] is the show output of that mode."""
+    found = devices(netlist_text, source=source)
     tables = {}
     for mode in MODES:
         if mode not in lists:
             raise MeasureError(f"no show list of {mode} mode")
         tables[mode] = show_list(lists[mode], mode)
-    currents = stage_currents(tables, chosen)
+    currents = stage_currents(tables, stage_devices(found))
     errors = stage_errors(currents, design_ratios(core, bias))
     result = {f"err_{stage.lower()}_pct": value for stage, value in errors.items()}
     result["stage_ratio_pct"] = max(abs(value) for value in errors.values())
@@ -241,7 +252,11 @@ def figures(log, lists, netlist_text, core, bias, source="netlist"):
     for mode in MODES:
         for stage, value in currents[mode].items():
             result[f"i_{stage.lower()}_{mode}_ma"] = value * 1e3
-    return result
+    return result, chain_rows(tables, found) if chain else None
+
+
+def figures(log, lists, netlist_text, core, bias, source="netlist"):
+    return measure(log, lists, netlist_text, core, bias, source, chain=False)[0]
 
 
 # ------------------------------------------------------------------------------

@@ -399,13 +399,18 @@ def claim(where):
             os.close(handle)
 
 
-def _started(pid):
-    """Start of a process in clock ticks after boot, or None where it has ended."""
+def _stat(pid):
+    """Fields of /proc/PID/stat after the command name, from the state on, or None."""
     try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
     except (OSError, IndexError):
         return None
-    return fields[19]
+
+
+def _started(pid):
+    """Start of a process in clock ticks after boot, or None where it has ended."""
+    fields = _stat(pid)
+    return None if fields is None else fields[19]
 
 
 def worker_name(token):
@@ -474,13 +479,8 @@ def _children():
     """Processes started by this one, the ngspice runs of its workers."""
     found = []
     for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
-        except (OSError, IndexError):
-            continue
-        if fields[1] == str(os.getpid()):
+        fields = _stat(entry.name) if entry.name.isdigit() else None
+        if fields is not None and fields[1] == str(os.getpid()):
             found.append(int(entry.name))
     return found
 
@@ -642,7 +642,7 @@ def optimise(trials, seed, jobs=1, hand=True, root=ROOT, fresh=False, evaluate_p
                 if held(ledger) >= trials:
                     return
                 trial = study.ask()
-                study._storage.set_trial_user_attr(trial._trial_id, "worker", worker)
+                trial.set_user_attr("worker", worker)
             try:
                 values = objective(trial)
             except TrialFailure as error:

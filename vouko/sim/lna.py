@@ -228,21 +228,12 @@ def measure_stage(folder, log):
     if len(included) != 1:
         raise MeasureError(f"the stage deck in {folder} includes {len(included)} netlists, not one")
     netlist = Path(included[0]).read_text(errors="replace")
-    lists = {}
-    for mode in MODES:
-        path = folder / f"stage_{mode}.txt"
-        if not path.is_file():
-            raise MeasureError(f"the bench wrote no {path.name} in {folder}")
-        lists[mode] = path.read_text(errors="replace")
     try:
         core, bias = design.load_core(), design.load()
     except design.DesignError as error:
         raise MeasureError(str(error)) from None
-    found = stage_measure.devices(netlist)
-    figures = {f"stage.{name}": value
-               for name, value in stage_measure.figures(log, lists, netlist, core, bias).items()}
-    tables = {mode: stage_measure.show_list(lists[mode], mode) for mode in MODES}
-    return figures, {"chain": stage_measure.chain_rows(tables, found)}, {}
+    found, chain = stage_measure.measure(log, stage_measure.read_lists(folder), netlist, core, bias)
+    return {f"stage.{name}": value for name, value in found.items()}, {"chain": chain}, {}
 
 
 MEASURES = {"sp": measure_sp, "noise": measure_noise, "ip1db": measure_ip1db, "stage": measure_stage}

@@ -229,14 +229,14 @@ Before the runs start, the command prints the run count and an estimate of core 
 
 The ip1db bench of this command is the 36-level staircase benches/ip1db_full.sp, whose whole compression curve the tables and plots need. Sign-off runs the two-pass bench benches/ip1db.sp, which brackets each mode's 1 dB point with a coarse staircase of 4 dB steps and reads it from a fine staircase of 1 dB levels around that point, at about a fifth of the time. The two agree within 0.1 dB in IP1dB and lift at every corner (doc/ip1db_two_pass.rst). It prints a table per mode and corner with every figure of the specification, its limit and the verdict, FOM2, and the order in which the stages compress (from inner nodes, which the signed-off ip1db bench does not probe). The 3 dB band of the gain, from the wide sweep of the noise bench, is given as its lower and upper 3 dB frequency and the span between them. It writes the plots sparams.png, noise_figure.png, compression.png and stage_compression.png to build/sim/lna/, each with the netlist (schematic or extracted) in its title. Every limit of signoff/lna.limits.toml is drawn dashed on the plot of its figure, over the span of its row, and each frequency plot marks 2.4 GHz. The shaded band of the S-parameter plot is the 1 to 3 GHz span of the |Sdd11| rows, and the radar panel of compression.png marks the communication IP1dB plus the 6 dB of the lift row. A run that fails makes the command fail.
 
-The stage bench benches/stage.sp, signed off in signoff/lna.toml, runs one operating point a mode and lists the drain current of every kit MOS device with ngspice's show. Its post script finds the devices of each stage by the nets that they connect (drain, gate and source), so it reads the schematic and a netlist with renumbered, split fingers alike, and gives stage_ratio, the largest error of the radar over comm current of STG1 to STG4 against the ratio that the bias generator sets, and stg4_drain_step, the change of the STG4 drain voltage between the modes. One run takes about 3 s on the schematic and on the probe of `make probe`. The rows are listed in the following table, with their figures on the schematic in the CI run of fb53e99.
+The stage bench benches/stage.sp, signed off in signoff/lna.toml, runs one operating point a mode and lists the drain current of every kit MOS device with ngspice's show. Its post script finds the devices of each stage by the nets that they connect (drain, gate and source), so it reads the schematic and a netlist with renumbered, split fingers alike, and gives stage_ratio, the largest error of the radar over comm current of STG1 to STG4 against the ratio that the bias generator sets, and stg4_drain_step, the change of the STG4 drain voltage between the modes. One run took about 3 s at typ on the schematic and on the probe of `make probe` (timed on the tree of fb53e99). The rows are listed in the following table, with their figures on the schematic in the CI run of fb53e99.
 
 | row | figure | limit | schematic |
 |---|---|---|---|
 | stage_ratio | largest \|(I_radar / I_comm) / R − 1\| over STG1 to STG4, R 1, 1, 6/22 and 2, mean + 3σ of 30 samples at typ | ≤ 4 % | 44.6 %, missed |
 | stg4_drain_step | change of the STG4 drain voltage between the modes, larger side | ≤ 50 mV | 5.1 mV at slow |
 
-stage_ratio is missed because STG3 runs 35.2 % above its unit ratio with no mismatch at typ, and the STG4 part alone reads 11.2 % at mean + 3σ from its two sink masters. `vouko sim lna` runs the stage bench too and prints, for every corner, these figures and a table of the STG4 bias chain: |VDS|, VDSsat, the margin against the 50 mV that the plan asks beyond VDSsat, and the current against design of the feed, the gate replica, the replica halves, the sink masters and the sinks, in both modes. At slow the feed sits 104 mV short of its VDSsat and carries 38 % less than its twin, the masters sit 12 mV short and the sinks run 14.7 % above design. The planted fault load_switch_sense drives the STG4 load switch with the wrong sense, which moves the drain by 328 mV at typ, and must fail stg4_drain_step.
+stage_ratio is missed because STG3 runs 35.2 % above its unit ratio with no mismatch at typ, and the STG4 part alone reads 11.2 % at mean + 3σ from its two sink masters (CI run of fb53e99). `vouko sim lna` runs the stage bench too and prints, for every corner, these figures and a table of the STG4 bias chain: |VDS|, VDSsat, the margin against the 50 mV that the plan asks beyond VDSsat, and the current against design of the feed, the gate replica, the replica halves, the sink masters and the sinks, in both modes. At slow the feed sits 104 mV short of its VDSsat and carries 38 % less than its twin, the masters sit 12 mV short and the sinks run 14.7 % above design (`vouko sim lna --schematic --corners typ,slow --benches stage` on the tree of 7d7fe4f). The planted fault load_switch_sense drives the STG4 load switch with the wrong sense, which moved the drain by 328 mV at typ on the patched schematic (tree of fb53e99), and must fail stg4_drain_step.
 
 Three studies run outside CI, each with a report under doc/. `python3 -m vouko.sim.ip1db_passes --report doc/ip1db_two_pass.rst` runs the two-pass and the 36-level ip1db benches side by side at typ, slow and fast, and with `--probe NETLIST` also at typ on a further netlist of lna, `python3 -m vouko.sim.ip1db_check` compares the 36-level bench with one run per power level (doc/ip1db_stepped.rst), and `python3 -m vouko.sim.lift` runs the power sweeps of the lift study in four states of the switch network of the STG4 second half, prints the STG4 stack, and compares the sink form of STG4 with a shared source resistor (doc/lift_study.rst).
 
